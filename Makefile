@@ -1,25 +1,67 @@
 # ----------------------------------------------------------------------------
-# Makefile: IGURAM build, netlists and sign-off
+# Makefile: IGURAM netlists, sequencer, stimuli and sign-off
 # ----------------------------------------------------------------------------
 
-SHELL  := /bin/bash
-LEAVES := bitcell pdis wlclamp wdrv sa dec timer header iso
+SHELL   := /bin/bash
+LEAVES  := bitcell pdis wlclamp wdrv sa dec timer header iso
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SCENARIOS := march access retention wake sleep power mismatch
 
 NETLISTS := $(foreach c,$(LEAVES),netlist/$(c).spice)
+STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec)
 
-.PHONY: all netlists test clean
+export TMPDIR := /tmp
 
-all: netlists
+.PHONY: all netlists seq stimuli generated unit test clean
+
+# ----------------------------------------------------------------------------
+# build and the main job
+# ----------------------------------------------------------------------------
+all: generated
 	signoff sim signoff/iguram.toml march --corner tt
+
+generated: netlists seq stimuli
 
 netlists: $(NETLISTS)
 
-netlist/%.spice: cells/%/%.sch $(wildcard cells/*/*.sch) tools/xnetlist.sh
+# a leaf's netlist also holds the sub-schematics it places, so any .sch counts
+define leaf_rule
+netlist/$(1).spice: cells/$(1)/$(1).sch $(wildcard cells/*/*.sch) tools/xnetlist.sh
 	@mkdir -p netlist
-	tools/xnetlist.sh $< $@
+	tools/xnetlist.sh $$< $$@
+endef
+$(foreach c,$(LEAVES),$(eval $(call leaf_rule,$(c))))
 
-test: netlists
-	tools/signoff-all.sh
+seq: spice/iguram_seq.spice
+
+spice/iguram_seq.spice: rtl/iguram_seq.sv rtl/synth.tcl tools/v2spice.py
+	@mkdir -p build
+	yosys -q -c rtl/synth.tcl > build/yosys.log 2>&1 || { cat build/yosys.log; exit 1; }
+	python3 tools/v2spice.py build/rtl/iguram_seq.json -o $@
+
+stimuli: $(STIMULI)
+
+tests/cases/%.vec: tools/stimulus.py
+	python3 tools/stimulus.py $*
+
+# ----------------------------------------------------------------------------
+# tests and sign-off
+# ----------------------------------------------------------------------------
+unit:
+	python3 -m pytest -q tests
+
+# Generated files are committed: rebuild them all and require no difference.
+test:
+	$(MAKE) -B generated
+	@if git rev-parse --git-dir > /dev/null 2>&1; then \
+	  git diff --exit-code --stat -- netlist spice/iguram_seq.spice tests/cases \
+	    || { echo "generated files differ from the committed ones"; exit 1; }; \
+	fi
+	$(MAKE) unit
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

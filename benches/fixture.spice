@@ -1,0 +1,60 @@
+* ----------------------------------------------------------------------------
+* fixture.spice: macro pin drivers, loads and supply for the benches
+* ----------------------------------------------------------------------------
+* The deck defines the vector source's model, stim, before including this.
+* Each input pin is driven with 100 ps edges through 100 ohm; each Q pin
+* carries 10 fF.
+
+* pin vectors
+astim  [clk_d cen_d wen_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d d11_d d12_d d13_d d14_d d15_d pd_d rst_n_d] stim
+adac   [clk_d cen_d wen_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d d11_d d12_d d13_d d14_d d15_d pd_d rst_n_d]
++      [clk_s cen_s wen_s a0_s a1_s a2_s a3_s d0_s d1_s d2_s d3_s d4_s d5_s d6_s d7_s d8_s d9_s d10_s d11_s d12_s d13_s d14_s d15_s pd_s rst_n_s] pins_dac
+.model pins_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 100p t_fall = 100p)
+
+* source impedance
+rs_clk    clk_s    clk    100
+rs_cen    cen_s    cen    100
+rs_wen    wen_s    wen    100
+rs_a0     a0_s     a0     100
+rs_a1     a1_s     a1     100
+rs_a2     a2_s     a2     100
+rs_a3     a3_s     a3     100
+rs_d0     d0_s     d0     100
+rs_d1     d1_s     d1     100
+rs_d2     d2_s     d2     100
+rs_d3     d3_s     d3     100
+rs_d4     d4_s     d4     100
+rs_d5     d5_s     d5     100
+rs_d6     d6_s     d6     100
+rs_d7     d7_s     d7     100
+rs_d8     d8_s     d8     100
+rs_d9     d9_s     d9     100
+rs_d10    d10_s    d10    100
+rs_d11    d11_s    d11    100
+rs_d12    d12_s    d12    100
+rs_d13    d13_s    d13    100
+rs_d14    d14_s    d14    100
+rs_d15    d15_s    d15    100
+rs_pd     pd_s     pd     100
+rs_rst_n  rst_n_s  rst_n  100
+
+* output loads
+cq0  q0  0 10f
+cq1  q1  0 10f
+cq2  q2  0 10f
+cq3  q3  0 10f
+cq4  q4  0 10f
+cq5  q5  0 10f
+cq6  q6  0 10f
+cq7  q7  0 10f
+cq8  q8  0 10f
+cq9  q9  0 10f
+cq10 q10 0 10f
+cq11 q11 0 10f
+cq12 q12 0 10f
+cq13 q13 0 10f
+cq14 q14 0 10f
+cq15 q15 0 10f
+
+* supply
+vdd vdd 0 {vdd}

@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# stimulus.py: pin vectors and expected reads for the macro benches
+# ----------------------------------------------------------------------------
+"""Write tests/cases/NAME.vec (an XSPICE d_source table for the macro's input
+pins) and tests/cases/NAME.reads (one line per read: edge time, strobe time,
+address, expected word) for each bench scenario.
+
+Inputs change half a period before the clock edge that samples them and hold
+for half a period after it. Power-down is requested at an edge with CEN high;
+release is PD falling, and the first edge after it comes exactly t_pd_clk
+later."""
+
+import argparse
+import pathlib
+import sys
+
+PINS = ["CLK", "CEN", "WEN", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)] + ["PD", "RST_N"]
+
+# datasheet constant: PD release to the first accepted clock edge
+T_PD_CLK_NS = 20.0
+
+
+def pattern(word, invert=False):
+    """Fixed 16-bit pattern of a word: every column sees both values."""
+    value = ((word + 1) * 40503 ^ 0xA5A5) & 0xFFFF
+    return value ^ 0xFFFF if invert else value
+
+
+class Stimulus:
+    def __init__(self, period_ns):
+        self.period = period_ns
+        self.events = []          # (time_ns, {pin: level})
+        self.reads = []           # (edge, strobe, address, expected)
+        self.memory = {}
+        self.state = {pin: 0 for pin in PINS}
+        self.state.update(CEN=1, WEN=1, PD=1, RST_N=0)
+        self.set(0.0)
+        self.time = 0.0           # time of the next input change
+        self.pending_read = None
+
+    def set(self, time, **levels):
+        self.state.update(levels)
+        self.events.append((time, dict(self.state)))
+
+    def _edge(self, edge, clock_low_ns=None):
+        high = self.period / 2 if clock_low_ns is None else clock_low_ns
+        self.set(edge, CLK=1)
+        self.set(edge + high, CLK=0)
+
+    def _close_read(self, next_edge):
+        if self.pending_read is not None:
+            edge, address, expected = self.pending_read
+            self.reads.append((edge, next_edge - 0.2, address, expected))
+            self.pending_read = None
+
+    def reset_and_wake(self, reset_ns=2.0, release_ns=4.0):
+        """RST_N pulse into power-down, then release; first edge t_pd_clk later."""
+        self.set(reset_ns, RST_N=1)
+        self.set(release_ns, PD=0)
+        self.time = release_ns + T_PD_CLK_NS - self.period / 2
+        self.release = release_ns
+
+    def cycle(self, cen=1, wen=1, address=0, data=0, pd=None):
+        edge = self.time + self.period / 2
+        self._close_read(edge)
+        levels = dict(CEN=cen, WEN=wen)
+        for bit in range(4):
+            levels[f"A{bit}"] = (address >> bit) & 1
+        for bit in range(16):
+            levels[f"D{bit}"] = (data >> bit) & 1
+        if pd is not None:
+            levels["PD"] = pd
+        self.set(self.time, **levels)
+        self._edge(edge)
+        if cen == 0 and wen == 0:
+            self.memory[address] = data
+        elif cen == 0:
+            self.pending_read = (edge, address, self.memory.get(address))
+        self.time += self.period
+        return edge
+
+    def write(self, address, data):
+        return self.cycle(cen=0, wen=0, address=address, data=data)
+
+    def read(self, address):
+        return self.cycle(cen=0, wen=1, address=address)
+
+    def idle(self, count=1):
+        for _ in range(count):
+            self.cycle()
+
+    def sleep(self, duration_ns, clock_ns=None):
+        """Power-down at an edge with CEN high, hold for duration_ns, release.
+
+        With clock_ns the clock keeps running at that period while asleep."""
+        edge = self.cycle(pd=1)
+        release = edge + duration_ns
+        if clock_ns:
+            t = edge + clock_ns
+            while t + clock_ns / 2 < release:
+                self.set(t, CLK=1)
+                self.set(t + clock_ns / 2, CLK=0)
+                t += clock_ns
+        self.set(release, PD=0)
+        self.release = release
+        self.time = release + T_PD_CLK_NS - self.period / 2
+        return release
+
+    def finish(self, tail_ns=None):
+        end = self.time + (self.period if tail_ns is None else tail_ns)
+        self._close_read(end)
+        self.set(end)
+        self.end = end
+
+    def vectors(self, header):
+        lines = [f"* {header}", "* time_ns " + " ".join(PINS)]
+        last = None
+        for time, levels in sorted(self.events, key=lambda e: e[0]):
+            row = " ".join(f"{levels[p]}s" for p in PINS)
+            if row == last:
+                continue
+            lines.append(f"{time:.4f}ns {row}")
+            last = row
+        return "\n".join(lines) + "\n"
+
+    def read_table(self, header):
+        lines = [f"# {header}", "# edge_ns strobe_ns address expected_hex"]
+        for edge, strobe, address, expected in self.reads:
+            if expected is None:
+                raise ValueError(f"read of address {address} at {edge} ns was never written")
+            lines.append(f"{edge:.4f} {strobe:.4f} {address} {expected:04x}")
+        return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# scenarios
+# ----------------------------------------------------------------------------
+
+def march():
+    """Pattern, read back, complement, read back: every word, both values."""
+    s = Stimulus(20.0)
+    s.reset_and_wake()
+    for invert in (False, True):
+        for word in range(16):
+            s.write(word, pattern(word, invert))
+        for word in range(16):
+            s.read(word)
+    s.finish()
+    return s
+
+
+def access():
+    """Reads that move every live Q both ways, far cell last."""
+    s = Stimulus(20.0)
+    s.reset_and_wake()
+    s.write(15, 0xFFFF)
+    s.write(0, 0x0000)
+    s.read(15)
+    s.read(0)
+    s.read(15)
+    s.write(15, 0x0000)
+    s.read(15)
+    s.finish()
+    return s
+
+
+def retention():
+    """Each value in turn through 50 us of power-down, then read back."""
+    s = Stimulus(20.0)
+    s.reset_and_wake()
+    for invert in (False, True):
+        for word in range(16):
+            s.write(word, pattern(word, invert))
+        s.sleep(50000.0)
+        for word in range(16):
+            s.read(word)
+    s.finish()
+    return s
+
+
+def wake():
+    """Short power-down, then the first read clocked exactly t_pd_clk after release."""
+    s = Stimulus(20.0)
+    s.reset_and_wake()
+    s.write(15, 0xFFFF)
+    s.write(0, pattern(0))
+    s.sleep(300.0)
+    s.read(15)
+    s.read(0)
+    s.finish()
+    return s
+
+
+def sleep():
+    """Every word written, then power-down with the clock running at 20 MHz."""
+    s = Stimulus(20.0)
+    s.reset_and_wake()
+    for word in range(16):
+        s.write(word, pattern(word))
+    s.sleep(3000.0, clock_ns=50.0)
+    s.finish(tail_ns=0.0)
+    return s
+
+
+def power():
+    """20 MHz alternating write and read of the fully live row."""
+    s = Stimulus(50.0)
+    s.reset_and_wake()
+    for count in range(6):
+        s.write(15, 0x5555 if count % 2 else 0xAAAA)
+        s.read(15)
+    s.finish()
+    return s
+
+
+def mismatch():
+    """Each value written to every cell of one column and read twice."""
+    s = Stimulus(20.0)
+    s.reset_and_wake()
+    for invert in (False, True):
+        for word in range(16):
+            s.write(word, pattern(word, invert))
+            s.read(word)
+            s.read(word)
+    s.finish()
+    return s
+
+
+SCENARIOS = {f.__name__: f for f in (march, access, retention, wake, sleep, power, mismatch)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("names", nargs="*", default=sorted(SCENARIOS))
+    parser.add_argument("--out", default="tests/cases")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.names:
+        if name not in SCENARIOS:
+            sys.exit(f"stimulus: no scenario {name}")
+        s = SCENARIOS[name]()
+        header = f"generated by tools/stimulus.py {name} (make stimuli); do not edit"
+        (out / f"{name}.vec").write_text(s.vectors(header))
+        (out / f"{name}.reads").write_text(s.read_table(header))
+        print(f"{name}: {len(s.reads)} reads, {s.end:.1f} ns")
+
+
+if __name__ == "__main__":
+    main()
