@@ -34,10 +34,15 @@ $(foreach c,$(LEAVES),$(eval $(call leaf_rule,$(c))))
 
 seq: spice/iguram_seq.spice
 
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQ_PORTS := CLK PD CEN RST_N BUSY SLEEP VDIS CLAMP ISO_N GRST RDY GCLK VDD VSS
+
 spice/iguram_seq.spice: rtl/iguram_seq.sv rtl/synth.tcl tools/v2spice.py
-	@mkdir -p build
-	yosys -q -c rtl/synth.tcl > build/yosys.log 2>&1 || { cat build/yosys.log; exit 1; }
-	python3 tools/v2spice.py build/rtl/iguram_seq.json -o $@
+	@mkdir -p build/rtl
+	yosys -q -c rtl/synth.tcl -l build/rtl/synth.log > /dev/null
+	python3 tools/v2spice.py build/rtl/iguram_seq.json --top iguram_seq \
+	  --cells $(KIT_CELLS) --ports "$(SEQ_PORTS)" \
+	  --source rtl/iguram_seq.sv --script rtl/synth.tcl --output $@
 
 stimuli: $(STIMULI)
 

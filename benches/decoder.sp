@@ -69,7 +69,7 @@ cwlen wlen vss 12f
 cacc  acc  vss 10f
 cbusy busy vss 10f
 
-.save v(gclk) v(wl0) v(wl15) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
+.save v(vdd) v(gclk) v(wl0) v(wl15) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 +     v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14)
 
 .control
@@ -95,7 +95,8 @@ meas tran z0b max v(wl0)  from=65n to=85n
 meas tran z15a max v(wl15) from=0n  to=25n
 meas tran z15b max v(wl15) from=45n to=105n
 compose unsel values $&u1 $&u2 $&u3 $&u4 $&u5 $&u6 $&u7 $&u8 $&u9 $&u10 $&u11 $&u12 $&u13 $&u14 $&z0a $&z0b $&z15a $&z15b
-let wl_unsel_max_pct = 100 * vecmax(unsel) / {vdd}
+meas tran vsup find v(vdd) at=1n
+let wl_unsel_max_pct = 100 * vecmax(unsel) / vsup
 
 * clock to selected wordline, worst of three edges with an address change
 meas tran tc2  when v(gclk)={vdd/2} rise=2

@@ -114,6 +114,6 @@ def test_garbled_inputs_fail(tmp_path):
     with pytest.raises(readback.BenchError):
         readback.load_reads(reads)
     waves = make_waves({}, CLOCK)
-    del waves["q7"]
+    del waves["q15"]
     with pytest.raises(readback.BenchError):
         readback.judge(READS, waves, VDD, "column15")

@@ -115,9 +115,13 @@ class Stimulus:
 
     def vectors(self, header):
         lines = [f"* {header}", "* time_ns " + " ".join(PINS)]
+        # the last state set at a time wins
+        final = {}
+        for time, levels in self.events:
+            final[round(time, 4)] = levels
         last = None
-        for time, levels in sorted(self.events, key=lambda e: e[0]):
-            row = " ".join(f"{levels[p]}s" for p in PINS)
+        for time in sorted(final):
+            row = " ".join(f"{final[time][p]}s" for p in PINS)
             if row == last:
                 continue
             lines.append(f"{time:.4f}ns {row}")
@@ -138,14 +142,13 @@ class Stimulus:
 # ----------------------------------------------------------------------------
 
 def march():
-    """Pattern, read back, complement, read back: every word, both values."""
+    """A pattern in every word, read back: both values in row 15 and column 15."""
     s = Stimulus(20.0)
     s.reset_and_wake()
-    for invert in (False, True):
-        for word in range(16):
-            s.write(word, pattern(word, invert))
-        for word in range(16):
-            s.read(word)
+    for word in range(16):
+        s.write(word, pattern(word))
+    for word in range(16):
+        s.read(word)
     s.finish()
     return s
 

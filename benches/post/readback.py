@@ -110,10 +110,11 @@ def judge(reads, waves, vdd, live, after_ns=None):
         mask = LIVE[live](address)
         word = 0
         for bit in range(16):
+            if not mask >> bit & 1:
+                continue
             v = value_at(waves, f"q{bit}", strobe)
             if 0.3 * vdd < v < 0.7 * vdd:
-                if mask >> bit & 1:
-                    errors += 1
+                errors += 1
                 continue
             word |= (v > vdd / 2) << bit
         errors += bin((word ^ expected) & mask).count("1")
@@ -128,7 +129,7 @@ def judge(reads, waves, vdd, live, after_ns=None):
                 access.append(float("inf"))
             else:
                 access.append(t - clock)
-        previous = word
+        previous = (previous & ~mask) | word
     return errors, access
 
 
