@@ -18,7 +18,7 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 .save v(vdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcol15.xcell15.q) v(xdut.xcol15.xcell15.qb)
 
 .control
-tran 100p 174n
+tran 1n 174n
 * high node of the far cell while row 15 is read back as ones (edges at 64 ns and 104 ns)
 let qhigh = v(xdut.xcol15.xcell15.q)
 meas tran qmin min qhigh from=64n to=123n

@@ -29,9 +29,9 @@ xtim  gclk cen wen a0 a1 a2 a3 grst ar0 ar1 ar2 ar3 arb0 arb1 arb2 arb3 wlen sae
 xdec  ar0 ar1 ar2 ar3 arb0 arb1 arb2 arb3 wlen
 +     wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss dec
 
-* wordline loads: 16 cells of two access gates each, 40 um of wire at 0.2 fF/um
+* wordline loads: 16 cells of two access gates each (sized as in bitcell), 40 um of wire at 0.2 fF/um
 .subckt wlload wl vss
-xacc  vss wl vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32
+xacc  vss wl vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 cwire wl  vss 8f
 .ends
 xl0   wl0  vss wlload

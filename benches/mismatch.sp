@@ -2,69 +2,80 @@
 * ----------------------------------------------------------------------------
 * mismatch.sp: column write and read under mismatch
 * ----------------------------------------------------------------------------
-* One column (15) with the real timer, decoder, clamps, isolation, header and
-* sequencer around it, so that its pulses are the macro's at each corner.
-* Every cell is written with each value and read twice.
+* The column alone, its control pins driven with the timer's pulses at ss_cold
+* (tools/stimulus.py, COLUMN_TIMING) through 100 ohm with 100 ps edges. Every
+* cell is written with each value and read twice. Each device draws its own
+* mismatch, since every cell is a separate instance.
 
-* macro pieces
+* column
 .include $ROOT/spice/column.spice
-.include $ROOT/spice/iguram_seq.spice
 
-* pins
+vdd     vdd  0  {vdd}
+xcol    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pdis d gclk wden grst sae q15 vdd vdd 0 column
+
+* next stage: the input pair of the isolation AND
+xloadn  0   q15 0   0   sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xloadp  vdd q15 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wordline load of the other 15 columns: gates and wire
+.subckt rowload wl
+xgate   0 wl 0 0 sky130_fd_pr__nfet_01v8_lvt W={30*wacc} L={lacc} nf=30 ad={15*wacc*0.29} as={16*wacc*0.29} pd={30*(wacc+0.29)} ps={32*(wacc+0.29)}
+cwire   wl 0 10f
+.ends rowload
+xrow0  wl0  rowload
+xrow1  wl1  rowload
+xrow2  wl2  rowload
+xrow3  wl3  rowload
+xrow4  wl4  rowload
+xrow5  wl5  rowload
+xrow6  wl6  rowload
+xrow7  wl7  rowload
+xrow8  wl8  rowload
+xrow9  wl9  rowload
+xrow10 wl10 rowload
+xrow11 wl11 rowload
+xrow12 wl12 rowload
+xrow13 wl13 rowload
+xrow14 wl14 rowload
+xrow15 wl15 rowload
+
+* control pins
 .model stim d_source(input_file = "$ROOT/tests/cases/mismatch.vec")
-.include $ROOT/benches/fixture.spice
+astim   [gclk_d grst_d d_d wden_d sae_d pdis_d wl0_d wl1_d wl2_d wl3_d wl4_d wl5_d wl6_d wl7_d wl8_d wl9_d wl10_d wl11_d wl12_d wl13_d wl14_d wl15_d] stim
+adac    [gclk_d grst_d d_d wden_d sae_d pdis_d wl0_d wl1_d wl2_d wl3_d wl4_d wl5_d wl6_d wl7_d wl8_d wl9_d wl10_d wl11_d wl12_d wl13_d wl14_d wl15_d]
++       [gclk_s grst_s d_s wden_s sae_s pdis_s wl0_s wl1_s wl2_s wl3_s wl4_s wl5_s wl6_s wl7_s wl8_s wl9_s wl10_s wl11_s wl12_s wl13_s wl14_s wl15_s] pins_dac
+.model pins_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 100p t_fall = 100p)
+rs_gclk  gclk_s  gclk  100
+rs_grst  grst_s  grst  100
+rs_d     d_s     d     100
+rs_wden  wden_s  wden  100
+rs_sae   sae_s   sae   100
+rs_pdis  pdis_s  pdis  100
+rs_wl0   wl0_s   wl0   100
+rs_wl1   wl1_s   wl1   100
+rs_wl2   wl2_s   wl2   100
+rs_wl3   wl3_s   wl3   100
+rs_wl4   wl4_s   wl4   100
+rs_wl5   wl5_s   wl5   100
+rs_wl6   wl6_s   wl6   100
+rs_wl7   wl7_s   wl7   100
+rs_wl8   wl8_s   wl8   100
+rs_wl9   wl9_s   wl9   100
+rs_wl10  wl10_s  wl10  100
+rs_wl11  wl11_s  wl11  100
+rs_wl12  wl12_s  wl12  100
+rs_wl13  wl13_s  wl13  100
+rs_wl14  wl14_s  wl14  100
+rs_wl15  wl15_s  wl15  100
 
-* column rig, as in iguram with one column
-vss vss 0 0
-xseq    clk pd cen rst_n busy sleep vdis clamp iso_n grst rdy gclk vdd vss iguram_seq
-xheader vdd vvdd sleep vdis vss header
-xtimer  gclk cen wen a0 a1 a2 a3 grst ar0 ar1 ar2 ar3 arb0 arb1 arb2 arb3
-+       wlen sae wden acc busyg vvdd vss timer
-xdec    ar0 ar1 ar2 ar3 arb0 arb1 arb2 arb3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vvdd vss dec
-xclamp0  wl0  clamp vss wlclamp
-xclamp1  wl1  clamp vss wlclamp
-xclamp2  wl2  clamp vss wlclamp
-xclamp3  wl3  clamp vss wlclamp
-xclamp4  wl4  clamp vss wlclamp
-xclamp5  wl5  clamp vss wlclamp
-xclamp6  wl6  clamp vss wlclamp
-xclamp7  wl7  clamp vss wlclamp
-xclamp8  wl8  clamp vss wlclamp
-xclamp9  wl9  clamp vss wlclamp
-xclamp10 wl10 clamp vss wlclamp
-xclamp11 wl11 clamp vss wlclamp
-xclamp12 wl12 clamp vss wlclamp
-xclamp13 wl13 clamp vss wlclamp
-xclamp14 wl14 clamp vss wlclamp
-xclamp15 wl15 clamp vss wlclamp
-xiso    iso_n vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss sa15 busyg acc
-+       q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 busy pdis vdd vss iso
-xcol15  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pdis d15 gclk wden grst sae sa15 vdd vvdd vss column
-
-* wordline wire estimate of a full row
-cwwl0  wl0  vss 10f
-cwwl1  wl1  vss 10f
-cwwl2  wl2  vss 10f
-cwwl3  wl3  vss 10f
-cwwl4  wl4  vss 10f
-cwwl5  wl5  vss 10f
-cwwl6  wl6  vss 10f
-cwwl7  wl7  vss 10f
-cwwl8  wl8  vss 10f
-cwwl9  wl9  vss 10f
-cwwl10 wl10 vss 10f
-cwwl11 wl11 vss 10f
-cwwl12 wl12 vss 10f
-cwwl13 wl13 vss 10f
-cwwl14 wl14 vss 10f
-cwwl15 wl15 vss 10f
-
-.save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(gclk) v(q15)
 
 .control
-tran 100p 1954n
+tran 1n 1174n
+let clk = v(gclk)
+let q15 = v(q15)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata waves.txt clk q15
 .endc
 .end

@@ -1,11 +1,13 @@
-* data kept through 50 us of power-down, critical netlist
+* data kept through 50 us of power-down, critical column
 * ----------------------------------------------------------------------------
-* retention.sp: data kept through 50 us of power-down, critical netlist
+* retention.sp: data kept through 50 us of power-down, critical column
 * ----------------------------------------------------------------------------
-* Each value in turn through 50 us asleep; only the pins are saved.
+* Every cell of the critical column holds each value in turn through 50 us
+* asleep and is read back. The periphery is the macro's around that column
+* alone; only the pins are saved, and steps of up to 20 ns are allowed.
 * macro
 .include $ROOT/spice/column.spice
-.include $ROOT/spice/iguram_crit.spice
+.include $ROOT/spice/iguram_col.spice
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
@@ -13,12 +15,12 @@
 .include $ROOT/benches/fixture.spice
 
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_crit
++    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_col
 
 .save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
-tran 5n 101354n
+tran 20n 101354n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -28,15 +28,18 @@ def pattern(word, invert=False):
 
 
 class Stimulus:
+    pins = PINS
+
     def __init__(self, period_ns):
         self.period = period_ns
         self.events = []          # (time_ns, {pin: level})
         self.reads = []           # (edge, strobe, address, expected)
         self.memory = {}
-        self.state = {pin: 0 for pin in PINS}
+        self.state = {pin: 0 for pin in self.pins}
         self.state.update(CEN=1, WEN=1, PD=1, RST_N=0)
         self.set(0.0)
         self.time = 0.0           # time of the next input change
+        self.first_edge = None
         self.pending_read = None
 
     def set(self, time, **levels):
@@ -58,11 +61,18 @@ class Stimulus:
         """RST_N pulse into power-down, then release; first edge t_pd_clk later."""
         self.set(reset_ns, RST_N=1)
         self.set(release_ns, PD=0)
-        self.time = release_ns + T_PD_CLK_NS - self.period / 2
-        self.release = release_ns
+        self._after_release(release_ns)
+
+    def _after_release(self, release):
+        """Inputs of the first edge change at release at the earliest."""
+        self.release = release
+        self.time = max(release + T_PD_CLK_NS - self.period / 2, release)
+        self.first_edge = release + T_PD_CLK_NS
 
     def cycle(self, cen=1, wen=1, address=0, data=0, pd=None):
         edge = self.time + self.period / 2
+        if self.first_edge is not None:
+            edge, self.first_edge = self.first_edge, None
         self._close_read(edge)
         levels = dict(CEN=cen, WEN=wen)
         for bit in range(4):
@@ -77,7 +87,7 @@ class Stimulus:
             self.memory[address] = data
         elif cen == 0:
             self.pending_read = (edge, address, self.memory.get(address))
-        self.time += self.period
+        self.time = edge + self.period / 2
         return edge
 
     def write(self, address, data):
@@ -103,8 +113,7 @@ class Stimulus:
                 self.set(t + clock_ns / 2, CLK=0)
                 t += clock_ns
         self.set(release, PD=0)
-        self.release = release
-        self.time = release + T_PD_CLK_NS - self.period / 2
+        self._after_release(release)
         return release
 
     def finish(self, tail_ns=None):
@@ -114,14 +123,14 @@ class Stimulus:
         self.end = end
 
     def vectors(self, header):
-        lines = [f"* {header}", "* time_ns " + " ".join(PINS)]
+        lines = [f"* {header}", "* time_ns " + " ".join(self.pins)]
         # the last state set at a time wins
         final = {}
         for time, levels in self.events:
             final[round(time, 4)] = levels
         last = None
         for time in sorted(final):
-            row = " ".join(f"{final[time][p]}s" for p in PINS)
+            row = " ".join(f"{final[time][p]}s" for p in self.pins)
             if row == last:
                 continue
             lines.append(f"{time:.4f}ns {row}")
@@ -217,15 +226,74 @@ def power():
     return s
 
 
+# ----------------------------------------------------------------------------
+# column alone: the timer's pulses as vectors
+# ----------------------------------------------------------------------------
+COLUMN_PINS = ["GCLK", "GRST", "D", "WDEN", "SAE", "PDIS"] + [f"WL{i}" for i in range(16)]
+
+# Pulse times after the clock edge, in ns, as the timer gives them at ss_cold
+# (decoder bench): the slowest corner's pulses are the longest, so reads are
+# disturbed longest and writes have the widest window.
+COLUMN_TIMING = {
+    "pdis_off": 0.45,     # ACC through the isolation NAND
+    "wl_on": 1.55,        # WLEN after the address replica, plus the WL driver
+    "wl_off_read": 3.05,
+    "wl_off_write": 3.55,
+    "sae_on": 2.95,
+    "pdis_on": 4.30,      # ACC falls, predischarge back on
+}
+
+
+class ColumnStimulus(Stimulus):
+    """One column's control pins, driven as the timer and decoder would."""
+
+    pins = COLUMN_PINS
+
+    def __init__(self, period_ns, timing=COLUMN_TIMING):
+        self.period = period_ns
+        self.timing = timing
+        self.events = []
+        self.reads = []
+        self.memory = {}
+        self.state = {pin: 0 for pin in self.pins}
+        self.state.update(GRST=1, PDIS=1)
+        self.set(0.0)
+        self.set(2.0, GRST=0)
+        self.time = 10.0
+        self.pending_read = None
+
+    def access(self, row, write=None):
+        t = self.timing
+        edge = self.time + self.period / 2
+        self._close_read(edge)
+        if write is not None:
+            self.set(self.time, D=write)
+        self.set(edge, GCLK=1)
+        self.set(edge + self.period / 2, GCLK=0)
+        self.set(edge + t["pdis_off"], PDIS=0)
+        self.set(edge + t["wl_on"], **{f"WL{row}": 1}, WDEN=int(write is not None))
+        if write is None:
+            self.set(edge + t["sae_on"], SAE=1)
+            self.set(edge + t["wl_off_read"], **{f"WL{row}": 0})
+            self.pending_read = (edge, row, self.memory.get(row))
+        else:
+            self.set(edge + t["wl_off_write"], **{f"WL{row}": 0}, WDEN=0)
+            self.memory[row] = write << 15
+        self.set(edge + t["pdis_on"], PDIS=1, SAE=0)
+        self.time += self.period
+        return edge
+
+
+
 def mismatch():
     """Each value written to every cell of one column and read twice."""
-    s = Stimulus(20.0)
-    s.reset_and_wake()
-    for invert in (False, True):
-        for word in range(16):
-            s.write(word, pattern(word, invert))
-            s.read(word)
-            s.read(word)
+    s = ColumnStimulus(12.0)
+    for value in (1, 0):
+        for row in range(16):
+            bit = value ^ (row & 1)
+            s.access(row, write=bit)
+            s.access(row)
+            s.access(row)
     s.finish()
     return s
 

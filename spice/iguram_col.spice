@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* iguram_col.spice: macro periphery around the critical column alone
+* ----------------------------------------------------------------------------
+* Same ports, sequencer, header, timer, decoder, clamps and isolation as
+* iguram, with only column 15; D0 to D14 drive nothing and Q0 to Q14 stay
+* low. Retention runs on it: the cells keep their data on the always-on
+* supply, and every cell of the critical column is live. The gated domain
+* carries one column's periphery instead of 16, so VVDD ramps faster here
+* than in the macro.
+
+.subckt iguram_col CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD RST_N RDY VDD VSS
+
+* sequencer and clock gate
+xseq    CLK PD CEN RST_N BUSY SLEEP VDIS CLAMP ISO_N GRST RDY GCLK VDD VSS iguram_seq
+
+* power switch
+xheader VDD VVDD SLEEP VDIS VSS header
+
+* timer and decoder
+xtimer  GCLK CEN WEN A0 A1 A2 A3 GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
++       WLEN SAE WDEN ACC BUSYG VVDD VSS timer
+xdec    AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVDD VSS dec
+
+* wordline clamps
+xclamp0  WL0  CLAMP VSS wlclamp
+xclamp1  WL1  CLAMP VSS wlclamp
+xclamp2  WL2  CLAMP VSS wlclamp
+xclamp3  WL3  CLAMP VSS wlclamp
+xclamp4  WL4  CLAMP VSS wlclamp
+xclamp5  WL5  CLAMP VSS wlclamp
+xclamp6  WL6  CLAMP VSS wlclamp
+xclamp7  WL7  CLAMP VSS wlclamp
+xclamp8  WL8  CLAMP VSS wlclamp
+xclamp9  WL9  CLAMP VSS wlclamp
+xclamp10 WL10 CLAMP VSS wlclamp
+xclamp11 WL11 CLAMP VSS wlclamp
+xclamp12 WL12 CLAMP VSS wlclamp
+xclamp13 WL13 CLAMP VSS wlclamp
+xclamp14 WL14 CLAMP VSS wlclamp
+xclamp15 WL15 CLAMP VSS wlclamp
+
+* isolation
+xiso    ISO_N VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS SA15 BUSYG ACC
++       Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BUSY PDIS VDD VSS iso
+
+* the critical column only
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15 GCLK WDEN GRST SAE SA15 VDD VVDD VSS column
+
+* wordline wire estimate, 16 cells of about 3 um
+cwwl0  WL0  VSS 10f
+cwwl1  WL1  VSS 10f
+cwwl2  WL2  VSS 10f
+cwwl3  WL3  VSS 10f
+cwwl4  WL4  VSS 10f
+cwwl5  WL5  VSS 10f
+cwwl6  WL6  VSS 10f
+cwwl7  WL7  VSS 10f
+cwwl8  WL8  VSS 10f
+cwwl9  WL9  VSS 10f
+cwwl10 WL10 VSS 10f
+cwwl11 WL11 VSS 10f
+cwwl12 WL12 VSS 10f
+cwwl13 WL13 VSS 10f
+cwwl14 WL14 VSS 10f
+cwwl15 WL15 VSS 10f
+.ends iguram_col
