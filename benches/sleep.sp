@@ -12,6 +12,12 @@
 .model stim d_source(input_file = "$ROOT/tests/cases/sleep.vec")
 .include $ROOT/benches/fixture.spice
 
+* Time points every 20 ps in the averaging window: with coarser steps the
+* clock's charge pulses at the pin gate integrate to a current of the wrong
+* sign, a few nanoamperes. The source drives only its own resistor.
+vtick   tick 0 pwl(0 0 20p 1 40p 0 r=0 td=3200n)
+rtick   tick 0 1meg
+
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram
 
@@ -19,8 +25,8 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .control
 tran 1n 3354n
-* mean supply current over the last 1 us (20 clock periods) of power-down
-meas tran i_mean avg i(vdd) from=2300n to=3300n
+* mean supply current over two clock periods late in power-down
+meas tran i_mean avg i(vdd) from=3200n to=3300n
 let i_sleep_ua = -i_mean * 1e6
 print i_sleep_ua
 set wr_singlescale

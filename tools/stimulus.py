@@ -231,16 +231,17 @@ def power():
 # ----------------------------------------------------------------------------
 COLUMN_PINS = ["GCLK", "GRST", "D", "WDEN", "SAE", "PDIS"] + [f"WL{i}" for i in range(16)]
 
-# Pulse times after the clock edge, in ns, as the timer gives them at ss_cold
-# (decoder bench): the slowest corner's pulses are the longest, so reads are
-# disturbed longest and writes have the widest window.
+# Pulse times after the clock edge, in ns, as the timer and decoder give them
+# at ss_cold (decoder and column development benches). The slowest corner's
+# pulses are the longest, so reads disturb the cells longest; writes get the
+# widest window, which is why the write margin is also checked on the macro.
 COLUMN_TIMING = {
-    "pdis_off": 0.45,     # ACC through the isolation NAND
-    "wl_on": 1.55,        # WLEN after the address replica, plus the WL driver
-    "wl_off_read": 3.05,
-    "wl_off_write": 3.55,
-    "sae_on": 2.95,
-    "pdis_on": 4.30,      # ACC falls, predischarge back on
+    "pdis_off": 0.50,     # ACC, then the isolation NAND
+    "wl_on": 1.45,        # WLEN after the address replica, then the WL driver
+    "wl_off_read": 3.32,  # read WLEN width 1.87
+    "wl_off_write": 3.69, # write WLEN width 2.24
+    "sae_on": 2.32,       # 0.87 after the wordline
+    "pdis_on": 4.20,      # ACC width 3.80, then the isolation NAND
 }
 
 

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 900 330 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 900 270 0 1 {name=l10 sig_type=std_logic lab=VVDD}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l11 sig_type=std_logic lab=saeb}
 C {devices/lab_pin.sym} 900 300 0 1 {name=l12 sig_type=std_logic lab=VVDD}
-T {tail} 840 345 0 0 0.16 0.16 {}
+T {tail: decision in 0.6 ns at ss_cold; wider raises the offset} 840 345 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 300 0 0 {name=Minl L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1240 330 0 1 {name=l13 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1240 270 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1200 300 0 0 {name=l15 sig_type=std_logic lab=BL}
 C {devices/lab_pin.sym} 1240 300 0 1 {name=l16 sig_type=std_logic lab=VVDD}
-T {input pair: offset against bitline load} 1180 345 0 0 0.16 0.16 {}
+T {input pair: offset sigma 13 mV, 7 fF on each bitline} 1180 345 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 300 0 0 {name=Minr L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1580 330 0 1 {name=l17 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1580 270 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=l19 sig_type=std_logic lab=BLB}
 C {devices/lab_pin.sym} 1580 300 0 1 {name=l20 sig_type=std_logic lab=VVDD}
-T {input pair: offset against bitline load} 1520 345 0 0 0.16 0.16 {}
+T {input pair: offset sigma 13 mV, 7 fF on each bitline} 1520 345 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 300 0 0 {name=Mxpl L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

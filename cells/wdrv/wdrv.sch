@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 560 990 0 1 {name=l80 sig_type=std_logic lab=BL}
 C {devices/lab_pin.sym} 560 930 0 1 {name=l81 sig_type=std_logic lab=VVDD}
 C {devices/lab_pin.sym} 520 960 0 0 {name=l82 sig_type=std_logic lab=put}
 C {devices/lab_pin.sym} 560 960 0 1 {name=l83 sig_type=std_logic lab=VVDD}
-T {lifts 25 fF of BL in about 0.2 ns at ss_cold} 500 1005 0 0 0.16 0.16 {}
+T {BL to 90% in 0.35 ns at ss_cold} 500 1005 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 960 0 0 {name=Mpdt L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 1240 990 0 1 {name=l88 sig_type=std_logic lab=BLB}
 C {devices/lab_pin.sym} 1240 930 0 1 {name=l89 sig_type=std_logic lab=VVDD}
 C {devices/lab_pin.sym} 1200 960 0 0 {name=l90 sig_type=std_logic lab=puc}
 C {devices/lab_pin.sym} 1240 960 0 1 {name=l91 sig_type=std_logic lab=VVDD}
-T {lifts 25 fF of BLB in about 0.2 ns at ss_cold} 1180 1005 0 0 0.16 0.16 {}
+T {BLB to 90% in 0.35 ns at ss_cold} 1180 1005 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 960 0 0 {name=Mpdc L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
