@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# ci_time.py: simulation time of each sign-off run
+# ----------------------------------------------------------------------------
+"""Tabulate each bench's simulation time at each corner from a sign-off run's
+folders (build/signoff/NAME/spec/BENCH/RUN/). A run's time is from its deck
+(run.sp, written just before ngspice starts) to the last write of its log;
+ngspice runs on one thread, so this is its core time."""
+
+import argparse
+import collections
+import os
+import pathlib
+import sys
+
+
+def run_times(spec):
+    """{bench: {run: seconds}} for every run folder that holds a deck and a log."""
+    times = collections.defaultdict(dict)
+    for deck in sorted(pathlib.Path(spec).glob("*/*/run.sp")):
+        log = deck.with_name("run.log")
+        if not log.exists():
+            raise SystemExit(f"ci_time: {deck.parent} has no run.log")
+        seconds = os.stat(log).st_mtime - os.stat(deck).st_mtime
+        if seconds < 0:
+            raise SystemExit(f"ci_time: {deck.parent}: log older than deck")
+        times[deck.parent.parent.name][deck.parent.name] = seconds
+    if not times:
+        raise SystemExit(f"ci_time: no runs under {spec}")
+    return times
+
+
+def table(times, title):
+    lines = [f"# {title}", "",
+             "Core time of each sign-off simulation, from the run folders of the sign-off run named below. "
+             "Runs of a bench with mismatch samples are summed into one line per corner.", "",
+             "| Bench | Runs | Core minutes | Longest run (min) |", "|---|---|---|---|"]
+    total = 0.0
+    for bench in sorted(times):
+        values = list(times[bench].values())
+        total += sum(values)
+        lines.append(f"| {bench} | {len(values)} | {sum(values) / 60:.1f} | {max(values) / 60:.1f} |")
+    lines += ["", f"Total: {total / 60:.1f} core-minutes of simulation.", ""]
+    lines += ["| Bench | Run | Seconds |", "|---|---|---|"]
+    for bench in sorted(times):
+        for run, seconds in sorted(times[bench].items()):
+            lines.append(f"| {bench} | {run} | {seconds:.0f} |")
+    return "\n".join(lines) + "\n", total
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", help="e.g. build/signoff/iguram/spec")
+    parser.add_argument("--title", default="CI simulation time")
+    args = parser.parse_args(argv)
+    text, total = table(run_times(args.spec), args.title)
+    sys.stdout.write(text)
+
+
+if __name__ == "__main__":
+    main()

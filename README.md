@@ -9,26 +9,27 @@ power-down and back on at wake-up. Supply 1.62 to 1.98 V, 0 to 70 C.
 ## 1. Block diagram
 
 ```
- VDD (always-on) ──┬──────────────┬─────────────────────────────┬───────────────┐
-                   │              │                             │               │
-              ┌────┴────┐   ┌─────┴──────┐  VVDD (gated)  ┌─────┴──────┐  ┌─────┴──────┐
-  PD, RST_N ─►│   seq   │──►│   header   │───────┬────────┤   timer    │  │ array 16x16│
-  CLK ───────►│ pin gate│   │ pMOS switch│       │        │ input regs,│  │  4T cells  │
-  RDY ◄───────│ dlclkp  │   │ discharge, │       │        │ WLEN, SAE, │  └──┬──────┬──┘
-              └─┬──┬──┬─┘   │ decoupling │       │   ┌───►│ WDEN, ACC  │   WL│    BL│BLB
- CLAMP, ISO_N,  │  │  └ GCLK └────────────┘       │   │    └──┬──────┬──┘     │      │
- GRST           │  │  ──────────────────────────────┼───┘       │      │        │      │
-  ┌─────────────┴┐ │  ┌────────────┐                │   ┌───────┴────┐ ┌┴───────┴──────┴──┐
-  │ wlclamp x16  │ │  │ pdis x16   │◄── PDIS ─┐     └───┤ dec: 2:4   │ │ column x16:      │
-  │ WL to VSS    │ │  │ BL, BLB to │          │         │ predecode, │ │ wdrv, sa         │
-  └──────────────┘ │  │ VSS        │          │         │ NAND3, WL  │ └────────┬─────────┘
-                   │  └────────────┘   ┌──────┴───────┐ │ drivers    │          │ SA out
-                   └──────────────────►│ iso (aon):   │◄┴────────────┘──────────┘
-  A[3:0], CEN, WEN, D[15:0] ─► timer, wdrv              │ Q = SA & ISO_N, PDIS = !(ACC & ISO_N) ├──► Q[15:0]
-                                       └──────────────┘
+                 always-on (VDD)                         gated (VVDD)
+  PD, RST_N ──►┌───────────┐ SLEEP, VDIS  ┌──────────┐    ┌──────────────────────┐
+  CLK ────────►│ seq       │─────────────►│ header   │───►│ timer: input regs,   │◄── A, CEN, WEN
+  RDY ◄────────│ pin gate, │ GCLK ────────┼──────────┼───►│ WLEN SAE WDEN ACC    │
+               │ dlclkp,   │ GRST ────────┼──────────┼───►└──┬─────────┬────────┘
+               │ delay line│              └──────────┘       │ address │ pulses
+               └─┬───────┬─┘                                 ▼         ▼
+          CLAMP  │       │ ISO_N          ┌──────────────┐  ┌─────────────────────┐
+       ┌─────────▼──┐ ┌──▼──────────┐     │ dec: 2:4     │  │ column x16:         │◄── D[15:0]
+       │ wlclamp x16│ │ iso: Q AND, │     │ predecode,   │  │ wdrv, sa            │
+       └─────┬──────┘ │ PDIS NAND   │     │ NAND3, WL drv│  └──────────┬──────────┘
+             │        └──┬───────┬──┘     └──────┬───────┘             │ BL, BLB
+             │   Q[15:0]◄┘       │ PDIS          │ WL[15:0]            │
+             ▼                   ▼               ▼                     ▼
+       ┌─────────────────────────────────────────────────────────────────────┐
+       │ array 16 x 16 loadless 4T cells and pdis x16 (BL, BLB to VSS)  (VDD) │
+       └─────────────────────────────────────────────────────────────────────┘
 ```
 
-The always-on rail (VDD) carries the cells, the predischarge devices, the wordline clamps, the isolation gates
+The isolation gates take each column's sense-amplifier output and the timer's ACC and BUSY. The always-on
+rail (VDD) carries the cells, the predischarge devices, the wordline clamps, the isolation gates
 and the sequencer; the timer, decoder, write drivers and sense amplifiers sit on VVDD.
 
 ## 2. Results

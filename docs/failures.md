@@ -64,3 +64,42 @@ in the averaging window. Run: the sequencer's development bench at ff_hot.
 
 **2.7 VDIS wired straight to SLEEP made two ports of one net,** which the SPICE converter rejects. Fix: an
 explicit buffer.
+
+## 3. Access periphery
+
+**3.1 The CEN register never captured.** The set-type register's internal slave node `s` was the same net as
+its port `S`, because SPICE names are case-insensitive, so WLEN never rose. Fix: the internal nets are named
+`mst`, `mstb` and `slv`. Run: a timer and decoder development bench at tt.
+
+**3.2 The sense amplifier had a systematic offset above +60 mV.** A NOR output latch loaded the two regenerating
+nodes unequally: the latch gate whose output swings adds Miller charge to one side only. Fix: equal inverters on
+both outputs, driving a NAND set-reset latch. Run: the offset search (bisection on the input split) at tt, which
+stopped at its limit.
+
+**3.3 The sense amplifier's offset sigma was 19.2 mV at ss_cold and 24.5 mV at ff_hot** with an input pair of W 1
+L 0.3 um, against a split of about 100 mV at SAE. Fix: W 1.5 L 0.5 um, giving 12.1 and 13.4 mV (20 fixed-seed
+samples each). A weaker tail (W 0.84 L 0.5) gave 11.6 mV but 1.52 ns from SAE to OUT at ss_cold, so the tail stays
+at W 1.0 L 0.15. Run: the offset search with 20 samples at ss_cold and ff_hot.
+
+**3.4 The first delay chains were too long** (14 stages each for the split and the write): 5.8 ns from GCLK to
+OUT at ss_cold, against the 6 ns access limit with the clock gate and Q still to come. Fix: 4 and 8 stages. Run:
+a column development bench at ss_cold.
+
+**3.5 ACC fell before the sense amplifier's output had settled at ss_cold** with a recovery chain of 2 stages
+(3.6 ns against 3.85 ns), so the predischarge would have returned under a latching amplifier. Fix: 4 stages. Run:
+a column development bench at ss_cold.
+
+## 4. Benches
+
+**4.1 The first stimulus files held two rows at one time**, where a clock edge's end and the next cycle's input
+change met, and XSPICE's d_source refused the whole table and returned its initial state, so the first march
+simulated 1.3 us of an idle macro. Fix: the generator keeps the last state set at each time. Run: `march` at tt.
+
+**4.2 A 50 ns cycle put the first input change before time zero** (release plus t_pd_clk minus half a period), and
+the power bench's clock never ran. Fix: the first inputs after a release change at the release at the earliest.
+Run: `power` at tt.
+
+**4.3 The power-down current came out at -9 nA** (current into the supply) at tt with the clock running at
+20 MHz, with the trapezoidal and with the Gear method alike. Cause: steps of about a nanosecond across the
+clock's charge pulses at the pin gate. Fix: the average is taken over two clock periods with time points every
+20 ps. Run: `sleep` at tt.
