@@ -205,13 +205,16 @@ def wake():
 
 
 def sleep():
-    """Every word written, then power-down with the clock running at 20 MHz."""
+    """Held in power-down from reset with the clock running at 20 MHz."""
     s = Stimulus(20.0)
-    s.reset_and_wake()
-    for word in range(16):
-        s.write(word, pattern(word))
-    s.sleep(3000.0, clock_ns=50.0)
-    s.finish(tail_ns=0.0)
+    s.set(2.0, RST_N=1)
+    t = 4.0
+    while t < 860.0:
+        s.set(t, CLK=1)
+        s.set(t + 25.0, CLK=0)
+        t += 50.0
+    s.end = 860.0
+    s.set(860.0)
     return s
 
 

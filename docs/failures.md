@@ -103,3 +103,8 @@ Run: `power` at tt.
 20 MHz, with the trapezoidal and with the Gear method alike. Cause: steps of about a nanosecond across the
 clock's charge pulses at the pin gate. Fix: the average is taken over two clock periods with time points every
 20 ps. Run: `sleep` at tt.
+
+**4.4 An operating point with every cell held by .ic did not converge in minutes** (dynamic gmin stepping on the
+full array at ff_hot). Fix: the power-down bench starts its transient from the held values (uic); the sequencer
+is reset by RST_N and the gated domain starts discharged, so every latch is still in a known state. Run: `sleep`
+at ff_hot.
