@@ -40,7 +40,7 @@ from xschem with estimated wire loads (the column is not drawn yet). Only SIGNOF
 
 The rows below were run by `signoff run signoff/iguram.toml` on commit 645135c on this project's build machine
 (8 cores), except the power-down current: that version of its bench was stopped before it finished, and the
-bench that replaced it is judged by the CI run of the present commit. All are on
+figure comes from one `signoff sim` run of the bench that replaced it. All are on
 the schematic (xschem leaves, estimated wire loads); the column is not drawn yet, so the rows that name the
 extracted column are held to the schematic meanwhile.
 
@@ -48,7 +48,7 @@ extracted column are held to the schematic meanwhile.
 |---|---|---|---|---|
 | t_access, read access time | at most 6 ns at ss_cold, 0 and 70 C | 4.23 ns | ss_cold 0 C | met on the schematic |
 | retention, 50 us power-down, each value | 0 bits | 0 bits | every corner, 0 and 70 C | met on the schematic |
-| i_sleep, power-down current | at most 1.5 uA at ff_hot | not in that run | ff_hot | bench rebuilt after that run; judged by CI |
+| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0039 uA | ff_hot | met on the schematic (`signoff sim signoff/iguram.toml sleep --corner ff_hot` on the present bench) |
 | t_wake, release to first correct read | at most 40 ns | 24.25 ns | ss_cold | met on the schematic |
 | mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits | | met on the schematic (column alone) |
 | p_active, 20 MHz alternating write and read | at most 100 uW at tt | 96.4 uW | tt | met on the schematic |

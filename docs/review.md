@@ -13,7 +13,7 @@ the named bench and corner while designing.
 | R3 power-down taken at an edge that starts an access | PD with a write on one edge half-writes a word | the sequencer takes PD only with CEN high; the timer starts nothing at an edge with CEN high | no circuit run of PD with a write on one edge yet | open, pending |
 | R4 gated domain wakes undefined | random WLEN or WDEN at wake writes a word | GRST from the always-on side clears every gated register and latch until VVDD settles; `wake` reads after release | `wake`: no wrong bit, t_wake 22.0 to 24.3 ns at the five corners (run of commit 645135c); the `.ic` run with the gated latches forced to their bad states is not built | open, pending |
 | R5 RDY enters the clock gate asynchronously | runt GCLK half-captures an address | latch clock gate sky130_fd_sc_hd__dlclkp_1; power-down committed at the falling CLK edge so the last GCLK pulse keeps its width | sequencer development bench: last GCLK pulse 24.9 ns at tt, ss_cold and ff_hot; the wake run with RDY stepped across CLK phases is not built | open, pending |
-| R6 sequencer clocked in power-down | CLK at 20 MHz toggles always-on flops, 0.4 uA each | CLK pin gate closed by the power-down state; `sleep` runs with CLK at 20 MHz throughout on the full array | see the README's results table (i_sleep, i_sleep_tt) | answered by `sleep` |
+| R6 sequencer clocked in power-down | CLK at 20 MHz toggles always-on flops, 0.4 uA each | CLK pin gate closed by the power-down state; `sleep` runs with CLK at 20 MHz throughout on the full array | 3.9 nA at ff_hot with CLK at 20 MHz throughout (`signoff sim signoff/iguram.toml sleep --corner ff_hot`); tt in CI | answered by `sleep` |
 | R7 no defined first clock edge | 20 MHz clock adds up to 50 ns | datasheet constant t_pd_clk = 20 ns; `wake` clocks the first read exactly t_pd_clk after PD falls | t_wake at most 24.3 ns (ss_cold) with the first read at t_pd_clk (run of commit 645135c) | answered by `wake` |
 | R8 WLEN before the decoded address | old row's WL pulses 0.25 ns | WLEN after a replica of the address path; `decoder` toggles A between 0000 and 1111 | highest unselected wordline 0.045% of the supply (ff_hot), at most 10% allowed (run of commit 645135c) | answered by `decoder` |
 | R9 CI time | retention and mismatch on the whole macro | retention runs on the critical column with the macro's periphery, mismatch on the column alone, march and access on iguram_crit | 100.7 core-minutes without the power-down bench in the run of commit 645135c (`docs/ci-time.md`) | answered |
