@@ -5,7 +5,7 @@
 SHELL   := /bin/bash
 LEAVES  := bitcell pdis wlclamp wdrv sa dec timer header iso
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SCENARIOS := march access retention wake sleep power mismatch
+SCENARIOS := march access retention shortpd wake sleep power mismatch holdread
 
 NETLISTS := $(foreach c,$(LEAVES),netlist/$(c).spice)
 STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec)

@@ -68,14 +68,17 @@ rs_wl13  wl13_s  wl13  100
 rs_wl14  wl14_s  wl14  100
 rs_wl15  wl15_s  wl15  100
 
-.save v(gclk) v(q15)
+.save v(gclk) v(q15) v(sae) v(xcol.bl) v(xcol.blb)
 
 .control
 tran 1n 1174n
 let clk = v(gclk)
 let q15 = v(q15)
+let bl = v(xcol.bl)
+let blb = v(xcol.blb)
+let sae = v(sae)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt clk q15
+wrdata waves.txt clk q15 sae bl blb
 .endc
 .end

@@ -117,3 +117,17 @@ def test_garbled_inputs_fail(tmp_path):
     del waves["q15"]
     with pytest.raises(readback.BenchError):
         readback.judge(READS, waves, VDD, "column15")
+
+
+def test_split_is_signed_by_the_expected_bit():
+    time = np.arange(0, 60e-9, STEP)
+    waves = {"time": time, "sae": square(time, [15e-9, 20e-9, 35e-9, 40e-9])}
+    # BL rises 120 mV in the first read, BLB 80 mV in the second
+    waves["bl"] = np.where((time > 12e-9) & (time < 20e-9), 0.12, 0.0)
+    waves["blb"] = np.where((time > 32e-9) & (time < 40e-9), 0.08, 0.0)
+    assert readback.split_min(READS, waves, VDD) == pytest.approx(0.08)
+    wrong = [(e, s, a, x ^ 0x8000) for e, s, a, x in READS]
+    assert readback.split_min(wrong, waves, VDD) == pytest.approx(-0.12)
+    del waves["sae"]
+    with pytest.raises(readback.BenchError):
+        readback.split_min(READS, waves, VDD)

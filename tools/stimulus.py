@@ -100,10 +100,13 @@ class Stimulus:
         for _ in range(count):
             self.cycle()
 
-    def sleep(self, duration_ns, clock_ns=None):
+    def sleep(self, duration_ns, clock_ns=None, ignored_edge_ns=None):
         """Power-down at an edge with CEN high, hold for duration_ns, release.
 
-        With clock_ns the clock keeps running at that period while asleep."""
+        With clock_ns the clock keeps running at that period while asleep.
+        With ignored_edge_ns a 2 ns clock pulse comes that long after release,
+        while RDY rises, with CEN high and a write of the complement of word 2
+        on the other pins: it must start nothing."""
         edge = self.cycle(pd=1)
         release = edge + duration_ns
         if clock_ns:
@@ -114,6 +117,15 @@ class Stimulus:
                 t += clock_ns
         self.set(release, PD=0)
         self._after_release(release)
+        if ignored_edge_ns is not None:
+            levels = dict(CEN=1, WEN=0, A0=0, A1=1, A2=0, A3=0)
+            for bit in range(16):
+                levels[f"D{bit}"] = (pattern(2, invert=True) >> bit) & 1
+            self.set(release, **levels)
+            self.set(release + ignored_edge_ns, CLK=1)
+            self.set(release + ignored_edge_ns + 2.0, CLK=0)
+            # the next inputs change 3 ns before the first accepted edge
+            self.time = release + T_PD_CLK_NS - 3.0
         return release
 
     def finish(self, tail_ns=None):
@@ -179,7 +191,7 @@ def access():
 
 def retention():
     """Each value in turn through 50 us of power-down, then read back."""
-    s = Stimulus(20.0)
+    s = Stimulus(15.0)
     s.reset_and_wake()
     for invert in (False, True):
         for word in range(16):
@@ -191,15 +203,44 @@ def retention():
     return s
 
 
+def shortpd():
+    """Power-downs released 0 to 20 ns after entry, then every word read back.
+
+    Entry is the falling clock edge after the edge that takes PD."""
+    s = Stimulus(20.0)
+    s.reset_and_wake()
+    for word in range(16):
+        s.write(word, pattern(word))
+    for after_entry in range(0, 22, 2):
+        s.sleep(s.period / 2 + after_entry)
+    for word in range(16):
+        s.read(word)
+    s.finish()
+    return s
+
+
 def wake():
-    """Short power-down, then the first read clocked exactly t_pd_clk after release."""
+    """First reads clocked exactly t_pd_clk after release, over several wakes.
+
+    A write with PD high on the same edge must complete and keep the macro
+    awake. Later wakes carry one ignored clock pulse of 2 ns, stepped from 3 to
+    12 ns after release so that RDY (5 to 11 ns after release over the corners)
+    rises at each phase of it; word 2, the target of the ignored write, is read
+    last."""
     s = Stimulus(20.0)
     s.reset_and_wake()
     s.write(15, 0xFFFF)
     s.write(0, pattern(0))
-    s.sleep(300.0)
+    s.write(2, pattern(2))
+    s.cycle(cen=0, wen=0, address=1, data=pattern(1), pd=1)
+    s.sleep(150.0)
     s.read(15)
+    s.read(1)
     s.read(0)
+    for round_, offset in enumerate((3.0, 6.0, 9.0, 12.0)):
+        s.sleep(150.0, ignored_edge_ns=offset)
+        s.read(0 if round_ % 2 else 15)
+    s.read(2)
     s.finish()
     return s
 
@@ -289,6 +330,21 @@ class ColumnStimulus(Stimulus):
 
 
 
+def holdread():
+    """Each value written to every cell, a one-second rest, then read once.
+
+    The rest lets every low node settle at its hold level before the read."""
+    s = ColumnStimulus(12.0)
+    for value in (1, 0):
+        for row in range(16):
+            s.access(row, write=value ^ (row & 1))
+        s.time += 1e9
+        for row in range(16):
+            s.access(row)
+    s.finish()
+    return s
+
+
 def mismatch():
     """Each value written to every cell of one column and read twice."""
     s = ColumnStimulus(12.0)
@@ -302,7 +358,7 @@ def mismatch():
     return s
 
 
-SCENARIOS = {f.__name__: f for f in (march, access, retention, wake, sleep, power, mismatch)}
+SCENARIOS = {f.__name__: f for f in (march, access, retention, shortpd, wake, sleep, power, mismatch, holdread)}
 
 
 def main(argv=None):

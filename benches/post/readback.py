@@ -177,6 +177,18 @@ def first_crossing(waves, name, level, start, stop, rising):
     return None
 
 
+def split_min(reads, waves, vdd):
+    """Least bitline split, signed by the expected bit 15, at SAE rising in each read."""
+    splits = []
+    for edge, strobe, address, expected in reads:
+        fire = first_crossing(waves, "sae", vdd / 2, edge, strobe, rising=True)
+        if fire is None:
+            raise BenchError(f"no SAE rising in the read at {edge * 1e9:.3f} ns")
+        split = value_at(waves, "bl", fire) - value_at(waves, "blb", fire)
+        splits.append(split if expected >> 15 & 1 else -split)
+    return min(splits)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reads", required=True)
@@ -186,6 +198,7 @@ def main(argv=None):
     parser.add_argument("--access", action="store_true", help="print t_access_ns")
     parser.add_argument("--wake", action="store_true", help="print t_wake_ns")
     parser.add_argument("--vvdd", action="store_true", help="print vvdd_min_pct after the first edge")
+    parser.add_argument("--split", action="store_true", help="print split_min_mv, the least bitline split at SAE")
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -207,6 +220,8 @@ def main(argv=None):
         print(f"t_wake_ns = {wake_time(reads, waves, vdd, args.live) * 1e9:.4f}")
     if args.vvdd:
         print(f"vvdd_min_pct = {vvdd_min(waves, vdd) * 100 / vdd:.3f}")
+    if args.split:
+        print(f"split_min_mv = {split_min(reads, waves, vdd) * 1e3:.2f}")
 
 
 if __name__ == "__main__":

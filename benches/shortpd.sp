@@ -1,0 +1,29 @@
+* data kept through short power-downs, critical column
+* ----------------------------------------------------------------------------
+* shortpd.sp: data kept through short power-downs, critical column
+* ----------------------------------------------------------------------------
+* Power-down is released 0, 2, ... 20 ns after its entry, while VVDD is still
+* falling, and the macro must come back with every gated register reset and
+* the wordlines clamped until VVDD is up again: no word may change. The
+* periphery is the macro's around the critical column alone.
+* macro
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/iguram_col.spice
+.include $ROOT/spice/iguram_seq.spice
+
+* pins
+.model stim d_source(input_file = "$ROOT/tests/cases/shortpd.vec")
+.include $ROOT/benches/fixture.spice
+
+xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_col
+
+.save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+
+.control
+tran 1n 1114n
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end
