@@ -12,7 +12,7 @@ STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq stimuli generated unit test clean
+.PHONY: all netlists seq stimuli generated unit test blocks clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -67,6 +67,16 @@ test:
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Block benches outside sign-off; each run's figures land in build/blocks/.
+blocks: generated
+	@mkdir -p build/blocks
+	for bench in seq header iso; do \
+	  signoff sim benches/blocks/blocks.toml $$bench --corner tt,ss_cold,ff_hot -j 2 \
+	    --out build/blocks/$$bench | tee build/blocks/$$bench.txt; \
+	done
+	signoff sim benches/blocks/blocks.toml saoff --corner ss_cold,ff_hot --samples 20 -j 2 \
+	  --out build/blocks/saoff | tee build/blocks/saoff.txt
 
 clean:
 	rm -rf build

@@ -38,33 +38,38 @@ The figures below are from the sign-off run named in each row's source column; "
 from xschem with estimated wire loads (the column is not drawn yet). Only SIGNOFF PASS on the last line of
 `signoff run` is signed off; the run ends OPEN while rows stand in `signoff/pending`.
 
-The rows below were run by `signoff run signoff/iguram.toml` on commit 645135c on this project's build machine
-(8 cores), except the power-down current: that version of its bench was stopped before it finished, and the
-figure comes from one `signoff sim` run of the bench that replaced it. All are on
-the schematic (xschem leaves, estimated wire loads); the column is not drawn yet, so the rows that name the
-extracted column are held to the schematic meanwhile.
+The rows below come from one run of `.ci/run` on a clean clone of commit dc4b671 with an empty HOME, on this
+project's 8-core build machine (`signoff run signoff/iguram.toml`, verdict SIGNOFF OPEN: every built row met,
+the rows in `signoff/pending` not built yet). All figures are on the schematic (xschem leaves with estimated
+wire loads, the sequencer as the kit's cells); the column is not drawn yet, so the rows that name the extracted
+column are held to the schematic meanwhile.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | t_access, read access time | at most 6 ns at ss_cold, 0 and 70 C | 4.23 ns | ss_cold 0 C | met on the schematic |
 | retention, 50 us power-down, each value | 0 bits | 0 bits | every corner, 0 and 70 C | met on the schematic |
-| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0039 uA | ff_hot | met on the schematic (`signoff sim signoff/iguram.toml sleep --corner ff_hot` on the present bench) |
-| t_wake, release to first correct read | at most 40 ns | 24.25 ns | ss_cold | met on the schematic |
+| i_sleep, power-down current, CLK at 20 MHz | at most 1.5 uA at ff_hot | 0.0039 uA | ff_hot | met on the schematic |
+| t_wake, release to the first correct read | at most 40 ns | 25.8 ns | ss_cold | met on the schematic |
 | mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits | | met on the schematic (column alone) |
 | p_active, 20 MHz alternating write and read | at most 100 uW at tt | 96.4 uW | tt | met on the schematic |
 | model_access, model against transistors | within 15% | | | not built (pending) |
-| func_tt, func: pattern written and read back | 0 bits | 0 bits | every corner | met on the schematic |
-| logic_bench, logic_reset, flow rows | | | | not built (pending) |
-| i_sleep_tt (stretch) | at most 0.5 uA at tt | not in that run | tt | stretch; judged by CI |
+| func_tt and func, pattern written and read back | 0 bits | 0 bits | every corner | met on the schematic |
+| logic_bench, logic_reset, five flow rows | | | | not built (pending) |
+| i_sleep_tt (stretch) | at most 0.5 uA at tt | 0.0004 uA | tt | met (stretch) |
 | high_node (stretch), lowest high node in a read | at least 60% at ff_hot | 90.1% | ff_hot | met (stretch) |
 | hold (project), hold noise margin | at least 500 mV | 954 mV | sf_cold | met |
-| hold_mismatch (project), 20 samples | at least 500 mV | 922 mV | ss_cold | met |
-| array_leakage (project) | at most 300 nA at ff_hot | 1.1 nA | ff_hot | met |
-| decoder (project), unselected wordline | at most 10% of VDD | 0.045% | ff_hot | met |
+| hold_mismatch (project), 20 samples at fs_cold and ss_cold | at least 500 mV | 922 mV | ss_cold | met |
+| holdread (project), read after one second at rest | 0 bits | 0 bits, split at least 372 mV | ss_cold | met |
+| holdread_mismatch (project), 20 samples at ss_cold and sf_cold | 0 bits | 0 bits | | met |
+| short_powerdown (project), PD released 0 to 20 ns after entry | 0 bits | 0 bits | every corner | met |
+| read_high_node (project), far cell's high node in a read | at least 50% | 85.8% | sf_cold | met |
+| array_leakage (project), 256 access devices at ff_hot | at most 300 nA | 1.1 nA | ff_hot | met |
+| decoder (project), highest unselected wordline | at most 10% of VDD | 0.045% | ff_hot | met |
 
-Other figures of that run: lowest VVDD in the march's 16-bit writes 95.2% of the supply (ff_hot); t_access at
-ss_cold 70 C 4.05 ns; t_wake 22.0 to 24.3 ns over the five corners; GCLK to the selected wordline 1.45 ns at
-ss_cold.
+Other figures of that run: the lowest VVDD during the march's 16-bit writes is 95.2% of the supply (ff_hot);
+t_access at ss_cold 70 C is 4.05 ns; t_wake lies between 22.6 and 25.8 ns over the five corners with the first
+read clocked t_pd_clk = 20 ns after PD falls; a cell's low node after one second at rest sits at 563 mV at
+fs_cold and 213 mV at ss_cold. Its simulations took 147.7 core-minutes (`docs/ci-time.md`).
 
 ## 3. Getting started
 
