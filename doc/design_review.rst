@@ -18,7 +18,7 @@ project's review table under docs.
      - high: unreset gated registers with the wordlines unclamped can overwrite a word
      - every stage of the delay line is cleared directly by the power-down state (an AND with the awake state
        after each delay cell), so a short power-down restarts the whole line
-     - sequencer development bench at tt, ss_cold and ff_hot: after a 3 ns power-down RDY rises 6.70, 10.84 and
+     - the sequencer's block bench (make blocks) at tt, ss_cold and ff_hot: after a 3 ns power-down RDY rises 6.70, 10.84 and
        4.95 ns after release, as after a long one; the short_powerdown row (bench shortpd) releases PD 0, 2,
        ... 20 ns after entry on the critical column and reads every word back, at every corner
    * - No bench reads a cell whose low node has reached its long-sleep level: the retention run sleeps 50 us,

@@ -42,7 +42,7 @@ ff_hot.
 **2.1 The kit's delay gate leaks at the slow corner.** sky130_fd_sc_hd__dlygate4sd3_1 holds a pfet_01v8_hvt of W
 0.42 L 0.5 that leaks 70 nA at 0 C and 316 nA at 70 C in the ss section only, so the first sequencer drew 705 nA
 asleep at ss_cold. No other cell of the library uses that device. Fix: the wake delay line is built of
-clkdlybuf4s50_1 (2.1 nA). Run: the sequencer's development bench and a device probe at ss_cold.
+clkdlybuf4s50_1 (2.1 nA). Run: the sequencer's block bench (make blocks) and a device probe at ss_cold.
 
 **2.2 Committing power-down at the rising CLK edge cut the last GCLK pulse to 0.44 ns** at tt, because the pin
 gate closed while CLK was high: a runt clock into the timer. Fix: the request is sampled at the rising edge
@@ -53,14 +53,14 @@ sequencer's development bench at tt.
 an instantiated sky130_fd_sc_hd__dfbbn_1.
 
 **2.4 A standard-Vt pMOS of W 2 L 0.15 in the header driver leaked 54 nA at ff_hot.** Fix: a high-Vt pMOS
-(0.1 nA). Run: the header's development bench at ff_hot.
+(0.1 nA). Run: the header's block bench (make blocks) at ff_hot.
 
 **2.5 A header driver pull-down of W 8 gave a 25 mA inrush at ff_hot.** Fix: W 1, a soft start of 8.5 mA peak
-with a 3.4 ns ramp at ss_cold. Run: the header's development bench.
+with a 3.4 ns ramp at ss_cold. Run: the header's block bench (make blocks).
 
 **2.6 Averaging the supply current with a 0.1 ns maximum step while CLK ran gave +2 nA, the wrong sign, at
 ff_hot.** Cause: the clock's charge pulses were integrated on too coarse a grid. Fix: a 0.05 ns maximum step
-in the averaging window. Run: the sequencer's development bench at ff_hot.
+in the averaging window. Run: the sequencer's block bench (make blocks) at ff_hot.
 
 **2.7 VDIS wired straight to SLEEP made two ports of one net,** which the SPICE converter rejects. Fix: an
 explicit buffer.
