@@ -73,7 +73,7 @@ fs_cold and 213 mV at ss_cold. Its simulations took 147.7 core-minutes (`docs/ci
 
 ## 3. Getting started
 
-The tools come with the machine: ngspice, xschem, Yosys, Icarus Verilog, the sky130A kit under `$PDK_ROOT`
+The tools come with the machine: ngspice, xschem, Yosys, the sky130A kit under `$PDK_ROOT`
 and `signoff`, the project's sign-off command (`signoff help`), which the project needs and does not contain.
 Python 3 needs NumPy and pytest.
 
