@@ -33,7 +33,7 @@ def run_times(spec):
 def table(times, title):
     lines = [f"# {title}", "",
              "Core time of each sign-off simulation, from the run folders of the sign-off run named below. "
-             "Runs of a bench with mismatch samples are summed into one line per corner.", "",
+             "Runs of a bench at several corners, temperatures or mismatch samples are summed into one line per bench.", "",
              "| Bench | Runs | Core minutes | Longest run (min) |", "|---|---|---|---|"]
     total = 0.0
     for bench in sorted(times):

@@ -27,8 +27,16 @@ def pattern(word, invert=False):
     return value ^ 0xFFFF if invert else value
 
 
+def word_levels(address, data):
+    """Levels of the address and data pins for one access."""
+    levels = {f"A{bit}": (address >> bit) & 1 for bit in range(4)}
+    levels.update({f"D{bit}": (data >> bit) & 1 for bit in range(16)})
+    return levels
+
+
 class Stimulus:
     pins = PINS
+    start = dict(CEN=1, WEN=1, PD=1, RST_N=0)
 
     def __init__(self, period_ns):
         self.period = period_ns
@@ -36,7 +44,7 @@ class Stimulus:
         self.reads = []           # (edge, strobe, address, expected)
         self.memory = {}
         self.state = {pin: 0 for pin in self.pins}
-        self.state.update(CEN=1, WEN=1, PD=1, RST_N=0)
+        self.state.update(self.start)
         self.set(0.0)
         self.time = 0.0           # time of the next input change
         self.first_edge = None
@@ -46,10 +54,17 @@ class Stimulus:
         self.state.update(levels)
         self.events.append((time, dict(self.state)))
 
-    def _edge(self, edge, clock_low_ns=None):
-        high = self.period / 2 if clock_low_ns is None else clock_low_ns
+    def _edge(self, edge):
         self.set(edge, CLK=1)
-        self.set(edge + high, CLK=0)
+        self.set(edge + self.period / 2, CLK=0)
+
+    def clock(self, start, stop, period):
+        """Free-running clock pulses of half a period, from start until stop."""
+        t = start
+        while t + period / 2 < stop:
+            self.set(t, CLK=1)
+            self.set(t + period / 2, CLK=0)
+            t += period
 
     def _close_read(self, next_edge):
         if self.pending_read is not None:
@@ -65,7 +80,6 @@ class Stimulus:
 
     def _after_release(self, release):
         """Inputs of the first edge change at release at the earliest."""
-        self.release = release
         self.time = max(release + T_PD_CLK_NS - self.period / 2, release)
         self.first_edge = release + T_PD_CLK_NS
 
@@ -74,11 +88,7 @@ class Stimulus:
         if self.first_edge is not None:
             edge, self.first_edge = self.first_edge, None
         self._close_read(edge)
-        levels = dict(CEN=cen, WEN=wen)
-        for bit in range(4):
-            levels[f"A{bit}"] = (address >> bit) & 1
-        for bit in range(16):
-            levels[f"D{bit}"] = (data >> bit) & 1
+        levels = dict(CEN=cen, WEN=wen, **word_levels(address, data))
         if pd is not None:
             levels["PD"] = pd
         self.set(self.time, **levels)
@@ -96,10 +106,6 @@ class Stimulus:
     def read(self, address):
         return self.cycle(cen=0, wen=1, address=address)
 
-    def idle(self, count=1):
-        for _ in range(count):
-            self.cycle()
-
     def sleep(self, duration_ns, clock_ns=None, ignored_edge_ns=None):
         """Power-down at an edge with CEN high, hold for duration_ns, release.
 
@@ -110,18 +116,11 @@ class Stimulus:
         edge = self.cycle(pd=1)
         release = edge + duration_ns
         if clock_ns:
-            t = edge + clock_ns
-            while t + clock_ns / 2 < release:
-                self.set(t, CLK=1)
-                self.set(t + clock_ns / 2, CLK=0)
-                t += clock_ns
+            self.clock(edge + clock_ns, release, clock_ns)
         self.set(release, PD=0)
         self._after_release(release)
         if ignored_edge_ns is not None:
-            levels = dict(CEN=1, WEN=0, A0=0, A1=1, A2=0, A3=0)
-            for bit in range(16):
-                levels[f"D{bit}"] = (pattern(2, invert=True) >> bit) & 1
-            self.set(release, **levels)
+            self.set(release, CEN=1, WEN=0, **word_levels(2, pattern(2, invert=True)))
             self.set(release + ignored_edge_ns, CLK=1)
             self.set(release + ignored_edge_ns + 2.0, CLK=0)
             # the next inputs change 3 ns before the first accepted edge
@@ -249,11 +248,7 @@ def sleep():
     """Held in power-down from reset with the clock running at 20 MHz."""
     s = Stimulus(20.0)
     s.set(2.0, RST_N=1)
-    t = 4.0
-    while t < 860.0:
-        s.set(t, CLK=1)
-        s.set(t + 25.0, CLK=0)
-        t += 50.0
+    s.clock(4.0, 860.0 + 25.0, 50.0)
     s.end = 860.0
     s.set(860.0)
     return s
@@ -293,19 +288,13 @@ class ColumnStimulus(Stimulus):
     """One column's control pins, driven as the timer and decoder would."""
 
     pins = COLUMN_PINS
+    start = dict(GRST=1, PDIS=1)
 
     def __init__(self, period_ns, timing=COLUMN_TIMING):
-        self.period = period_ns
+        super().__init__(period_ns)
         self.timing = timing
-        self.events = []
-        self.reads = []
-        self.memory = {}
-        self.state = {pin: 0 for pin in self.pins}
-        self.state.update(GRST=1, PDIS=1)
-        self.set(0.0)
         self.set(2.0, GRST=0)
         self.time = 10.0
-        self.pending_read = None
 
     def access(self, row, write=None):
         t = self.timing
@@ -327,7 +316,6 @@ class ColumnStimulus(Stimulus):
         self.set(edge + t["pdis_on"], PDIS=1, SAE=0)
         self.time += self.period
         return edge
-
 
 
 def holdread():

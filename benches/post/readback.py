@@ -81,27 +81,25 @@ def value_at(waves, name, t):
     return float(np.interp(t, time, wave(waves, name)))
 
 
-def crossing(waves, name, level, start, stop, rising=None):
-    """Last time in [start, stop] at which the vector crosses level."""
+def crossing(waves, name, level, start, stop, rising=None, first=False):
+    """Time in [start, stop] at which the vector crosses level: the last such
+    crossing, or the first with first=True; None where there is none."""
     time = waves["time"]
     values = wave(waves, name)
     inside = np.nonzero((time >= start) & (time <= stop))[0]
-    if inside.size < 2:
-        return None
-    t = time[inside]
-    v = values[inside] - level
-    above = v > 0
+    above = values[inside] > level
     found = None
-    for i in range(1, len(t)):
-        if above[i] == above[i - 1]:
+    for i in range(1, inside.size):
+        if above[i] == above[i - 1] or (rising is not None and above[i] != rising):
             continue
-        if rising is not None and above[i] != rising:
-            continue
-        found = t[i - 1] + (t[i] - t[i - 1]) * (-v[i - 1]) / (v[i] - v[i - 1])
+        a, b = inside[i - 1], inside[i]
+        found = time[a] + (time[b] - time[a]) * (level - values[a]) / (values[b] - values[a])
+        if first:
+            break
     return found
 
 
-def judge(reads, waves, vdd, live, after_ns=None):
+def judge(reads, waves, vdd, live):
     """Count wrong bits, and find the latest 50% crossing of a changing Q."""
     errors = 0
     access = []
@@ -159,29 +157,17 @@ def vvdd_min(waves, vdd):
     release = crossing(waves, "pd", vdd / 2, time[0], time[-1], rising=False)
     if release is None:
         raise BenchError("no PD release: no awake window for VVDD")
-    edge = first_crossing(waves, "clk", vdd / 2, release, time[-1], rising=True)
+    edge = crossing(waves, "clk", vdd / 2, release, time[-1], rising=True, first=True)
     if edge is None:
         raise BenchError("no clock edge after PD release")
     return float(wave(waves, "vvdd")[time >= edge].min())
-
-
-def first_crossing(waves, name, level, start, stop, rising):
-    time = waves["time"]
-    values = wave(waves, name)
-    inside = np.nonzero((time >= start) & (time <= stop))[0]
-    above = values[inside] > level
-    for i in range(1, inside.size):
-        if above[i] != above[i - 1] and above[i] == rising:
-            a, b = inside[i - 1], inside[i]
-            return time[a] + (time[b] - time[a]) * (level - values[a]) / (values[b] - values[a])
-    return None
 
 
 def split_min(reads, waves, vdd):
     """Least bitline split, signed by the expected bit 15, at SAE rising in each read."""
     splits = []
     for edge, strobe, address, expected in reads:
-        fire = first_crossing(waves, "sae", vdd / 2, edge, strobe, rising=True)
+        fire = crossing(waves, "sae", vdd / 2, edge, strobe, rising=True, first=True)
         if fire is None:
             raise BenchError(f"no SAE rising in the read at {edge * 1e9:.3f} ns")
         split = value_at(waves, "bl", fire) - value_at(waves, "blb", fire)
