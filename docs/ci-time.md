@@ -21,9 +21,9 @@ first table.
 | wake | 5 | 21.5 | 4.4 |
 
 Total: 147.7 core-minutes of simulation, against a budget of 150; on a machine of 2 cores the sign-off step
-would take about 75 minutes. The planted fault reruns `hold` at five corners in 2 s. A second clean-clone run,
-on commit 2052db1 with the same benches, took 155.5 core-minutes and 1227 s of sign-off, over the 150
-core-minutes aimed at: the budget has no room left, and retention (38 core-minutes) and march (30) are the
+would take about 75 minutes. The planted fault reruns `hold` at five corners in 2 s. Two later clean-clone
+runs with the same benches took 155.5 core-minutes and 1227 s of sign-off (commit 2052db1) and 164.4
+core-minutes and 1292 s (commit d50557b), over the 150 core-minutes aimed at: the budget has no room left, and retention (38 core-minutes) and march (30) are the
 places to find it.
 
 | Bench | Run | Seconds |
