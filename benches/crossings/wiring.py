@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# wiring.py: a deck run with the column's wiring scaled
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+            "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def spice_value(word):
+    match = NUMBER.match(word)
+    if not match:
+        raise ValueError(f"not a SPICE number: {word}")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SUFFIXES.get(suffix, 1.0)
+
+
+def scale_capacitors(text, subcircuit, factor):
+    """Every capacitor inside one subcircuit multiplied by factor; count of those changed."""
+    lines = text.splitlines()
+    inside = False
+    changed = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == subcircuit.lower()
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(words) < 4:
+                raise ValueError(f"capacitor without a value: {line}")
+            words[3] = f"{spice_value(words[3]) * factor:.6e}"
+            lines[index] = " ".join(words)
+            changed += 1
+    return "\n".join(lines) + "\n", changed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a deck with one subcircuit's capacitors scaled")
+    parser.add_argument("deck")
+    parser.add_argument("--cell", default="column")
+    args = parser.parse_args(argv)
+
+    folder = os.environ["SIGNOFF_DIR"]
+    factor = float(os.environ.get("SIGNOFF_WIRESCALE", "1"))
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        cells, changed = scale_capacitors(handle.read(), args.cell, factor)
+    if changed == 0:
+        print(f"wiring: no capacitor in subcircuit {args.cell}", file=sys.stderr)
+        return 1
+    with open(os.path.join(folder, "scaled.spice"), "w") as handle:
+        handle.write(cells)
+
+    # the deck's own includes of the cells are dropped; signoff's header brings models and options
+    root = os.getcwd()
+    with open(args.deck) as handle:
+        body = handle.read().splitlines()
+    title, body = body[0], body[1:]
+    deck = [title, f".include {os.environ['SIGNOFF_HEADER']}", ".include scaled.spice"]
+    for line in body:
+        if re.match(r"\s*\.include\s+\$ROOT/(spice/column|netlist/)", line, re.IGNORECASE):
+            continue
+        deck.append(line.replace("$ROOT", root))
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        print("wiring: ngspice failed, see run.log", file=sys.stderr)
+        return 1
+    print(f"wiring_scale = {factor}")
+    print(f"wiring_capacitors = {changed}")
+    for line in result.stdout.splitlines():
+        if FIGURE.match(line):
+            print(line.strip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

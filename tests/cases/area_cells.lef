@@ -1,0 +1,6 @@
+MACRO sky130_fd_sc_hd__inv_1
+  SIZE 1.380 BY 2.720 ;
+END sky130_fd_sc_hd__inv_1
+MACRO sky130_fd_sc_hd__nand2_1
+  SIZE 1.840 BY 2.720 ;
+END sky130_fd_sc_hd__nand2_1
