@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCENARIOS := march access retention shortpd wake sleep power mismatch holdread
 
 NETLISTS := $(foreach c,$(LEAVES),netlist/$(c).spice)
-STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec)
+STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.spice)
 
 export TMPDIR := /tmp
 
@@ -48,6 +48,9 @@ stimuli: $(STIMULI)
 
 tests/cases/%.vec: tools/stimulus.py
 	python3 tools/stimulus.py $*
+
+tests/cases/%.pins.spice: tests/cases/%.vec tools/pwl.py
+	python3 tools/pwl.py $< $@
 
 # ----------------------------------------------------------------------------
 # tests and sign-off

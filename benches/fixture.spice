@@ -1,15 +1,9 @@
 * ----------------------------------------------------------------------------
 * fixture.spice: macro pin drivers, loads and supply for the benches
 * ----------------------------------------------------------------------------
-* The deck defines the vector source's model, stim, before including this.
+* The deck includes its pin sources (tests/cases/NAME.pins.spice) before this.
 * Each input pin is driven with 100 ps edges through 100 ohm; each Q pin
 * carries 10 fF.
-
-* pin vectors
-astim  [clk_d cen_d wen_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d d11_d d12_d d13_d d14_d d15_d pd_d rst_n_d] stim
-adac   [clk_d cen_d wen_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d d11_d d12_d d13_d d14_d d15_d pd_d rst_n_d]
-+      [clk_s cen_s wen_s a0_s a1_s a2_s a3_s d0_s d1_s d2_s d3_s d4_s d5_s d6_s d7_s d8_s d9_s d10_s d11_s d12_s d13_s d14_s d15_s pd_s rst_n_s] pins_dac
-.model pins_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 100p t_fall = 100p)
 
 * source impedance
 rs_clk    clk_s    clk    100

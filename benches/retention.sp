@@ -4,14 +4,15 @@
 * ----------------------------------------------------------------------------
 * Every cell of the critical column holds each value in turn through 50 us
 * asleep and is read back. The periphery is the macro's around that column
-* alone; only the pins are saved, and steps of up to 20 ns are allowed.
+* alone; only the pins are saved, and steps of up to 1 us are allowed while
+* asleep.
 * macro
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/iguram_col.spice
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
-.model stim d_source(input_file = "$ROOT/tests/cases/retention.vec")
+.include $ROOT/tests/cases/retention.pins.spice
 .include $ROOT/benches/fixture.spice
 
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -19,8 +20,12 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
+* Time steps as tight as with digital sources (trtol 1), so edges and
+* pulse widths keep their timing; bypass skips settled devices.
+.option trtol=1 bypass=1
+
 .control
-tran 20n 101032n
+tran 20n 101032n 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -16,7 +16,7 @@
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
-.model stim d_source(input_file = "$ROOT/tests/cases/sleep.vec")
+.include $ROOT/tests/cases/sleep.pins.spice
 .include $ROOT/benches/fixture.spice
 
 * Time points every 20 ps in the averaging window: with coarser steps the
@@ -303,6 +303,10 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 +   v(xdut.xcol15.xcell15.q)={0} v(xdut.xcol15.xcell15.qb)={vdd}
 
 .save v(clk) v(pd) i(vdd)
+
+* Time steps as tight as with digital sources (trtol 1). No device bypass:
+* the figure is a nanoampere average.
+.option trtol=1
 
 .control
 tran 2n 860n uic

@@ -108,3 +108,15 @@ clock's charge pulses at the pin gate. Fix: the average is taken over two clock 
 full array at ff_hot). Fix: the power-down bench starts its transient from the held values (uic); the sequencer
 is reset by RST_N and the gated domain starts discharged, so every latch is still in a known state. Run: `sleep`
 at ff_hot.
+
+**4.5 Plain PWL pin sources gave a read access time 0.32 ns later than the digital sources** (4.55 against 4.23
+ns, `access` at ss_cold) and dropped a Q edge. Cause: XSPICE digital sources quietly lower ngspice's truncation
+tolerance trtol from 7 to 1, so the old benches ran at trtol 1, and the PWL deck at the default 7 took steps too
+coarse for the self-timed pulses. Fix: the pin vectors become PWL sources (tools/pwl.py) and every transient deck
+sets trtol 1 itself; with device bypass on as well, `access` at ss_cold took 83 s instead of 97 s with 4.236 ns
+against 4.228 ns, and the first 300 ns of `retention` at tt 38.5 s instead of 54 s. Runs: copies of the `access`
+and `retention` decks made by `signoff sim`, rerun with ngspice and the settings named.
+
+**4.6 Retention spent a quarter of its time in 20 ns steps through the two 50 us power-downs.** Fix: a maximum
+step of 1 us; the whole run at tt, 70 C took 165 s instead of 230 s with the same reads. Run: a copy of the
+`retention` deck at tt, 70 C.
