@@ -22,8 +22,9 @@ def deck_stop_ns(deck):
 
 @pytest.mark.parametrize("name", sorted(stimulus.SCENARIOS))
 def test_deck_runs_past_its_stimulus(name):
-    decks = [d for d in (ROOT / "benches").glob("*.sp") if f"tests/cases/{name}.vec" in d.read_text()]
-    assert decks, f"no deck reads tests/cases/{name}.vec"
+    sources = (f"tests/cases/{name}.vec", f"tests/cases/{name}.pins.spice")
+    decks = [d for d in (ROOT / "benches").glob("*.sp") if any(s in d.read_text() for s in sources)]
+    assert decks, f"no deck reads the pins of {name}"
     end = stimulus.SCENARIOS[name]().end
     for deck in decks:
         assert deck_stop_ns(deck) >= end, f"{deck.name} stops before its stimulus ends at {end} ns"
