@@ -12,7 +12,7 @@ STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq stimuli generated unit test blocks clean
+.PHONY: all netlists seq stimuli generated unit test blocks crossings area clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -80,6 +80,28 @@ blocks: generated
 	done
 	signoff sim benches/blocks/blocks.toml saoff --corner ss_cold,ff_hot --samples 20 -j 2 \
 	  --out build/blocks/saoff | tee build/blocks/saoff.txt
+
+# Each block's shortest bench where the ranges cross; figures in build/crossings/.
+CROSS        := benches/crossings/crossings.toml
+CROSS_SUPPLY := hold decoder seq header iso saoff column access
+CROSS_WIRING := column_wiring access_wiring
+
+crossings: generated layout
+	@mkdir -p build/crossings
+	for bench in $(CROSS_SUPPLY); do \
+	  signoff sim $(CROSS) $$bench --corner ss_hv_cold,ff_lv_hot -j 2 \
+	    --out build/crossings/$$bench | tee build/crossings/$$bench.txt; \
+	done
+	for bench in $(CROSS_WIRING); do \
+	  signoff sim $(CROSS) $$bench --corner ff_hot_wire_high,ss_cold_wire_low -j 2 \
+	    --out build/crossings/$$bench | tee build/crossings/$$bench.txt; \
+	done
+
+# Macro area from the signed-off column and the periphery's devices.
+area: generated
+	python3 tools/area.py --report build/signoff/column/report.json \
+	  --lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+	  netlist/*.spice spice/column.spice spice/iguram_seq.spice $(KIT_CELLS)
 
 clean:
 	rm -rf build

@@ -50,6 +50,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="run a deck with one subcircuit's capacitors scaled")
     parser.add_argument("deck")
     parser.add_argument("--cell", default="column")
+    parser.add_argument("--post", help="measurement run from the project's root after the simulation")
     args = parser.parse_args(argv)
 
     folder = os.environ["SIGNOFF_DIR"]
@@ -83,7 +84,14 @@ def main(argv=None):
         return 1
     print(f"wiring_scale = {factor}")
     print(f"wiring_capacitors = {changed}")
-    for line in result.stdout.splitlines():
+    output = result.stdout
+    if args.post:
+        post = subprocess.run(args.post, shell=True, capture_output=True, text=True)
+        if post.returncode != 0:
+            print(post.stdout + post.stderr, file=sys.stderr)
+            return 1
+        output += post.stdout
+    for line in output.splitlines():
         if FIGURE.match(line):
             print(line.strip())
     return 0
