@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 SHELL   := /bin/bash
-LEAVES  := bitcell pdis wlclamp wdrv sa dec timer header iso
+LEAVES  := bitcell pdis wlclamp wdrv sa dec timer header iso dffr
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCENARIOS := march access retention shortpd wake sleep power mismatch holdread
 
@@ -12,7 +12,7 @@ STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq stimuli generated unit test blocks clean
+.PHONY: all netlists schematic-match seq stimuli generated unit test blocks clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -22,7 +22,11 @@ all: generated
 
 generated: netlists seq stimuli
 
+# ngspice keeps one of two definitions of a subcircuit and only warns, so a
+# sub-schematic placed in two leaves is made a leaf of its own instead.
 netlists: $(NETLISTS)
+	@twice=$$(grep -h '^\.subckt' $(NETLISTS) | awk '{print $$2}' | sort | uniq -d); \
+	if [ -n "$$twice" ]; then echo "subcircuits defined twice in netlist/: $$twice"; exit 1; fi
 
 # a leaf's netlist also holds the sub-schematics it places, so any .sch counts
 define leaf_rule
@@ -31,6 +35,19 @@ netlist/$(1).spice: cells/$(1)/$(1).sch $(wildcard cells/*/*.sch) tools/xnetlist
 	tools/xnetlist.sh $$< $$@
 endef
 $(foreach c,$(LEAVES),$(eval $(call leaf_rule,$(c))))
+
+# Redrawn schematics against their netlists from before the redraw
+MATCHED     := bitcell pdis wdrv sa dffr timer
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+schematic-match:
+	@mkdir -p build/schematic-match
+	for cell in $(MATCHED); do \
+	  tools/xnetlist.sh cells/$$cell/$$cell.sch build/schematic-match/$$cell.spice || exit 1; \
+	done
+	python3 tools/schematic_match.py --setup $(NETGEN_SETUP) --work build/schematic-match \
+	  --netlists $(foreach c,$(MATCHED),build/schematic-match/$(c).spice) \
+	  --reference $(wildcard tests/cases/schematic_reference/*.spice) -- $(MATCHED)
 
 seq: spice/iguram_seq.spice
 

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="* dffr is a leaf of its own, defined once in netlist/dffr.spice"
 }
 V {}
 S {}
