@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * column.spice: one bit column, 16 cells with predischarge, write driver, SA
 * ----------------------------------------------------------------------------
-* Bitline wire: 16 cells of about 2.7 um plus 20 um to the periphery, 0.2 fF/um
-* until the column is drawn and extracted.
+* The column is drawn (layout/column.tcl); its bitline wiring comes from the
+* extraction, so the schematic carries no wire estimate.
 
 * access device of bitcell, for the loads of column_lite
 .param wacc = 0.42 lacc = 1.5
@@ -31,10 +31,6 @@ xcell15 BL BLB WL15 VDD VSS bitcell
 xpdis  BL BLB PDIS VSS                  pdis
 xwdrv  D GCLK WDEN GRST BL BLB VVDD VSS wdrv
 xsa    BL BLB SAE GRST OUT VVDD VSS     sa
-
-* bitline wire estimate
-cwbl   BL  VSS 13f
-cwblb  BLB VSS 13f
 .ends column
 
 * ----------------------------------------------------------------------------
