@@ -5,14 +5,14 @@
 SHELL   := /bin/bash
 LEAVES  := bitcell pdis wlclamp wdrv sa dec timer header iso
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SCENARIOS := march access retention shortpd wake sleep power mismatch holdread
+SCENARIOS := march access retention shortpd wake sleep power mismatch holdread column
 
 NETLISTS := $(foreach c,$(LEAVES),netlist/$(c).spice)
 STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq stimuli generated unit test blocks clean
+.PHONY: all netlists seq stimuli layout generated unit test blocks clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -20,7 +20,7 @@ export TMPDIR := /tmp
 all: generated
 	signoff sim signoff/iguram.toml march --corner tt
 
-generated: netlists seq stimuli
+generated: netlists seq stimuli layout
 
 netlists: $(NETLISTS)
 
@@ -48,6 +48,27 @@ stimuli: $(STIMULI)
 
 tests/cases/%.vec: tools/stimulus.py
 	python3 tools/stimulus.py $*
+
+# ----------------------------------------------------------------------------
+# the drawn column: GDS for sign-off, and a picture with two details enlarged
+# ----------------------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/column.gds doc/plots/column_layout.png
+
+# Magic exits 0 after a script error, so the GDS itself is the proof of a run.
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no $@"; exit 1; }
+	@grep "^column:" build/layout/magic.log
+
+doc/plots/column_layout.png: build/layout/column.gds tools/layout_png.py
+	@mkdir -p doc/plots
+	$(KLAYOUT_PY) tools/layout_png.py $< $@ --cell column --width 420 --height 1400 \
+	  --detail 0 0 5.2 6.2 3 --detail -0.2 -11 5.4 -4.3 3
 
 # ----------------------------------------------------------------------------
 # tests and sign-off

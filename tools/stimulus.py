@@ -346,7 +346,23 @@ def mismatch():
     return s
 
 
-SCENARIOS = {f.__name__: f for f in (march, access, retention, shortpd, wake, sleep, power, mismatch, holdread)}
+def column():
+    """Each value written into the near, middle and far cells, then read back.
+
+    Neighbouring rows hold opposite values, so every read follows writes of
+    the other value on the same bitlines."""
+    s = ColumnStimulus(12.0)
+    rows = (0, 8, 15)
+    for value in (1, 0):
+        for row in rows:
+            s.access(row, write=value ^ (row & 1))
+        for row in rows:
+            s.access(row)
+    s.finish()
+    return s
+
+
+SCENARIOS = {f.__name__: f for f in (march, access, retention, shortpd, wake, sleep, power, mismatch, holdread, column)}
 
 
 def main(argv=None):
