@@ -5,7 +5,7 @@
 # Coordinates are in um. Devices come from the kit's generator; every wire,
 # contact, tap and well is drawn here.
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out build/layout
 file mkdir $out
 
 # ----------------------------------------------------------------------------
@@ -31,17 +31,6 @@ proc rect {layer x1 y1 x2 y2} {
 proc crect {layer x y w h} {
     rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
 }
-
-# wire of a given width through Manhattan points
-proc wire {layer width args} {
-    set h [expr {$width / 2.0}]
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
-        rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
-            [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
-    }
-}
-proc wire_pairs {layer width points} { wire $layer $width {*}$points }
 
 # poly contact with its li pad, long side along x or y
 proc pcon {x y {along x}} {
@@ -122,8 +111,8 @@ proc fet {name model w l x y {rot 0}} {
 # ----------------------------------------------------------------------------
 # column plan
 # ----------------------------------------------------------------------------
-# The pitch is set by the sense amplifier's rows (input pair and dummies, and
-# the interdigitated cross-coupled pFETs); the cell alone would need 3.9 um.
+# The pitch holds five device columns of the periphery at 1.04 um; the cell
+# alone would need 3.9 um.
 set pitch   5.2
 set mid     [expr {$pitch / 2.0}]
 set cell_h  2.4
@@ -234,7 +223,6 @@ proc pin {name layer x y {w 0.14} {h 0.14}} {
 proc array {y0} {
     global cell_h tap_h pitch mid x_bl x_blb yp
     set y $y0
-    set rows {}
     for {set row 0} {$row < 16} {incr row} {
         if {$row == 0 || $row == 8} {
             place taprow 0 $y
@@ -249,7 +237,6 @@ proc array {y0} {
             set base $y
             set sign 1
         }
-        lappend rows $base $sign
         pin WL$row m1 0.07 [expr {$base + $sign * 0.5}]
         pin xcell${row}_Q li [expr {$mid - 0.64}] [expr {$base + $sign * ($yp - 0.3)}] 0.17 0.17
         pin xcell${row}_QB li [expr {$mid + 0.64}] [expr {$base + $sign * ($yp - 0.3)}] 0.17 0.17
@@ -267,6 +254,23 @@ proc array {y0} {
 # neighbours share rails. Device columns sit at a 1.04 um pitch. Gate pads and
 # li stubs meet metal1 tracks in the band between the rows.
 set colx {0.52 1.56 2.6 3.64 4.68}
+
+# strips, top to bottom: height (rail to rail), and 1 where the strip's local y
+# runs down from its upper rail. Rails alternate VSS and VVDD from the top.
+set strips {
+    sa_enable        4.175 1
+    sa_core          6.1   1
+    sa_latch         3.595 1
+    sa_output_latch  3.795 0
+    sa_output        4.015 1
+    write_drivers    5.115 0
+    write_nor        4.255 1
+    write_nand       3.595 0
+    dff_inverters    4.475 1
+    dff_slave        4.795 0
+    dff_master       5.055 1
+}
+foreach {name height down} $strips { set strip_h($name) $height }
 
 proc col {i} { lindex $::colx $i }
 
@@ -330,8 +334,8 @@ set x_ob 4.46
 set x_tail 3.0
 
 proc sa_enable {} {
-    global pitch x_tail
-    set h 4.175
+    global pitch x_tail strip_h
+    set h $strip_h(sa_enable)
     set t_saeb 1.415
     set t_sae  1.875
     rails $h
@@ -499,8 +503,8 @@ set x_obn 1.1
 set x_oan 4.1
 
 proc sa_latch {} {
-    global pitch x_oa x_ob x_obn x_oan
-    set h 3.595
+    global pitch x_oa x_ob x_obn x_oan strip_h
+    set h $strip_h(sa_latch)
     set t_oa 1.215
     set t_ob 1.675
     set t_out 2.135
@@ -569,8 +573,8 @@ set x_grstb 4.9
 proc bridge {x1 x2 y} { rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}] }
 
 proc sa_output_latch {} {
-    global pitch x_obn x_oan x_qlb x_grstb
-    set h 3.795
+    global pitch x_obn x_oan x_qlb x_grstb strip_h
+    set h $strip_h(sa_output_latch)
     set t0 1.415
     set t1 1.875
     set t2 2.335
@@ -636,8 +640,8 @@ proc sa_output_latch {} {
 set x_grst 2.6
 
 proc sa_output {} {
-    global pitch x_qlb x_grstb x_grst
-    set h 4.015
+    global pitch x_qlb x_grstb x_grst strip_h
+    set h $strip_h(sa_output)
     set t0 1.215
     set t1 1.675
     set t2 2.135
@@ -694,8 +698,8 @@ set x_pdc 3.0
 set x_puc 3.44
 
 proc write_drivers {} {
-    global pitch x_put x_pdt x_pdc x_puc x_bl x_blb
-    set h 5.115
+    global pitch x_put x_pdt x_pdc x_puc x_bl x_blb strip_h
+    set h $strip_h(write_drivers)
     set t0 1.575
     set t1 2.035
     set t2 2.495
@@ -766,8 +770,8 @@ set x_dqb  4.1
 set x_wden 0.3
 
 proc write_nor {} {
-    global pitch x_pdt x_pdc x_dq x_dqb x_wden
-    set h 4.255
+    global pitch x_pdt x_pdc x_dq x_dqb x_wden strip_h
+    set h $strip_h(write_nor)
     set t0 0.995
     set t1 1.455
     set t2 1.915
@@ -831,8 +835,8 @@ proc write_nor {} {
 # write logic: put = NAND(WDEN, dq), puc = NAND(WDEN, dqb)
 # ----------------------------------------------------------------------------
 proc write_nand {} {
-    global pitch x_put x_puc x_dq x_dqb x_wden
-    set h 3.595
+    global pitch x_put x_puc x_dq x_dqb x_wden strip_h
+    set h $strip_h(write_nand)
     set t0 1.215
     set t1 1.675
     set t2 2.135
@@ -904,8 +908,8 @@ set x_qi   4.48
 set x_mstb 4.0
 
 proc dff_inverters {} {
-    global pitch x_dq x_dqb x_grst x_ctlb x_ckb x_ck x_qi
-    set h 4.475
+    global pitch x_dq x_dqb x_grst x_ctlb x_ckb x_ck x_qi strip_h
+    set h $strip_h(dff_inverters)
     set t0 1.215
     set t1 1.675
     set t2 2.135
@@ -970,8 +974,8 @@ proc welltap {h} {
 }
 
 proc dff_slave {} {
-    global pitch x_grst x_ckb x_ck x_qi x_mstb x_ctlb
-    set h 4.795
+    global pitch x_grst x_ckb x_ck x_qi x_mstb x_ctlb strip_h
+    set h $strip_h(dff_slave)
     set t0 0.995
     set t1 1.455
     set t2 1.915
@@ -1049,8 +1053,8 @@ proc dff_slave {} {
 # inverter, D through a transmission gate)
 # ----------------------------------------------------------------------------
 proc dff_master {} {
-    global pitch x_ckb x_ck x_mstb x_ctlb
-    set h 5.055
+    global pitch x_ckb x_ck x_mstb x_ctlb strip_h
+    set h $strip_h(dff_master)
     set t0 0.995
     set t1 1.455
     set t2 1.915
@@ -1140,31 +1144,23 @@ proc rail_tap {x xs y} {
 load column
 set top [array 0]
 
-# strips, top to bottom: procedure, height, and whether its VSS rail is on top
-set strips {
-    sa_enable        4.175 1
-    sa_core          6.1   1
-    sa_latch         3.595 1
-    sa_output_latch  3.795 0
-    sa_output        4.015 1
-    write_drivers    5.115 0
-    write_nor        4.255 1
-    write_nand       3.595 0
-    dff_inverters    4.475 1
-    dff_slave        4.795 0
-    dff_master       5.055 1
-}
 set y -0.25
-set rails {}
+set vss_rails [list $y]
+set vvdd_rails {}
 foreach {name height down} $strips {
     if {$down} {
         set frame [list $y -1]
     } else {
         set frame [list [expr {$y - $height}] 1]
     }
+    set origin($name) [lindex $frame 0]
     $name
     set y [expr {$y - $height}]
-    lappend rails $y
+    if {[llength $vss_rails] > [llength $vvdd_rails]} {
+        lappend vvdd_rails $y
+    } else {
+        lappend vss_rails $y
+    }
 }
 set frame {0 1}
 set bottom [expr {$y - 0.17}]
@@ -1176,7 +1172,7 @@ foreach x [list $x_vss $x_vss2] {
 }
 
 # bitlines: metal2 in the array, metal3 from the bottom tap row to the drivers
-set y_drv [expr {[lindex $rails 5] + 1.0}]
+set y_drv [expr {$origin(write_drivers) + 1.0}]
 foreach x [list $x_bl $x_blb] {
     via2 $x 0.3
     rect m3 [expr {$x - 0.15}] $y_drv [expr {$x + 0.15}] 0.47
@@ -1185,15 +1181,9 @@ pin BL m2 $x_bl 0.3 0.2 0.2
 pin BLB m2 $x_blb 0.3 0.2 0.2
 
 # GRST from the reset inverter's rail down to the register
-rect m2 [expr {$x_grst - 0.07}] [expr {[lindex $rails 3] - 1.675 - 0.1}] [expr {$x_grst + 0.07}] [expr {[lindex $rails 9] + 0.995}]
+rect m2 [expr {$x_grst - 0.07}] [expr {$origin(sa_output) - 1.775}] [expr {$x_grst + 0.07}] [expr {$origin(dff_slave) + 0.995}]
 
-# supply straps: VSS rails are every other boundary, starting at y = -0.25
-set vss_rails [list -0.25]
-set vvdd_rails {}
-foreach {a b} $rails {
-    lappend vvdd_rails $a
-    if {$b ne ""} { lappend vss_rails $b }
-}
+# supply straps, with each rail's stack placed clear of the metal2 lines
 foreach y $vss_rails x {3.5 3.9 3.9 3.9 3.2 4.6} {
     rail_tap $x $x_vss4 $y
 }
@@ -1207,14 +1197,10 @@ pin VVDD m4 $x_vvdd4 -5.0 0.33 0.33
 pin VDD m2 $mid 0.3 0.28 0.28
 
 # sense amplifier nodes that benches probe
-set y_core [lindex $rails 0]
-pin xsa_oa m2 $x_oa [expr {$y_core - 0.5}]
-pin xsa_ob m2 $x_ob [expr {$y_core - 0.5}]
-pin xsa_xa m2 $x_xa [expr {$y_core - 0.5}]
-pin xsa_xb m2 $x_xb [expr {$y_core - 0.5}]
-pin xsa_tail m2 $x_tail [expr {$y_core - 0.5}]
-pin xsa_qlb m2 $x_qlb [expr {[lindex $rails 3] + 0.5}]
-pin xsa_ql m1 2.0 [expr {[lindex $rails 3] + 1.875}]
+set y [expr {$origin(sa_core) - 0.5}]
+foreach {name x} [list oa $x_oa ob $x_ob xa $x_xa xb $x_xb tail $x_tail] { pin xsa_$name m2 $x $y }
+pin xsa_qlb m2 $x_qlb [expr {$origin(sa_output_latch) + 0.5}]
+pin xsa_ql m1 2.0 [expr {$origin(sa_output_latch) + 1.875}]
 
 # ----------------------------------------------------------------------------
 # output
