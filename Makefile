@@ -52,7 +52,7 @@ tests/cases/%.vec: tools/stimulus.py
 # ----------------------------------------------------------------------------
 # the drawn column: GDS for sign-off, and a picture with two details enlarged
 # ----------------------------------------------------------------------------
-MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
 layout: build/layout/column.gds doc/plots/column_layout.png

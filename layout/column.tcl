@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # column.tcl: IGURAM bit column, drawn in Magic
 # ----------------------------------------------------------------------------
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
-# Coordinates are in um. Devices come from the kit's generator; every wire,
-# contact, tap and well is drawn here.
+# Run in batch from the project's root (make layout). Coordinates are in um.
+# Devices come from the kit's generator; every wire, contact, tap and well is
+# drawn here.
 
 set out build/layout
 file mkdir $out
@@ -322,6 +322,19 @@ proc rails {height} {
     rect m1 0 [expr {$height - 0.17}] $pitch [expr {$height + 0.17}]
 }
 
+# n-well tap row along the VVDD rail at height h
+proc welltap {h} {
+    global pitch
+    set y [expr {$h - 0.3}]
+    crect nsd [expr {$pitch / 2.0}] $y 4.7 0.41
+    foreach i {0 1 2 3 4} {
+        crect nsc [col $i] $y 0.17 0.17
+        crect li [col $i] $y 0.33 0.17
+        crect viali [col $i] $y 0.17 0.17
+        rect m1 [expr {[col $i] - 0.145}] [expr {$y - 0.115}] [expr {[col $i] + 0.145}] $h
+    }
+}
+
 # ----------------------------------------------------------------------------
 # sense amplifier: enable inverter, tail and resets
 # ----------------------------------------------------------------------------
@@ -386,7 +399,6 @@ proc sa_enable {} {
     rect m1 $x_tail [expr {$yt - 0.115}] [term [col 3] L] [expr {$yt + 0.115}]
     via1 $x_tail $yt
     rect m2 [expr {$x_tail - 0.07}] $yt [expr {$x_tail + 0.07}] $h
-    return $h
 }
 
 # ----------------------------------------------------------------------------
@@ -560,7 +572,6 @@ proc sa_latch {} {
     # metal2: oa and ob arrive from above, obn and oan leave below
     rect m2 [expr {$x_oa - 0.07}] -1.8 [expr {$x_oa + 0.07}] $t_oa
     rect m2 [expr {$x_ob - 0.07}] -1.8 [expr {$x_ob + 0.07}] $t_ob
-    return $h
 }
 
 # ----------------------------------------------------------------------------
@@ -631,7 +642,6 @@ proc sa_output_latch {} {
 
     rect m2 [expr {$x_obn - 0.07}] $t0 [expr {$x_obn + 0.07}] [expr {$h + 1.6}]
     rect m2 [expr {$x_oan - 0.07}] $t0 [expr {$x_oan + 0.07}] [expr {$h + 1.6}]
-    return $h
 }
 
 # ----------------------------------------------------------------------------
@@ -684,7 +694,6 @@ proc sa_output {} {
     mcon [expr {[col 4] - 0.2}] $t1 x
     via1 $x_grst $t1 x
     pin GRST m1 0.1 $t1
-    return $h
 }
 
 # ----------------------------------------------------------------------------
@@ -759,7 +768,6 @@ proc write_drivers {} {
         via1 $xu $t2 x
         rect m2 [expr {$xu - 0.07}] -2.5 [expr {$xu + 0.07}] $t2
     }
-    return $h
 }
 
 # ----------------------------------------------------------------------------
@@ -828,7 +836,6 @@ proc write_nor {} {
     foreach x [list $x_dq $x_dqb $x_wden] {
         rect m2 [expr {$x - 0.07}] [expr {$x == $x_wden ? $t2 : $t1}] [expr {$x + 0.07}] [expr {$h + 0.5}]
     }
-    return $h
 }
 
 # ----------------------------------------------------------------------------
@@ -895,7 +902,6 @@ proc write_nand {} {
     # metal2 up to the drivers and the NOR strip, down to the register
     foreach x [list $x_put $x_puc] { rect m2 [expr {$x - 0.07}] $t2 [expr {$x + 0.07}] [expr {$h + 6.8}] }
     foreach x [list $x_dq $x_dqb] { rect m2 [expr {$x - 0.07}] -1.5 [expr {$x + 0.07}] [expr {$h + 3.0}] }
-    return $h
 }
 
 # ----------------------------------------------------------------------------
@@ -953,26 +959,11 @@ proc dff_inverters {} {
     rect m2 [expr {$x_dq - 0.07}] -1.0 [expr {$x_dq + 0.07}] $t0
     rect m2 [expr {$x_dqb - 0.07}] -1.0 [expr {$x_dqb + 0.07}] $t1
     rect m2 [expr {$x_grst - 0.07}] -1.0 [expr {$x_grst + 0.07}] $t3
-    return $h
 }
 
 # ----------------------------------------------------------------------------
 # data register: slave latch (qi = NOR(slv, R), slv held by a clocked inverter)
 # ----------------------------------------------------------------------------
-# An n-well tap row runs under the VVDD rail.
-# n-well tap row along the VVDD rail at height h
-proc welltap {h} {
-    global pitch
-    set y [expr {$h - 0.3}]
-    crect nsd [expr {$pitch / 2.0}] $y 4.7 0.41
-    foreach i {0 1 2 3 4} {
-        crect nsc [col $i] $y 0.17 0.17
-        crect li [col $i] $y 0.33 0.17
-        crect viali [col $i] $y 0.17 0.17
-        rect m1 [expr {[col $i] - 0.145}] [expr {$y - 0.115}] [expr {[col $i] + 0.145}] $h
-    }
-}
-
 proc dff_slave {} {
     global pitch x_grst x_ckb x_ck x_qi x_mstb x_ctlb strip_h
     set h $strip_h(dff_slave)
@@ -1045,7 +1036,6 @@ proc dff_slave {} {
     foreach x [list $x_ckb $x_ck $x_ctlb] {
         rect m2 [expr {$x - 0.07}] -2.0 [expr {$x + 0.07}] [expr {$h + 3.4}]
     }
-    return $h
 }
 
 # ----------------------------------------------------------------------------
@@ -1120,7 +1110,6 @@ proc dff_master {} {
     rect m2 [expr {$x_ck - 0.07}] -1.0 [expr {$x_ck + 0.07}] $t0
     rect m2 [expr {$x_ckb - 0.07}] -1.0 [expr {$x_ckb + 0.07}] $t2
     rect m2 [expr {$x_ctlb - 0.07}] -1.0 [expr {$x_ctlb + 0.07}] $t5
-    return $h
 }
 
 # ----------------------------------------------------------------------------
