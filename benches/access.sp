@@ -15,7 +15,7 @@
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_crit
 
-.save v(vdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcol15.xcell15.q) v(xdut.xcol15.xcell15.qb)
+.save v(vdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcol15.xcell15_q) v(xdut.xcol15.xcell15_qb)
 
 * Time steps as tight as with digital sources (trtol 1), so edges and
 * pulse widths keep their timing; bypass skips settled devices.
@@ -24,7 +24,7 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 .control
 tran 1n 174n
 * high node of the far cell while row 15 is read back as ones (edges at 64 ns and 104 ns)
-let qhigh = v(xdut.xcol15.xcell15.q)
+let qhigh = v(xdut.xcol15.xcell15_q)
 meas tran qmin min qhigh from=64n to=123n
 meas tran vsup avg v(vdd) from=64n to=124n
 let vq_min_pct = 100 * qmin / vsup

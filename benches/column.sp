@@ -20,7 +20,7 @@ xloadp  vdd q15 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436
 * wordline load of the other 15 columns: gates and wire
 .subckt rowload wl
 xgate   0 wl 0 0 sky130_fd_pr__nfet_01v8_lvt W={30*wacc} L={lacc} nf=30 ad={15*wacc*0.29} as={16*wacc*0.29} pd={30*(wacc+0.29)} ps={32*(wacc+0.29)}
-cwire   wl 0 10f
+cwire   wl 0 26f
 .ends rowload
 xrow0  wl0  rowload
 xrow1  wl1  rowload

@@ -22,8 +22,8 @@ cbad1   xdut.xtimer.xcen.slv   xdut.vvdd 20f
 cbad2   xdut.xtimer.xcen.mst   0         20f
 cbad3   xdut.xtimer.xwen.slv   xdut.vvdd 20f
 cbad4   xdut.xtimer.xwen.mst   0         20f
-cbad5   xdut.xcol15.xsa.ql     xdut.vvdd 20f
-cbad6   xdut.xcol15.xsa.qlb    0         20f
+cbad5   xdut.xcol15.xsa_ql      xdut.vvdd 20f
+cbad6   xdut.xcol15.xsa_qlb     0         20f
 cbad7   xdut.xcol0.xsa.ql      xdut.vvdd 20f
 cbad8   xdut.xcol0.xsa.qlb     0         20f
 

@@ -74,7 +74,27 @@ xpdis  BL BLB PDIS VSS                  pdis
 xwdrv  D GCLK WDEN GRST BL BLB VVDD VSS wdrv
 xsa    BL BLB SAE GRST OUT VVDD VSS     sa
 
-* bitline wire estimate
-cwbl   BL  VSS 13f
-cwblb  BLB VSS 13f
+* wiring from the extracted column (layout/column.tcl)
+cwbl   BL   VSS 14.1f
+cwblb  BLB  VSS 14.2f
+cwpdis PDIS VSS 1.5f
+cwsae  SAE  VSS 1.4f
+cwgclk GCLK VSS 1.8f
+cwwden WDEN VSS 4.2f
+cwwl0  WL0  VSS 1.73f
+cwwl1  WL1  VSS 1.73f
+cwwl2  WL2  VSS 1.73f
+cwwl3  WL3  VSS 1.73f
+cwwl4  WL4  VSS 1.73f
+cwwl5  WL5  VSS 1.73f
+cwwl6  WL6  VSS 1.73f
+cwwl7  WL7  VSS 1.73f
+cwwl8  WL8  VSS 1.73f
+cwwl9  WL9  VSS 1.73f
+cwwl10 WL10 VSS 1.73f
+cwwl11 WL11 VSS 1.73f
+cwwl12 WL12 VSS 1.73f
+cwwl13 WL13 VSS 1.73f
+cwwl14 WL14 VSS 1.73f
+cwwl15 WL15 VSS 1.73f
 .ends column_lite

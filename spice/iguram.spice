@@ -56,21 +56,5 @@ xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDI
 xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D14 GCLK WDEN GRST SAE SA14 VDD VVDD VSS column
 xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15 GCLK WDEN GRST SAE SA15 VDD VVDD VSS column
 
-* wordline wire estimate, 16 cells of about 3 um
-cwwl0  WL0  VSS 10f
-cwwl1  WL1  VSS 10f
-cwwl2  WL2  VSS 10f
-cwwl3  WL3  VSS 10f
-cwwl4  WL4  VSS 10f
-cwwl5  WL5  VSS 10f
-cwwl6  WL6  VSS 10f
-cwwl7  WL7  VSS 10f
-cwwl8  WL8  VSS 10f
-cwwl9  WL9  VSS 10f
-cwwl10 WL10 VSS 10f
-cwwl11 WL11 VSS 10f
-cwwl12 WL12 VSS 10f
-cwwl13 WL13 VSS 10f
-cwwl14 WL14 VSS 10f
-cwwl15 WL15 VSS 10f
+* The wordlines' wiring is in each extracted column.
 .ends iguram
