@@ -1,89 +1,61 @@
-* column read from the hold level after a long rest
+* column read from the hold level after a long rest, macro periphery
 * ----------------------------------------------------------------------------
 * holdread.sp: column read from the hold level after a long rest
 * ----------------------------------------------------------------------------
-* The column alone, its control pins driven with the timer's pulses at ss_cold
-* (tools/stimulus.py, COLUMN_TIMING) through 100 ohm with 100 ps edges. Every
-* cell is written with each value, rests for one second with its wordline and
-* bitlines at VSS, as in power-down, so that its low node settles at its hold
-* level, and is then read. Steps of up to 10 ms are allowed in the rests.
+* The column is driven by the timer, decoder, clamps and isolation of the rig
+* at the run's corner; only the pins and the sequencer's outputs are vectors.
+* Every cell is written with each value and rests for one second with the
+* sequencer's outputs at their power-down levels (wordlines clamped, bitlines
+* predischarged, gated registers in reset, VVDD up), so that its low node
+* settles at its hold level, and is then read. Steps of up to 10 ms are
+* allowed in the rests. The column sits in the deck, not in the rig, so that
+* the probes still reach it once it is extracted.
 
-* column
+* macro
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/iguram_rig.spice
 
 vdd     vdd  0  {vdd}
-xcol    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pdis d gclk wden grst sae q15 vdd vdd 0 column
+xrig    clk grst clamp iso_n cen wen a0 a1 a2 a3
++       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pdis wden sae sa q15 vdd 0 iguram_rig
+xcol15  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pdis d15 clk wden grst sae sa vdd vdd 0 column
+cq15    q15 0 10f
 
-* next stage: the input pair of the isolation AND
-xloadn  0   q15 0   0   sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xloadp  vdd q15 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* wordline load of the other 15 columns: gates and wire
-.subckt rowload wl
-xgate   0 wl 0 0 sky130_fd_pr__nfet_01v8_lvt W={30*wacc} L={lacc} nf=30 ad={15*wacc*0.29} as={16*wacc*0.29} pd={30*(wacc+0.29)} ps={32*(wacc+0.29)}
-cwire   wl 0 10f
-.ends rowload
-xrow0  wl0  rowload
-xrow1  wl1  rowload
-xrow2  wl2  rowload
-xrow3  wl3  rowload
-xrow4  wl4  rowload
-xrow5  wl5  rowload
-xrow6  wl6  rowload
-xrow7  wl7  rowload
-xrow8  wl8  rowload
-xrow9  wl9  rowload
-xrow10 wl10 rowload
-xrow11 wl11 rowload
-xrow12 wl12 rowload
-xrow13 wl13 rowload
-xrow14 wl14 rowload
-xrow15 wl15 rowload
-
-* control pins
+* pins and sequencer outputs
 .model stim d_source(input_file = "$ROOT/tests/cases/holdread.vec")
-astim   [gclk_d grst_d d_d wden_d sae_d pdis_d wl0_d wl1_d wl2_d wl3_d wl4_d wl5_d wl6_d wl7_d wl8_d wl9_d wl10_d wl11_d wl12_d wl13_d wl14_d wl15_d] stim
-adac    [gclk_d grst_d d_d wden_d sae_d pdis_d wl0_d wl1_d wl2_d wl3_d wl4_d wl5_d wl6_d wl7_d wl8_d wl9_d wl10_d wl11_d wl12_d wl13_d wl14_d wl15_d]
-+       [gclk_s grst_s d_s wden_s sae_s pdis_s wl0_s wl1_s wl2_s wl3_s wl4_s wl5_s wl6_s wl7_s wl8_s wl9_s wl10_s wl11_s wl12_s wl13_s wl14_s wl15_s] pins_dac
+astim   [clk_d cen_d wen_d a0_d a1_d a2_d a3_d d15_d grst_d clamp_d iso_n_d] stim
+adac    [clk_d cen_d wen_d a0_d a1_d a2_d a3_d d15_d grst_d clamp_d iso_n_d]
++       [clk_s cen_s wen_s a0_s a1_s a2_s a3_s d15_s grst_s clamp_s iso_n_s] pins_dac
 .model pins_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 100p t_fall = 100p)
-rs_gclk  gclk_s  gclk  100
-rs_grst  grst_s  grst  100
-rs_d     d_s     d     100
-rs_wden  wden_s  wden  100
-rs_sae   sae_s   sae   100
-rs_pdis  pdis_s  pdis  100
-rs_wl0   wl0_s   wl0   100
-rs_wl1   wl1_s   wl1   100
-rs_wl2   wl2_s   wl2   100
-rs_wl3   wl3_s   wl3   100
-rs_wl4   wl4_s   wl4   100
-rs_wl5   wl5_s   wl5   100
-rs_wl6   wl6_s   wl6   100
-rs_wl7   wl7_s   wl7   100
-rs_wl8   wl8_s   wl8   100
-rs_wl9   wl9_s   wl9   100
-rs_wl10  wl10_s  wl10  100
-rs_wl11  wl11_s  wl11  100
-rs_wl12  wl12_s  wl12  100
-rs_wl13  wl13_s  wl13  100
-rs_wl14  wl14_s  wl14  100
-rs_wl15  wl15_s  wl15  100
+rs_clk    clk_s    clk    100
+rs_cen    cen_s    cen    100
+rs_wen    wen_s    wen    100
+rs_a0     a0_s     a0     100
+rs_a1     a1_s     a1     100
+rs_a2     a2_s     a2     100
+rs_a3     a3_s     a3     100
+rs_d15    d15_s    d15    100
+rs_grst   grst_s   grst   100
+rs_clamp  clamp_s  clamp  100
+rs_iso_n  iso_n_s  iso_n  100
 
-.save v(gclk) v(q15) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xcell0.qb)
+* Device bypass skips the evaluation of a device whose terminals have not
+* moved; it saves a sixth of the run here and moves no printed figure.
+.option bypass=1
+
+.save v(clk) v(q15) v(sae) v(xcol15.bl) v(xcol15.blb) v(xcol15.xcell0.qb)
++     v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 
 .control
 tran 1n 2000000800n 0 10m
 * low node of cell 0 (holding a 1) at the end of its first rest
-meas tran vlow find v(xcol.xcell0.qb) at=1000000206.0n
+meas tran vlow find v(xcol15.xcell0.qb) at=1000000206.0n
 let vlow_mv = vlow * 1e3
 print vlow_mv
-let clk = v(gclk)
-let q15 = v(q15)
-let bl = v(xcol.bl)
-let blb = v(xcol.blb)
-let sae = v(sae)
+let bl = v(xcol15.bl)
+let blb = v(xcol15.blb)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt clk q15 sae bl blb
+wrdata waves.txt v(clk) v(q15) v(sae) bl blb v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .endc
 .end

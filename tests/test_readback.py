@@ -131,3 +131,48 @@ def test_split_is_signed_by_the_expected_bit():
     del waves["sae"]
     with pytest.raises(readback.BenchError):
         readback.split_min(READS, waves, VDD)
+
+
+def wordline_waves(rises, sae_rises, stop=60e-9):
+    """WL rows rising and falling 2 ns later; SAE pulses of 1 ns."""
+    time = np.arange(0, stop, STEP)
+    waves = {"time": time, "sae": square(time, [e for t in sae_rises for e in (t, t + 1e-9)])}
+    for row in range(16):
+        edges = [e for r, t in rises if r == row for e in (t, t + 2e-9)]
+        waves[f"wl{row}"] = square(time, edges)
+    return waves
+
+
+def test_wl_to_sae_known_answer():
+    waves = wordline_waves([(15, 12e-9), (0, 32e-9)], [12.9e-9, 32.7e-9])
+    assert readback.wl_sae_min(READS, waves, VDD) == pytest.approx(0.7e-9, abs=0.02e-9)
+
+
+def test_wl_to_sae_least_in_both_orders():
+    first = wordline_waves([(15, 12e-9), (0, 32e-9)], [12.6e-9, 32.9e-9])
+    second = wordline_waves([(15, 12e-9), (0, 32e-9)], [12.9e-9, 32.6e-9])
+    assert readback.wl_sae_min(READS, first, VDD) == pytest.approx(0.6e-9, abs=0.02e-9)
+    assert readback.wl_sae_min(READS, second, VDD) == pytest.approx(0.6e-9, abs=0.02e-9)
+
+
+def test_wl_to_sae_missing_or_dead_input_fails():
+    waves = wordline_waves([(15, 12e-9), (0, 32e-9)], [12.9e-9, 32.7e-9])
+    del waves["wl0"]
+    with pytest.raises(readback.BenchError):
+        readback.wl_sae_min(READS, waves, VDD)
+    quiet = wordline_waves([(15, 12e-9)], [12.9e-9, 32.7e-9])       # row 0 never selected
+    with pytest.raises(readback.BenchError):
+        readback.wl_sae_min(READS, quiet, VDD)
+    no_sae = wordline_waves([(15, 12e-9), (0, 32e-9)], [12.9e-9])
+    with pytest.raises(readback.BenchError):
+        readback.wl_sae_min(READS, no_sae, VDD)
+
+
+def test_wl_to_sae_from_a_file(tmp_path):
+    waves = wordline_waves([(15, 12e-9), (0, 32e-9)], [12.9e-9, 32.7e-9])
+    path = write(tmp_path, waves)
+    assert readback.wl_sae_min(READS, readback.load_waves(path), VDD) == pytest.approx(0.7e-9, abs=0.02e-9)
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:1] + [line.replace(line.split()[3], "nan?", 1) for line in text[1:3]] + text[3:]))
+    with pytest.raises(readback.BenchError):
+        readback.load_waves(path)

@@ -72,3 +72,40 @@ def test_pattern_gives_both_values_in_every_column():
         column = {w >> bit & 1 for w in words}
         assert column == {0, 1}
     assert stimulus.pattern(7, invert=True) == stimulus.pattern(7) ^ 0xFFFF
+
+
+def levels_at(s, time):
+    """Pin levels that a stimulus holds at a time."""
+    state = None
+    for t, levels in s.events:
+        if t <= time + 1e-9:
+            state = levels
+    return state
+
+
+def test_rig_releases_grst_before_isolation():
+    s = stimulus.RigStimulus(12.0)
+    assert levels_at(s, 1.0)["GRST"] == 1 and levels_at(s, 1.0)["ISO_N"] == 0
+    assert levels_at(s, 3.0)["GRST"] == 0 and levels_at(s, 3.0)["ISO_N"] == 0
+    assert levels_at(s, 5.0)["ISO_N"] == 1 and levels_at(s, 5.0)["CLAMP"] == 0
+
+
+def test_rig_rest_holds_power_down_levels_between_accesses():
+    s = stimulus.RigStimulus(12.0)
+    write = s.write(3, 0x8000)
+    s.rest(1000.0)
+    read = s.read(3)
+    s.finish()
+    middle = levels_at(s, (write + read) / 2)
+    assert (middle["GRST"], middle["CLAMP"], middle["ISO_N"]) == (1, 1, 0)
+    before = levels_at(s, read - 1.0)
+    assert (before["GRST"], before["CLAMP"], before["ISO_N"]) == (0, 0, 1)
+    assert s.reads == [(read, s.end - 0.2, 3, 0x8000)]
+
+
+def test_rig_drives_only_bit_15():
+    s = stimulus.mismatch()
+    header = s.vectors("x").splitlines()[1].split()
+    assert header[2:] == stimulus.RIG_PINS and "D15" in header and "D0" not in header
+    assert {r[3] for r in s.reads} == {0x0000, 0x8000}
+    assert len(s.reads) == 64

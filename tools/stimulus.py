@@ -266,82 +266,58 @@ def power():
 
 
 # ----------------------------------------------------------------------------
-# column alone: the timer's pulses as vectors
+# one column in the rig: pins and the sequencer's outputs as vectors
 # ----------------------------------------------------------------------------
-COLUMN_PINS = ["GCLK", "GRST", "D", "WDEN", "SAE", "PDIS"] + [f"WL{i}" for i in range(16)]
-
-# Pulse times after the clock edge, in ns, as the timer and decoder give them
-# at ss_cold (decoder and column development benches). The slowest corner's
-# pulses are the longest, so reads disturb the cells longest; writes get the
-# widest window, which is why the write margin is also checked on the macro.
-COLUMN_TIMING = {
-    "pdis_off": 0.50,     # ACC, then the isolation NAND
-    "wl_on": 1.45,        # WLEN after the address replica, then the WL driver
-    "wl_off_read": 3.32,  # read WLEN width 1.87
-    "wl_off_write": 3.69, # write WLEN width 2.24
-    "sae_on": 2.32,       # 0.87 after the wordline
-    "pdis_on": 4.20,      # ACC width 3.80, then the isolation NAND
-}
+RIG_PINS = ["CLK", "CEN", "WEN", "A0", "A1", "A2", "A3", "D15", "GRST", "CLAMP", "ISO_N"]
 
 
-class ColumnStimulus(Stimulus):
-    """One column's control pins, driven as the timer and decoder would."""
+class RigStimulus(Stimulus):
+    """The rig's pins: CLK stands for GCLK, and GRST, CLAMP and ISO_N follow
+    the sequencer's order of release (GRST first, 2 ns before the others)."""
 
-    pins = COLUMN_PINS
-    start = dict(GRST=1, PDIS=1)
+    pins = RIG_PINS
+    start = dict(CEN=1, WEN=1, GRST=1, CLAMP=1, ISO_N=0)
 
-    def __init__(self, period_ns, timing=COLUMN_TIMING):
+    def __init__(self, period_ns):
         super().__init__(period_ns)
-        self.timing = timing
-        self.set(2.0, GRST=0)
+        self._release(2.0)
         self.time = 10.0
 
-    def access(self, row, write=None):
-        t = self.timing
-        edge = self.time + self.period / 2
-        self._close_read(edge)
-        if write is not None:
-            self.set(self.time, D=write)
-        self.set(edge, GCLK=1)
-        self.set(edge + self.period / 2, GCLK=0)
-        self.set(edge + t["pdis_off"], PDIS=0)
-        self.set(edge + t["wl_on"], **{f"WL{row}": 1}, WDEN=int(write is not None))
-        if write is None:
-            self.set(edge + t["sae_on"], SAE=1)
-            self.set(edge + t["wl_off_read"], **{f"WL{row}": 0})
-            self.pending_read = (edge, row, self.memory.get(row))
-        else:
-            self.set(edge + t["wl_off_write"], **{f"WL{row}": 0}, WDEN=0)
-            self.memory[row] = write << 15
-        self.set(edge + t["pdis_on"], PDIS=1, SAE=0)
-        self.time += self.period
-        return edge
+    def _release(self, time):
+        self.set(time, GRST=0)
+        self.set(time + 2.0, ISO_N=1, CLAMP=0)
+
+    def rest(self, duration_ns):
+        """Power-down levels on the sequencer's outputs for duration_ns, from
+        half a period after the last edge; VVDD stays up."""
+        self.set(self.time, GRST=1, ISO_N=0, CLAMP=1)
+        self.time += duration_ns
+        self._release(self.time - 4.0)
 
 
 def holdread():
     """Each value written to every cell, a one-second rest, then read once.
 
     The rest lets every low node settle at its hold level before the read."""
-    s = ColumnStimulus(12.0)
+    s = RigStimulus(12.0)
     for value in (1, 0):
         for row in range(16):
-            s.access(row, write=value ^ (row & 1))
-        s.time += 1e9
+            s.write(row, (value ^ (row & 1)) << 15)
+        s.rest(1e9)
         for row in range(16):
-            s.access(row)
+            s.read(row)
     s.finish()
     return s
 
 
 def mismatch():
     """Each value written to every cell of one column and read twice."""
-    s = ColumnStimulus(12.0)
+    s = RigStimulus(12.0)
     for value in (1, 0):
         for row in range(16):
-            bit = value ^ (row & 1)
-            s.access(row, write=bit)
-            s.access(row)
-            s.access(row)
+            s.write(row, (value ^ (row & 1)) << 15)
+            s.read(row)
+            s.read(row)
     s.finish()
     return s
 

@@ -5,7 +5,8 @@
 """Judge the macro's reads in a waveform table that a bench wrote.
 
 The table is ngspice's wrdata output with one time column and named vectors
-(set wr_singlescale, set wr_vecnames): clk, pd, q0 ... q15 and optionally vvdd.
+(set wr_singlescale, set wr_vecnames): clk, pd, q0 ... q15 and, where asked for,
+vvdd, sae, bl, blb and wl0 ... wl15.
 The reads file comes from tools/stimulus.py. A bit is read correctly when its
 Q pin is on the right side of half the supply at the strobe and outside the
 band from 30% to 70% of the supply."""
@@ -175,6 +176,19 @@ def split_min(reads, waves, vdd):
     return min(splits)
 
 
+def wl_sae_min(reads, waves, vdd):
+    """Least delay from the read wordline's rise to SAE's, both at half the supply."""
+    delays = []
+    for edge, strobe, address, expected in reads:
+        rise = crossing(waves, f"wl{address}", vdd / 2, edge, strobe, rising=True, first=True)
+        fire = crossing(waves, "sae", vdd / 2, edge, strobe, rising=True, first=True)
+        if rise is None or fire is None:
+            missing = "WL" if rise is None else "SAE"
+            raise BenchError(f"no {missing} rising in the read of row {address} at {edge * 1e9:.3f} ns")
+        delays.append(fire - rise)
+    return min(delays)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reads", required=True)
@@ -185,6 +199,7 @@ def main(argv=None):
     parser.add_argument("--wake", action="store_true", help="print t_wake_ns")
     parser.add_argument("--vvdd", action="store_true", help="print vvdd_min_pct after the first edge")
     parser.add_argument("--split", action="store_true", help="print split_min_mv, the least bitline split at SAE")
+    parser.add_argument("--wl-sae", action="store_true", help="print wl_sae_ns, the least delay from WL to SAE")
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -208,6 +223,8 @@ def main(argv=None):
         print(f"vvdd_min_pct = {vvdd_min(waves, vdd) * 100 / vdd:.3f}")
     if args.split:
         print(f"split_min_mv = {split_min(reads, waves, vdd) * 1e3:.2f}")
+    if args.wl_sae:
+        print(f"wl_sae_ns = {wl_sae_min(reads, waves, vdd) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -147,55 +147,10 @@ C {devices/lab_pin.sym} 500 240 0 0 {name=l83 sig_type=std_logic lab=BUSY}
 C {devices/lab_pin.sym} 500 260 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {XQ0..XQ15, XBUSY: Q and BUSY are 0 while ISO_N is low} 600 320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 480 0 0 {name=MNACC L=0.15 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 450 0 1 {name=l86 sig_type=std_logic lab=PDIS}
-C {devices/lab_pin.sym} 1020 510 0 1 {name=l87 sig_type=std_logic lab=PSTACK}
-C {devices/lab_pin.sym} 980 480 0 0 {name=l88 sig_type=std_logic lab=ACC}
-C {devices/lab_pin.sym} 1020 480 0 1 {name=l89 sig_type=std_logic lab=VSS}
-T {MNACC: W 4, 2 fingers. With MNISO it pulls the 32 predischarge gates and wire (about 85 fF) low within 0.3 ns of ACC at ss_cold} 1060 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MNISO L=0.15 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l90 sig_type=std_logic lab=PSTACK}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l92 sig_type=std_logic lab=ISO_N}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=l93 sig_type=std_logic lab=VSS}
-T {MNISO: W 4, 2 fingers, lower device of the stack; ISO_N low cuts it} 1060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 360 0 0 {name=MPACC L=0.15 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 390 0 1 {name=l94 sig_type=std_logic lab=PDIS}
-C {devices/lab_pin.sym} 1020 330 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 980 360 0 0 {name=l96 sig_type=std_logic lab=ACC}
-C {devices/lab_pin.sym} 1020 360 0 1 {name=l97 sig_type=std_logic lab=VDD}
-T {MPACC: hvt W 2, turns the predischarge back on after an access} 1060 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 360 0 0 {name=MPISO L=0.15 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 390 0 1 {name=l98 sig_type=std_logic lab=PDIS}
-C {devices/lab_pin.sym} 1520 330 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1480 360 0 0 {name=l100 sig_type=std_logic lab=ISO_N}
-C {devices/lab_pin.sym} 1520 360 0 1 {name=l101 sig_type=std_logic lab=VDD}
-T {MPISO: hvt W 2, forces the predischarge on in power-down} 1560 350 0 0 0.2 0.2 {}
+C {iso_nand2/iso_nand2.sym} 1000 480 0 0 {name=XPDIS}
+C {devices/lab_pin.sym} 900 480 0 0 {name=l86 sig_type=std_logic lab=ACC}
+C {devices/lab_pin.sym} 900 500 0 0 {name=l87 sig_type=std_logic lab=ISO_N}
+C {devices/lab_pin.sym} 900 520 0 0 {name=l88 sig_type=std_logic lab=PDIS}
+C {devices/lab_pin.sym} 900 540 0 0 {name=l89 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 560 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {XPDIS: predischarge gate, PDIS low only inside an access and with ISO_N high} 1000 600 0 0 0.25 0.25 {}

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="* iso_and2 is a leaf of its own, defined once in netlist/iso_and2.spice"
 }
 V {}
 S {}
