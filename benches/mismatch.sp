@@ -20,11 +20,7 @@ xcol15  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pd
 cq15    q15 0 10f
 
 * pins and sequencer outputs
-.model stim d_source(input_file = "$ROOT/tests/cases/mismatch.vec")
-astim   [clk_d cen_d wen_d a0_d a1_d a2_d a3_d d15_d grst_d clamp_d iso_n_d] stim
-adac    [clk_d cen_d wen_d a0_d a1_d a2_d a3_d d15_d grst_d clamp_d iso_n_d]
-+       [clk_s cen_s wen_s a0_s a1_s a2_s a3_s d15_s grst_s clamp_s iso_n_s] pins_dac
-.model pins_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 100p t_fall = 100p)
+.include $ROOT/tests/cases/mismatch.pins.spice
 rs_clk    clk_s    clk    100
 rs_cen    cen_s    cen    100
 rs_wen    wen_s    wen    100
@@ -37,9 +33,9 @@ rs_grst   grst_s   grst   100
 rs_clamp  clamp_s  clamp  100
 rs_iso_n  iso_n_s  iso_n  100
 
-* Device bypass skips the evaluation of a device whose terminals have not
-* moved; it saves a sixth of the run here and moves no printed figure.
-.option bypass=1
+* Time steps as tight as with digital sources (trtol 1); device bypass skips
+* the evaluation of a device whose terminals have not moved.
+.option trtol=1 bypass=1
 
 .save v(clk) v(q15) v(sae) v(xcol15.bl) v(xcol15.blb)
 +     v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)

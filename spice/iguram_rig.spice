@@ -71,7 +71,7 @@ xcols  GCLK PDIS WDEN SAE VDD VSS columnload
 
 .subckt rowload WL VSS
 xgate  VSS WL VSS VSS sky130_fd_pr__nfet_01v8_lvt W={30*wacc} L={lacc} nf=30 ad={15*wacc*0.29} as={16*wacc*0.29} pd={30*(wacc+0.29)} ps={32*(wacc+0.29)}
-cwire  WL VSS 10f
+cwire  WL VSS 26f
 .ends rowload
 
 .subckt columnload GCLK PDIS WDEN SAE VDD VSS
@@ -83,6 +83,11 @@ xsaep  VDD SAE  VDD VDD sky130_fd_pr__pfet_01v8 W=25.2 L=0.15 nf=15 ad=3.654 as=
 * wdrv: enable inverter and two NAND inputs, nfet W 1.7 and pfet W 2.52
 xwden  VSS WDEN VSS VSS sky130_fd_pr__nfet_01v8 W=25.5 L=0.15 nf=45 ad=3.698 as=3.698 pd=38.55 ps=38.55
 xwdep  VDD WDEN VDD VDD sky130_fd_pr__pfet_01v8 W=37.8 L=0.15 nf=45 ad=5.481 as=5.481 pd=63.9 ps=63.9
+* wiring of 15 columns, from the extracted column
+cwgclk GCLK VSS 27f
+cwpdis PDIS VSS 22.5f
+cwwden WDEN VSS 63f
+cwsae  SAE  VSS 21f
 * wdrv: data register's clock inverter, nfet W 0.42 and pfet W 0.64
 xckn   VSS GCLK VSS VSS sky130_fd_pr__nfet_01v8 W=6.3 L=0.15 nf=15 ad=0.9135 as=0.9135 pd=10.65 ps=10.65
 xckp   VDD GCLK VDD VDD sky130_fd_pr__pfet_01v8 W=9.6 L=0.15 nf=15 ad=1.392 as=1.392 pd=13.95 ps=13.95

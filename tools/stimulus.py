@@ -322,6 +322,58 @@ def mismatch():
     return s
 
 
+# ----------------------------------------------------------------------------
+# column alone: the timer's pulses as vectors
+# ----------------------------------------------------------------------------
+COLUMN_PINS = ["GCLK", "GRST", "D", "WDEN", "SAE", "PDIS"] + [f"WL{i}" for i in range(16)]
+
+# Pulse times after the clock edge, in ns, as the timer and decoder give them
+# at ss_cold. Only the column's own block bench uses them; the macro's rows
+# run the column from the timer and decoder themselves.
+COLUMN_TIMING = {
+    "pdis_off": 0.50,     # ACC, then the isolation NAND
+    "wl_on": 1.45,        # WLEN after the address replica, then the WL driver
+    "wl_off_read": 3.32,  # read WLEN width 1.87
+    "wl_off_write": 3.69, # write WLEN width 2.24
+    "sae_on": 2.32,       # 0.87 after the wordline
+    "pdis_on": 4.20,      # ACC width 3.80, then the isolation NAND
+}
+
+
+class ColumnStimulus(Stimulus):
+    """One column's control pins, driven as the timer and decoder would."""
+
+    pins = COLUMN_PINS
+    start = dict(GRST=1, PDIS=1)
+
+    def __init__(self, period_ns, timing=COLUMN_TIMING):
+        super().__init__(period_ns)
+        self.timing = timing
+        self.set(2.0, GRST=0)
+        self.time = 10.0
+
+    def access(self, row, write=None):
+        t = self.timing
+        edge = self.time + self.period / 2
+        self._close_read(edge)
+        if write is not None:
+            self.set(self.time, D=write)
+        self.set(edge, GCLK=1)
+        self.set(edge + self.period / 2, GCLK=0)
+        self.set(edge + t["pdis_off"], PDIS=0)
+        self.set(edge + t["wl_on"], **{f"WL{row}": 1}, WDEN=int(write is not None))
+        if write is None:
+            self.set(edge + t["sae_on"], SAE=1)
+            self.set(edge + t["wl_off_read"], **{f"WL{row}": 0})
+            self.pending_read = (edge, row, self.memory.get(row))
+        else:
+            self.set(edge + t["wl_off_write"], **{f"WL{row}": 0}, WDEN=0)
+            self.memory[row] = write << 15
+        self.set(edge + t["pdis_on"], PDIS=1, SAE=0)
+        self.time += self.period
+        return edge
+
+
 def column():
     """Each value written into the near, middle and far cells, then read back.
 
