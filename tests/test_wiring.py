@@ -45,3 +45,10 @@ def test_lower_wiring_and_no_capacitor():
     assert wiring.scale_capacitors(NETLIST, "missing", 1.15)[1] == 0
     with pytest.raises(ValueError):
         wiring.scale_capacitors(".subckt column A\nC0 A\n.ends\n", "column", 1.15)
+
+
+def test_cells_cut_from_an_included_level():
+    text = ".param w = 1\n.subckt column A\nR1 A 0 1\n.ends column\n.subckt lite A\nR2 A 0 1\n.ends lite\n"
+    kept = wiring.without_subcircuits(text, wiring.defined(NETLIST))
+    assert ".param w = 1" in kept and ".subckt lite A" in kept
+    assert "column" not in kept and "R1" not in kept

@@ -46,6 +46,28 @@ def scale_capacitors(text, subcircuit, factor):
     return "\n".join(lines) + "\n", changed
 
 
+def defined(text):
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.split() and line.split()[0].lower() == ".subckt"}
+
+
+def without_subcircuits(text, names):
+    """The text with the subcircuits of the given names cut out."""
+    kept = []
+    skipping = False
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and words[1].lower() in names:
+            skipping = True
+        elif skipping and head.startswith(".ends"):
+            skipping = False
+            continue
+        if not skipping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a deck with one subcircuit's capacitors scaled")
     parser.add_argument("deck")
@@ -63,16 +85,20 @@ def main(argv=None):
     with open(os.path.join(folder, "scaled.spice"), "w") as handle:
         handle.write(cells)
 
-    # the deck's own includes of the cells are dropped; signoff's header brings models and options
+    # the deck's includes are inlined without their copies of the cells
     root = os.getcwd()
     with open(args.deck) as handle:
         body = handle.read().splitlines()
     title, body = body[0], body[1:]
     deck = [title, f".include {os.environ['SIGNOFF_HEADER']}", ".include scaled.spice"]
     for line in body:
-        if re.match(r"\s*\.include\s+\$ROOT/(spice/column|netlist/)", line, re.IGNORECASE):
-            continue
-        deck.append(line.replace("$ROOT", root))
+        line = line.replace("$ROOT", root)
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include and os.path.abspath(include.group(1)).startswith(os.path.join(root, "spice") + os.sep):
+            with open(include.group(1)) as handle:
+                deck.extend(without_subcircuits(handle.read(), defined(cells)).splitlines())
+        else:
+            deck.append(line)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write("\n".join(deck) + "\n")
 
