@@ -33,9 +33,9 @@ rs_grst   grst_s   grst   100
 rs_clamp  clamp_s  clamp  100
 rs_iso_n  iso_n_s  iso_n  100
 
-* Time steps as tight as with digital sources (trtol 1); device bypass skips
-* the evaluation of a device whose terminals have not moved.
-.option trtol=1 bypass=1
+* trtol 2 and device bypass: against trtol 1, a mismatch sample runs a quarter
+* faster and its least split and WL-to-SAE delay move by under 0.2%.
+.option trtol=2 bypass=1
 
 .save v(clk) v(q15) v(sae) v(xcol15.bl) v(xcol15.blb)
 +     v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)

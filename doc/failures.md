@@ -152,3 +152,10 @@ tap sat beside the array's VSS via, and metal3 spacing of 0.09 µm between a VSS
 landing in the driver strip. Fix: that strap tap moved 0.4 µm left, and both bitline landings moved up to 1.0 µm
 above the driver strip's rail, still mirror images. LVS matched at the first run, and the bitlines' wiring
 capacitance differed by 0.91 %.
+
+**4.7 The mismatch rig took 120 s a sample** with the drawn column (96 accesses, about 530 devices of timer,
+decoder, column and isolation, 19,200 time points at trtol 1), so 40 samples alone would have taken 80
+core-minutes. Fix: trtol 2 in the rig's benches (mismatch and holdread). Rerun of one sample at ss_cold: 86 s
+against 113 s, least split 304.85 against 305.11 mV, WL-to-SAE 0.8730 against 0.8713 ns, no wrong bit. reltol 2e-3
+was as fast but moved the split by 1%, so it was not taken. Run: a copy of the `mismatch` deck of sample 1 at
+ss_cold.
