@@ -29,6 +29,15 @@ meas tran qmin min qhigh from=64n to=123n
 meas tran vsup avg v(vdd) from=64n to=124n
 let vq_min_pct = 100 * qmin / vsup
 print vq_min_pct
+* storage-node extremes of the far cell from its first write to the end
+meas tran qlowest min v(xdut.xcol15.xcell15_q) from=24n to=174n
+meas tran qblowest min v(xdut.xcol15.xcell15_qb) from=24n to=174n
+meas tran qhighest max v(xdut.xcol15.xcell15_q) from=24n to=174n
+meas tran qbhighest max v(xdut.xcol15.xcell15_qb) from=24n to=174n
+let vnode_min_v = (qlowest + qblowest - abs(qlowest - qblowest)) / 2
+let vnode_max_v = (qhighest + qbhighest + abs(qhighest - qbhighest)) / 2
+print vnode_min_v
+print vnode_max_v
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

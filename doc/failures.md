@@ -159,3 +159,8 @@ core-minutes. Fix: trtol 2 in the rig's benches (mismatch and holdread). Rerun o
 against 113 s, least split 304.85 against 305.11 mV, WL-to-SAE 0.8730 against 0.8713 ns, no wrong bit. reltol 2e-3
 was as fast but moved the split by 1%, so it was not taken. Run: a copy of the `mismatch` deck of sample 1 at
 ss_cold.
+
+**4.8 The functional benches ran at the timing benches' tolerance.** march, retention and shortpd judge read
+bits only, so they run at trtol 2; march at tt gave 0 wrong bits and a lowest VVDD of 95.66% against 95.61%, in
+4.0 minutes against 4.9 at trtol 1. access and wake, which time edges, stay at trtol 1. Run: `march` at tt and
+a copy of its deck at trtol 2.
