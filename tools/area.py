@@ -165,7 +165,9 @@ def main(argv=None):
     for block, count, devices, cells, area in rows:
         print(f"{block}_area_um2 = {area:.1f}   (x{count}, devices {devices:.1f} um2, kit cells {cells:.1f} um2)")
     print(f"macro_area_um2 = {total:.1f}")
-    print(f"flop_store_area_um2 = {flop_store_area(lef_areas):.1f}")
+    store = flop_store_area(lef_areas)
+    print(f"flop_store_area_um2 = {store:.1f}   (cells before routing)")
+    print(f"flop_store_placed_area_um2 = {store / args.utilisation:.1f}   (at the same utilisation)")
     return 0
 
 
