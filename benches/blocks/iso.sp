@@ -118,7 +118,7 @@ echo "iso_pd_na = $&pd_na"
 meas tran vsa0 find v(sa0) at=350n
 meas tran vsa8 find v(sa8) at=350n
 meas tran vacc find v(acc) at=350n
-meas tran vpstack find v(xiso.pstack) at=350n
+meas tran vpstack find v(xiso.xpdis.stack) at=350n
 meas tran vstack find v(xiso.xq0.stack) at=350n
 meas tran vyb find v(xiso.xq0.yb) at=350n
 meas tran vyb8 find v(xiso.xq8.yb) at=350n
