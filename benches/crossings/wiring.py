@@ -99,6 +99,11 @@ def main(argv=None):
                 deck.extend(without_subcircuits(handle.read(), defined(cells)).splitlines())
         else:
             deck.append(line)
+    # the sequencer's kit cells, which signoff adds to a deck but not to a command's netlist
+    if any("sky130_fd_sc_hd__" in line for line in deck) and "sky130_fd_sc_hd__" not in cells:
+        library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                               "sky130_fd_sc_hd.spice")
+        deck.insert(3, f".include {library}")
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write("\n".join(deck) + "\n")
 

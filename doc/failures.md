@@ -164,3 +164,53 @@ ss_cold.
 bits only, so they run at trtol 2; march at tt gave 0 wrong bits and a lowest VVDD of 95.66% against 95.61%, in
 4.0 minutes against 4.9 at trtol 1. access and wake, which time edges, stay at trtol 1. Run: `march` at tt and
 a copy of its deck at trtol 2.
+
+## 6. The drawn column in the macro's path
+
+**6.1 The wordline falling edge kicks the low node below VSS.** In a write or read the far cell's low node
+falls to -0.32 to -0.38 V when its wordline falls (access bench, `vnode_min_v`; -0.382 V at ss, 1.98 V, 0 C in
+the crossing runs), and the high node rises up to 0.07 V above the supply. Cause: the access gate's channel
+charge and its overlap capacitance (W 0.42 L 1.5, about 1 fF) are shared onto a node that only leakage holds,
+so a 1.6 to 2 V wordline step moves it by a few hundred millivolts. Distance from conduction: the one-device
+bench `junction` (make blocks) pulls that drain below VSS with the cell's own devices. At -0.35 V the drain
+junction's forward current is 1.7 pA at ss_cold and 0.70 nA at ff_hot, and 12 pA and 3.3 nA at -0.41 V; it
+reaches 0.23 nA and 35 nA only at -0.5 V. Long before that the access device conducts in reverse from its
+bitline at VSS (8.3 nA at ss_cold and 107 nA at ff_hot at -0.35 V), so the node is pulled back within
+nanoseconds and the junction injects well under a femtocoulomb into the substrate. No fix is needed while
+every read holds; the figure is printed by `access` at every corner. Runs: `access` at ss_cold with the drawn
+column, the crossing runs, and `junction` at ss_cold and ff_hot.
+
+**6.2 The drawn wiring added 0.9 ns to the read access time.** With the extracted column in its place, t_access
+at ss_cold rose from 4.23 to 5.14 ns at 0 C (4.84 ns at 70 C), still under the 6 ns limit. Cause: each column's
+extracted wordline segment is 1.73 fF (27.7 fF a row against the 10 fF estimated) and the control lines carry
+1.4 to 4.2 fF a column (WDEN 67 fF over the 16 columns). No fix yet: the read path keeps 0.86 ns of margin. Run:
+`access` at ss_cold with the column's layout key.
+
+**6.3 Probes into the extracted column.** The extracted netlist is flat, with each inner net named after its
+schematic path (`xcell15/q` becomes `xcell15_q`). The sign-off command renames such probes only for an instance
+placed in the deck itself, so the benches name the extracted nets directly (`xdut.xcol15.xcell15_q`,
+`xdut.xcol15.xsa_ql`, the 512 `.ic` lines of `sleep`); every net that a bench probes is labelled in the
+column's top cell. `access` (ss_cold), `sleep` (ff_hot, 3.82 nA) and `wake` (ss_cold, 26.7 ns) were run once
+this way before the whole sign-off. Runs with `--schematic` would need the hierarchical names back.
+
+**6.4 Crossing runs.** Each block's shortest bench ran at the crossings of the ranges (`make crossings`,
+benches/crossings/crossings.toml): slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 70 C, and the
+column's extracted capacitance 15% up with fast devices (1.98 V, 70 C) and 15% down with slow ones (1.62 V,
+0 C). Nothing stopped working and no row was missed. The figures are in the table below.
+
+| Bench | ss, 1.98 V, 0 C | ff, 1.62 V, 70 C |
+|---|---|---|
+| hold: hold margin (mV) | 975 | 1329 |
+| decoder: highest unselected wordline (% of supply) | 0.039 | 0.041 |
+| header: VVDD droop in a 16-bit write (%) | 4.53 | 5.45 |
+| header: ramp after release (ns) | 2.35 | 2.66 |
+| sequencer: release to RDY (ns) | 6.61 | 7.11 |
+| sequencer: leakage asleep, CLK running (nA) | 0.81 | 1.27 |
+| isolation: leakage asleep (nA) | 1.24 | 2.81 |
+| column: wrong bits, least split (mV) | 0, 659 | 0, 495 |
+| access: t_access (ns), wrong bits | 3.17, 0 | 3.33, 0 |
+| access: lowest and highest storage node (V) | -0.382, 2.046 | -0.321, 1.660 |
+
+With the column's wiring scaled, the column bench read every bit with a least split of 688 mV (wiring +15%,
+ff, 1.98 V, 70 C) and 465 mV (wiring -15%, ss, 1.62 V, 0 C). The header's droop passes its 5% design target at
+ff and 1.62 V by 0.45%; that target is set at ss_cold and is no row.
