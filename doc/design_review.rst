@@ -100,3 +100,43 @@ named "CI run of commit dc4b671" are the clean-clone sign-off run of the first c
      - the timer's CEN register is a set-type register cleared to 1 by GRST; the wake bench puts an ignored
        clock pulse with CEN high across RDY's rise and checks that its write did not happen; the datasheet
        that states the rule is not written yet (pending)
+   * - F1. Mismatch and hold-level reads ran on one corner's pulse table: the column's WL, SAE, PDIS and WDEN
+       came from pulse times measured at ss_cold at every corner and sample, so the timer, wordline driver and
+       predischarge gate drew no mismatch and did not track the corner
+     - high: the split judged at ff_hot was larger than the macro gives, and a fast replica with a slow cell was
+       never simulated
+     - a rig (iguram_rig) drives the extracted column from the timer, decoder, clamps and the isolation's output
+       and predischarge gates as transistors at the run's corner, each an instance with its own mismatch; only
+       the pins and the sequencer's outputs are sources, through 100 ohm
+     - mismatch, holdread and holdread_mismatch on the rig print the least split at SAE and the WL-to-SAE delay:
+       RESULT_F1
+   * - F2. Active power had 3.6% margin (96.4 of 100 uW at tt) before the wiring was drawn, and power ran on
+       iguram_crit, where only one column would carry the extracted wiring
+     - high: p_active fails once every column carries its drawn wiring
+     - RESULT_F2_FIX
+     - RESULT_F2
+   * - F3. CI time was over its aim (147.7 to 164.4 core-minutes) before the extracted column arrived
+     - medium: CI near its time limit on a 2-core machine
+     - pin vectors as PWL sources at trtol 1 (the tolerance that XSPICE sources had set) with device bypass;
+       trtol 2 in the benches that judge bits only; retention steps of up to 1 us asleep
+     - RESULT_F3
+   * - F4. The wordline's falling edge kicks a cell's low node below VSS (-0.35 V at ss_cold, -0.41 V at ff_hot)
+     - low: no read fails, but the drain junction nears forward bias
+     - none needed: the access device conducts in reverse from its bitline at VSS (8.3 nA at ss_cold, 107 nA at
+       ff_hot at -0.35 V) long before the junction (1.7 pA and 0.70 nA); the failure notes give the figures
+     - access prints the lowest and highest storage node at every corner: RESULT_F4; the junction block bench at
+       ss_cold and ff_hot
+   * - F5. Build outputs were committed under build/, the documents were split between doc/ and docs/, and dffr
+       was defined in both the wdrv and timer netlists
+     - low
+     - build outputs removed from the repository; one doc/ folder with one review table; dffr netlisted once as
+       its own leaf, and `make netlists` fails on a subcircuit defined twice
+     - `make test` rebuilds the netlists and requires no difference; the sign-off command still places dffr once
+       for each parent that uses it, so ngspice warns once, with two equal copies
+   * - F6. The schematics were netlists laid out as grids, with no wire
+     - medium: the LVS reference and the review could not be read
+     - bitcell, pdis, wdrv with dffr as a symbol, sa and dffr redrawn with wires, supplies up, ground down,
+       signal left to right, each size reason beside its device; the other leaves follow with the model work
+     - `make schematic-match`: netgen and a per-device parameter check against the netlists before the redraw
+       (tests/cases/schematic_reference/): bitcell 4, pdis 2, wdrv 53, sa 31, dffr 30 and timer 170 devices
+       match
