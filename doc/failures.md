@@ -212,5 +212,7 @@ column's extracted capacitance 15% up with fast devices (1.98 V, 70 C) and 15% d
 | access: lowest and highest storage node (V) | -0.382, 2.046 | -0.321, 1.660 |
 
 With the column's wiring scaled, the column bench read every bit with a least split of 688 mV (wiring +15%,
-ff, 1.98 V, 70 C) and 465 mV (wiring -15%, ss, 1.62 V, 0 C). The header's droop passes its 5% design target at
+ff, 1.98 V, 70 C) and 465 mV (wiring -15%, ss, 1.62 V, 0 C). In the macro's read path (access on iguram_crit, only column
+15's extracted capacitors scaled, the other columns' wiring constants not) t_access was 2.37 ns and 5.07 ns,
+with 0 wrong bits and the storage nodes between -0.372 and 2.027 V. The header's droop passes its 5% design target at
 ff and 1.62 V by 0.45%; that target is set at ss_cold and is no row.
