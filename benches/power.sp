@@ -2,10 +2,10 @@
 * ----------------------------------------------------------------------------
 * power.sp: active power at 20 MHz alternating write and read
 * ----------------------------------------------------------------------------
-* Row 15 is live in every column, so all 16 bitline pairs swing.
+* All 16 columns are the extracted column; row 15 is written and read back.
 * macro
 .include $ROOT/spice/column.spice
-.include $ROOT/spice/iguram_crit.spice
+.include $ROOT/spice/iguram.spice
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
@@ -13,9 +13,12 @@
 .include $ROOT/benches/fixture.spice
 
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_crit
++    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram
 
-.save v(vdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd)
+.save v(vdd) v(xdut.vvdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++     v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd)
++     i(v.xdut.vseq) i(v.xdut.vheader) i(v.xdut.viso) i(v.xdut.varray)
++     i(v.xdut.vtimer) i(v.xdut.vdec) i(v.xdut.vcolumns)
 
 * Time steps as tight as with digital sources (trtol 1), so edges and
 * pulse widths keep their timing; bypass skips settled devices.
@@ -23,11 +26,43 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .control
 tran 1n 649n
+
 * mean supply power over four write-read pairs at 20 MHz
 meas tran i_mean avg i(vdd) from=224n to=624n
 meas tran vsup avg v(vdd) from=224n to=624n
 let p_active_uw = -i_mean * vsup * 1e6
 print p_active_uw
+
+* always-on blocks
+let p_seq = i(v.xdut.vseq) * v(vdd)
+let p_iso = i(v.xdut.viso) * v(vdd)
+let p_array = i(v.xdut.varray) * v(vdd)
+let p_gated = i(v.xdut.vheader) * v(vdd)
+meas tran e_seq avg p_seq from=224n to=624n
+meas tran e_iso avg p_iso from=224n to=624n
+meas tran e_array avg p_array from=224n to=624n
+meas tran e_gated avg p_gated from=224n to=624n
+
+* gated blocks, on VVDD
+let p_timer = i(v.xdut.vtimer) * v(xdut.vvdd)
+let p_dec = i(v.xdut.vdec) * v(xdut.vvdd)
+let p_columns = i(v.xdut.vcolumns) * v(xdut.vvdd)
+meas tran e_timer avg p_timer from=224n to=624n
+meas tran e_dec avg p_dec from=224n to=624n
+meas tran e_columns avg p_columns from=224n to=624n
+
+* The header's share is what enters it from VDD less what leaves on VVDD.
+let p_seq_uw = e_seq * 1e6
+let p_iso_uw = e_iso * 1e6
+let p_array_uw = e_array * 1e6
+let p_timer_uw = e_timer * 1e6
+let p_decoder_uw = e_dec * 1e6
+let p_columns_uw = e_columns * 1e6
+let p_header_uw = (e_gated - e_timer - e_dec - e_columns) * 1e6
+let p_vvdd_uw = (e_timer + e_dec + e_columns) * 1e6
+let p_vdd_uw = (e_seq + e_iso + e_array) * 1e6 + p_header_uw
+print p_seq_uw p_iso_uw p_array_uw p_header_uw p_timer_uw p_decoder_uw p_columns_uw p_vdd_uw p_vvdd_uw
+
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
