@@ -139,7 +139,7 @@ crossings: generated layout
 area: generated
 	python3 tools/area.py --report build/signoff/column/report.json \
 	  --lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
-	  netlist/*.spice spice/column.spice spice/iguram_seq.spice
+	  netlist/*.spice spice/column.spice spice/wclk.spice spice/iguram_seq.spice
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
 * Row 15 and column 15 switch both ways; the far cell (15, 15) is read last.
 * macro
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram_crit.spice
 .include $ROOT/spice/iguram_seq.spice
 

@@ -6,6 +6,7 @@
 * judged. The lowest VVDD after wake-up covers the 16-bit writes.
 * macro
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram_crit.spice
 .include $ROOT/spice/iguram_seq.spice
 

@@ -5,6 +5,7 @@
 * All 16 columns are the extracted column; row 15 is written and read back.
 * macro
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram.spice
 .include $ROOT/spice/iguram_seq.spice
 

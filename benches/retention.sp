@@ -8,6 +8,7 @@
 * asleep.
 * macro
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram_col.spice
 .include $ROOT/spice/iguram_seq.spice
 

@@ -8,6 +8,7 @@
 * periphery is the macro's around the critical column alone.
 * macro
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram_col.spice
 .include $ROOT/spice/iguram_seq.spice
 

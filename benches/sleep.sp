@@ -12,6 +12,7 @@
 
 * macro
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram.spice
 .include $ROOT/spice/iguram_seq.spice
 

@@ -7,6 +7,7 @@
 * carry an ignored clock pulse stepped across RDY's rise (tools/stimulus.py).
 * macro
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram_crit.spice
 .include $ROOT/spice/iguram_seq.spice
 

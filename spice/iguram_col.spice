@@ -22,6 +22,9 @@ xtimer  GCLK CEN WEN A0 A1 A2 A3 GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
 +       WLEN SAE WDEN ACC BUSYG VVDD VSS timer
 xdec    AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVDD VSS dec
 
+* write clock, the data registers' only
+xwclk   GCLK CEN WEN WCLK VVDD VSS wclk
+
 * wordline clamps
 xclamp0  WL0  CLAMP VSS wlclamp
 xclamp1  WL1  CLAMP VSS wlclamp
@@ -45,7 +48,7 @@ xiso    ISO_N VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS SA15 B
 +       Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BUSY PDIS VDD VSS iso
 
 * the critical column only
-xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15 GCLK WDEN GRST SAE SA15 VDD VVDD VSS column
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15 WCLK WDEN GRST SAE SA15 VDD VVDD VSS column
 
 * wordline wiring of the 15 absent columns, 1.73 fF each in the extracted column
 cwwl0  WL0  VSS 26f

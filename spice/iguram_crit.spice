@@ -22,6 +22,9 @@ xtimer  GCLK CEN WEN A0 A1 A2 A3 GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
 +       WLEN SAE WDEN ACC BUSYG VVDD VSS timer
 xdec    AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVDD VSS dec
 
+* write clock, the data registers' only
+xwclk   GCLK CEN WEN WCLK VVDD VSS wclk
+
 * wordline clamps
 xclamp0  WL0  CLAMP VSS wlclamp
 xclamp1  WL1  CLAMP VSS wlclamp
@@ -45,22 +48,22 @@ xiso    ISO_N SA0 SA1 SA2 SA3 SA4 SA5 SA6 SA7 SA8 SA9 SA10 SA11 SA12 SA13 SA14 S
 +       Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BUSY PDIS VDD VSS iso
 
 * columns
-xcol0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D0  GCLK WDEN GRST SAE SA0  VDD VVDD VSS column_lite
-xcol1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D1  GCLK WDEN GRST SAE SA1  VDD VVDD VSS column_lite
-xcol2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D2  GCLK WDEN GRST SAE SA2  VDD VVDD VSS column_lite
-xcol3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D3  GCLK WDEN GRST SAE SA3  VDD VVDD VSS column_lite
-xcol4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D4  GCLK WDEN GRST SAE SA4  VDD VVDD VSS column_lite
-xcol5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D5  GCLK WDEN GRST SAE SA5  VDD VVDD VSS column_lite
-xcol6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D6  GCLK WDEN GRST SAE SA6  VDD VVDD VSS column_lite
-xcol7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D7  GCLK WDEN GRST SAE SA7  VDD VVDD VSS column_lite
-xcol8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D8  GCLK WDEN GRST SAE SA8  VDD VVDD VSS column_lite
-xcol9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D9  GCLK WDEN GRST SAE SA9  VDD VVDD VSS column_lite
-xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D10 GCLK WDEN GRST SAE SA10 VDD VVDD VSS column_lite
-xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D11 GCLK WDEN GRST SAE SA11 VDD VVDD VSS column_lite
-xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D12 GCLK WDEN GRST SAE SA12 VDD VVDD VSS column_lite
-xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D13 GCLK WDEN GRST SAE SA13 VDD VVDD VSS column_lite
-xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D14 GCLK WDEN GRST SAE SA14 VDD VVDD VSS column_lite
-xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15 GCLK WDEN GRST SAE SA15 VDD VVDD VSS column
+xcol0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D0  WCLK WDEN GRST SAE SA0  VDD VVDD VSS column_lite
+xcol1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D1  WCLK WDEN GRST SAE SA1  VDD VVDD VSS column_lite
+xcol2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D2  WCLK WDEN GRST SAE SA2  VDD VVDD VSS column_lite
+xcol3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D3  WCLK WDEN GRST SAE SA3  VDD VVDD VSS column_lite
+xcol4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D4  WCLK WDEN GRST SAE SA4  VDD VVDD VSS column_lite
+xcol5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D5  WCLK WDEN GRST SAE SA5  VDD VVDD VSS column_lite
+xcol6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D6  WCLK WDEN GRST SAE SA6  VDD VVDD VSS column_lite
+xcol7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D7  WCLK WDEN GRST SAE SA7  VDD VVDD VSS column_lite
+xcol8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D8  WCLK WDEN GRST SAE SA8  VDD VVDD VSS column_lite
+xcol9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D9  WCLK WDEN GRST SAE SA9  VDD VVDD VSS column_lite
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D10 WCLK WDEN GRST SAE SA10 VDD VVDD VSS column_lite
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D11 WCLK WDEN GRST SAE SA11 VDD VVDD VSS column_lite
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D12 WCLK WDEN GRST SAE SA12 VDD VVDD VSS column_lite
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D13 WCLK WDEN GRST SAE SA13 VDD VVDD VSS column_lite
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D14 WCLK WDEN GRST SAE SA14 VDD VVDD VSS column_lite
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15 WCLK WDEN GRST SAE SA15 VDD VVDD VSS column
 
 * The wordlines' wiring is in column 15's extraction and in column_lite.
 .ends iguram_crit
