@@ -159,3 +159,21 @@ core-minutes. Fix: trtol 2 in the rig's benches (mismatch and holdread). Rerun o
 against 113 s, least split 304.85 against 305.11 mV, WL-to-SAE 0.8730 against 0.8713 ns, no wrong bit. reltol 2e-3
 was as fast but moved the split by 1%, so it was not taken. Run: a copy of the `mismatch` deck of sample 1 at
 ss_cold.
+
+## 6. Active power
+
+**6.1 The `power` bench on the full macro did not finish.** With all 16 columns extracted (and supply meters on
+every block), one run at tt was stopped by the sign-off command's 30-minute time-out, so `p_active` has no figure
+on the full macro yet. The bench still covers six write-read pairs at trtol 1 and averages over four. The run to
+compare against, before a shorter window is taken, needs more than 30 minutes. Run: `signoff sim
+signoff/iguram.toml power --corner tt` (30 min 2 s, no value). At its operating point, with VVDD off, the CEN
+and WEN pins each sourced 95 µA into the gated domain through the timer's input registers (VVDD meter of the
+timer at -189 µA); whether this holds in a transient of power-down was not checked.
+
+**6.2 The write drivers' data registers were clocked on every cycle**, reads and deselected cycles included,
+because each column's GCLK port took the sequencer's GCLK. Fix: the port now takes WCLK from a clock gate
+(`wclk`, on VVDD), whose latch holds NOR(CEN, WEN) while GCLK is high, so 16 registers and the column's clock
+track switch on writes only. The sense amplifiers already fire on reads only (SAE is gated by the timer's read
+flag), so they were left alone. The data register now takes D one NAND and one inverter after GCLK, which moves
+D's hold window later by that delay. The power figure before and after was not measured, since the runs of
+6.1 did not finish.
