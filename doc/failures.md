@@ -176,4 +176,6 @@ because each column's GCLK port took the sequencer's GCLK. Fix: the port now tak
 track switch on writes only. The sense amplifiers already fire on reads only (SAE is gated by the timer's read
 flag), so they were left alone. The data register now takes D one NAND and one inverter after GCLK, which moves
 D's hold window later by that delay. The power figure before and after was not measured, since the runs of
-6.1 did not finish.
+6.1 did not finish. With the gate, `access` at ss_cold read without error, with t_access 4.93 ns at 0 C (5.14 ns
+before) and 4.64 ns at 70 C, and the far cell's high node at 90.6 % of the supply: GCLK now loads only the timer
+and the gate, so it rises sooner. Run: `signoff sim signoff/iguram.toml access --corner ss_cold -j 1` (9 min 46 s).
