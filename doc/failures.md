@@ -179,3 +179,5 @@ D's hold window later by that delay. The power figure before and after was not m
 6.1 did not finish. With the gate, `access` at ss_cold read without error, with t_access 4.93 ns at 0 C (5.14 ns
 before) and 4.64 ns at 70 C, and the far cell's high node at 90.6 % of the supply: GCLK now loads only the timer
 and the gate, so it rises sooner. Run: `signoff sim signoff/iguram.toml access --corner ss_cold -j 1` (9 min 46 s).
+`march` at tt wrote and read back every bit without error, with VVDD at least 95.6 % of the supply. Run:
+`signoff sim signoff/iguram.toml march --corner tt` (11 min 32 s).
