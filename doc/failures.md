@@ -216,3 +216,25 @@ ff, 1.98 V, 70 C) and 465 mV (wiring -15%, ss, 1.62 V, 0 C). In the macro's read
 15's extracted capacitors scaled, the other columns' wiring constants not) t_access was 2.37 ns and 5.07 ns,
 with 0 wrong bits and the storage nodes between -0.372 and 2.027 V. The header's droop passes its 5% design target at
 ff and 1.62 V by 0.45%; that target is set at ss_cold and is no row.
+
+## 7. Active power
+
+**7.1 The `power` bench on the full macro did not finish.** With all 16 columns extracted (and supply meters on
+every block), one run at tt was stopped by the sign-off command's 30-minute time-out, so `p_active` has no figure
+on the full macro yet. The bench still covers six write-read pairs at trtol 1 and averages over four. The run to
+compare against, before a shorter window is taken, needs more than 30 minutes. Run: `signoff sim
+signoff/iguram.toml power --corner tt` (30 min 2 s, no value). At its operating point, with VVDD off, the CEN
+and WEN pins each sourced 95 µA into the gated domain through the timer's input registers (VVDD meter of the
+timer at -189 µA); whether this holds in a transient of power-down was not checked.
+
+**7.2 The write drivers' data registers were clocked on every cycle**, reads and deselected cycles included,
+because each column's GCLK port took the sequencer's GCLK. Fix: the port now takes WCLK from a clock gate
+(`wclk`, on VVDD), whose latch holds NOR(CEN, WEN) while GCLK is high, so 16 registers and the column's clock
+track switch on writes only. The sense amplifiers already fire on reads only (SAE is gated by the timer's read
+flag), so they were left alone. The data register now takes D one NAND and one inverter after GCLK, which moves
+D's hold window later by that delay. The power figure before and after was not measured, since the runs of
+7.1 did not finish. With the gate, `access` at ss_cold read without error, with t_access 4.93 ns at 0 C (5.14 ns
+before) and 4.64 ns at 70 C, and the far cell's high node at 90.6 % of the supply: GCLK now loads only the timer
+and the gate, so it rises sooner. Run: `signoff sim signoff/iguram.toml access --corner ss_cold -j 1` (9 min 46 s).
+`march` at tt wrote and read back every bit without error, with VVDD at least 95.6 % of the supply. Run:
+`signoff sim signoff/iguram.toml march --corner tt` (11 min 32 s).
