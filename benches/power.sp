@@ -2,11 +2,13 @@
 * ----------------------------------------------------------------------------
 * power.sp: active power at 20 MHz alternating write and read
 * ----------------------------------------------------------------------------
-* All 16 columns are the extracted column; row 15 is written and read back.
+* The critical netlist: column 15 extracted, the other 15 columns' periphery as
+* transistors with the extracted column's wiring (column_lite). Row 15 is
+* written and read back in every column.
 * macro
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/wclk.spice
-.include $ROOT/spice/iguram.spice
+.include $ROOT/spice/iguram_crit.spice
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
@@ -14,7 +16,7 @@
 .include $ROOT/benches/fixture.spice
 
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram
++    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_crit
 
 .save v(vdd) v(xdut.vvdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 +     v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd)
@@ -62,7 +64,15 @@ let p_columns_uw = e_columns * 1e6
 let p_header_uw = (e_gated - e_timer - e_dec - e_columns) * 1e6
 let p_vvdd_uw = (e_timer + e_dec + e_columns) * 1e6
 let p_vdd_uw = (e_seq + e_iso + e_array) * 1e6 + p_header_uw
-print p_seq_uw p_iso_uw p_array_uw p_header_uw p_timer_uw p_decoder_uw p_columns_uw p_vdd_uw p_vvdd_uw
+print p_seq_uw
+print p_iso_uw
+print p_array_uw
+print p_header_uw
+print p_timer_uw
+print p_decoder_uw
+print p_columns_uw
+print p_vdd_uw
+print p_vvdd_uw
 
 set wr_singlescale
 set wr_vecnames
