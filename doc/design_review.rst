@@ -109,22 +109,27 @@ named "CI run of commit dc4b671" are the clean-clone sign-off run of the first c
        and predischarge gates as transistors at the run's corner, each an instance with its own mismatch; only
        the pins and the sequencer's outputs are sources, through 100 ohm
      - mismatch, holdread and holdread_mismatch on the rig print the least split at SAE and the WL-to-SAE delay:
-       RESULT_F1
+       0 wrong bits in 20 samples at ss_cold (least split 285.6 mV, WL-to-SAE 0.820 to 0.932 ns) and in 5
+       samples at ff_hot (least split 279.9 mV, 0.380 to 0.407 ns) in a sign-off run stopped before its end;
+       holdread_mismatch 0 bits in 20 samples at ss_cold (least split 234 mV)
    * - F2. Active power had 3.6% margin (96.4 of 100 uW at tt) before the wiring was drawn, and power ran on
        iguram_crit, where only one column would carry the extracted wiring
      - high: p_active fails once every column carries its drawn wiring
-     - RESULT_F2_FIX
-     - RESULT_F2
+     - the data registers take a write-only clock (wclk); power runs on iguram_crit, whose 15 lite columns carry
+       the extracted column's wiring, because the full macro did not finish in 30 minutes
+     - open: 102.56 uW at tt (power bench, signoff sim), over the 100 uW limit; the breakdown is in the
+       failure notes, section 7
    * - F3. CI time was over its aim (147.7 to 164.4 core-minutes) before the extracted column arrived
      - medium: CI near its time limit on a 2-core machine
      - pin vectors as PWL sources at trtol 1 (the tolerance that XSPICE sources had set) with device bypass;
        trtol 2 in the benches that judge bits only; retention steps of up to 1 us asleep
-     - RESULT_F3
+     - open: the partial sign-off run took 217 core-minutes for access, retention, sleep, wake and mismatch
+       alone, with eight runs at once; CI is over its 30-minute aim
    * - F4. The wordline's falling edge kicks a cell's low node below VSS (-0.35 V at ss_cold, -0.41 V at ff_hot)
      - low: no read fails, but the drain junction nears forward bias
      - none needed: the access device conducts in reverse from its bitline at VSS (8.3 nA at ss_cold, 107 nA at
        ff_hot at -0.35 V) long before the junction (1.7 pA and 0.70 nA); the failure notes give the figures
-     - access prints the lowest and highest storage node at every corner: RESULT_F4; the junction block bench at
+     - access prints the lowest and highest storage node at every corner: -0.32 to -0.38 V and up to 2.05 V (access at ss_cold and the crossing runs); the junction block bench at
        ss_cold and ff_hot
    * - F5. Build outputs were committed under build/, the documents were split between doc/ and docs/, and dffr
        was defined in both the wdrv and timer netlists

@@ -238,3 +238,13 @@ before) and 4.64 ns at 70 C, and the far cell's high node at 90.6 % of the suppl
 and the gate, so it rises sooner. Run: `signoff sim signoff/iguram.toml access --corner ss_cold -j 1` (9 min 46 s).
 `march` at tt wrote and read back every bit without error, with VVDD at least 95.6 % of the supply. Run:
 `signoff sim signoff/iguram.toml march --corner tt` (11 min 32 s).
+
+**7.3 p_active is missed with the drawn wiring: 102.56 uW at tt, against at most 100.** The bench runs on
+iguram_crit with the write-only clock of 7.2 and with every lite column carrying the extracted column's wiring.
+Breakdown: columns 46.8 uW, timer 28.6, isolation 7.9, decoder 7.7, array 7.1, sequencer 3.4, header 1.0; the
+gated domain takes 83.1 uW. Cause: the extracted wordline (27.7 fF a row against 10 fF estimated) and control
+wiring (WDEN 67 fF, GCLK and SAE over 20 fF each across 16 columns). Not yet fixed; the next steps are the timer's
+delay chains (its SAE chain fires on writes and its write chain on reads, about 2 uW) and the wordline and
+WDEN drivers' switched capacitance. This is attempt 1. The run also took 25 minutes against 2.5 before, with the
+wclk gate and the supply meters in place, not yet explained. Run: `signoff sim signoff/iguram.toml power
+--corner tt`.
