@@ -8,19 +8,17 @@ import re
 import subprocess
 import sys
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-            "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "post"))
+from balance import BalanceError, farads  # noqa: E402
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def spice_value(word):
-    match = NUMBER.match(word)
-    if not match:
-        raise ValueError(f"not a SPICE number: {word}")
-    value = float(match.group(1))
-    suffix = (match.group(2) or "").lower()
-    return value * SUFFIXES.get(suffix, 1.0)
+    try:
+        return farads(word, "wiring")
+    except BalanceError as error:
+        raise ValueError(str(error)) from None
 
 
 def scale_capacitors(text, subcircuit, factor):
@@ -91,12 +89,13 @@ def main(argv=None):
         body = handle.read().splitlines()
     title, body = body[0], body[1:]
     deck = [title, f".include {os.environ['SIGNOFF_HEADER']}", ".include scaled.spice"]
+    cell_names = defined(cells)
     for line in body:
         line = line.replace("$ROOT", root)
         include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if include and os.path.abspath(include.group(1)).startswith(os.path.join(root, "spice") + os.sep):
             with open(include.group(1)) as handle:
-                deck.extend(without_subcircuits(handle.read(), defined(cells)).splitlines())
+                deck.extend(without_subcircuits(handle.read(), cell_names).splitlines())
         else:
             deck.append(line)
     # the sequencer's kit cells, which signoff adds to a deck but not to a command's netlist
