@@ -2,13 +2,13 @@
 * ----------------------------------------------------------------------------
 * power.sp: active power at 20 MHz alternating write and read
 * ----------------------------------------------------------------------------
-* The critical netlist: column 15 extracted, the other 15 columns' periphery as
-* transistors with the extracted column's wiring (column_lite). Row 15 is
-* written and read back in every column.
+* The full macro: all 16 columns are the extracted column, every cell a
+* transistor. Row 15 is written and read back in every column. Supply meters
+* in the macro's netlist split the power by block.
 * macro
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/wclk.spice
-.include $ROOT/spice/iguram_crit.spice
+.include $ROOT/spice/iguram.spice
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
@@ -16,7 +16,7 @@
 .include $ROOT/benches/fixture.spice
 
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_crit
++    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram
 
 .save v(vdd) v(xdut.vvdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 +     v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd)
@@ -24,8 +24,11 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 +     i(v.xdut.vtimer) i(v.xdut.vdec) i(v.xdut.vcolumns)
 
 * Time steps as tight as with digital sources (trtol 1), so edges and
-* pulse widths keep their timing; bypass skips settled devices.
-.option trtol=1 bypass=1
+* pulse widths keep their timing; bypass skips settled devices. The meters are
+* zero-volt sources, whose branch rows KLU keeps the first pivots for: with
+* them the macro took 18 Newton iterations a time point under KLU and 4.4 under
+* Sparse 1.3, so this bench alone solves with Sparse.
+.option trtol=1 bypass=1 sparse
 
 .control
 tran 1n 649n

@@ -7,7 +7,10 @@
 
 * supply meters
 * Zero-volt sources split each rail by block, so that a bench can read a
-* block's own current (i(v.xdut.vtimer) and so on).
+* block's own current (i(v.xdut.vtimer) and so on). On the critical netlist they
+* slowed KLU to 18 Newton iterations a time point (4.4 under Sparse 1.3), so the
+* power bench solves with Sparse; the power-down bench keeps KLU, which needs
+* about 2 there.
 vseq     VDD  VDD_SEQ     0
 vheader  VDD  VDD_HEADER  0
 viso     VDD  VDD_ISO     0

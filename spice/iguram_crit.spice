@@ -11,30 +11,19 @@
 .subckt iguram_crit CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD RST_N RDY VDD VSS
 
-* supply meters
-* Zero-volt sources split each rail by block, so that a bench can read a
-* block's own current, i(v.xdut.vtimer) and so on.
-vseq     VDD  VDD_SEQ     0
-vheader  VDD  VDD_HEADER  0
-viso     VDD  VDD_ISO     0
-varray   VDD  VDD_ARRAY   0
-vtimer   VVDD VVDD_TIMER  0
-vdec     VVDD VVDD_DEC    0
-vcolumns VVDD VVDD_COLUMN 0
-
 * sequencer and clock gate
-xseq    CLK PD CEN RST_N BUSY SLEEP VDIS CLAMP ISO_N GRST RDY GCLK VDD_SEQ VSS iguram_seq
+xseq    CLK PD CEN RST_N BUSY SLEEP VDIS CLAMP ISO_N GRST RDY GCLK VDD VSS iguram_seq
 
 * power switch
-xheader VDD_HEADER VVDD SLEEP VDIS VSS header
+xheader VDD VVDD SLEEP VDIS VSS header
 
 * timer and decoder
 xtimer  GCLK CEN WEN A0 A1 A2 A3 GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
-+       WLEN SAE WDEN ACC BUSYG VVDD_TIMER VSS timer
-xdec    AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVDD_DEC VSS dec
++       WLEN SAE WDEN ACC BUSYG VVDD VSS timer
+xdec    AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVDD VSS dec
 
 * write clock, the data registers' only
-xwclk   GCLK CEN WEN WCLK VVDD_TIMER VSS wclk
+xwclk   GCLK CEN WEN WCLK VVDD VSS wclk
 
 * wordline clamps
 xclamp0  WL0  CLAMP VSS wlclamp
@@ -56,25 +45,25 @@ xclamp15 WL15 CLAMP VSS wlclamp
 
 * isolation
 xiso    ISO_N SA0 SA1 SA2 SA3 SA4 SA5 SA6 SA7 SA8 SA9 SA10 SA11 SA12 SA13 SA14 SA15 BUSYG ACC
-+       Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BUSY PDIS VDD_ISO VSS iso
++       Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BUSY PDIS VDD VSS iso
 
 * columns
-xcol0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D0  WCLK WDEN GRST SAE SA0  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D1  WCLK WDEN GRST SAE SA1  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D2  WCLK WDEN GRST SAE SA2  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D3  WCLK WDEN GRST SAE SA3  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D4  WCLK WDEN GRST SAE SA4  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D5  WCLK WDEN GRST SAE SA5  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D6  WCLK WDEN GRST SAE SA6  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D7  WCLK WDEN GRST SAE SA7  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D8  WCLK WDEN GRST SAE SA8  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D9  WCLK WDEN GRST SAE SA9  VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D10 WCLK WDEN GRST SAE SA10 VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D11 WCLK WDEN GRST SAE SA11 VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D12 WCLK WDEN GRST SAE SA12 VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D13 WCLK WDEN GRST SAE SA13 VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D14 WCLK WDEN GRST SAE SA14 VDD_ARRAY VVDD_COLUMN VSS column_lite
-xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15 WCLK WDEN GRST SAE SA15 VDD_ARRAY VVDD_COLUMN VSS column
+xcol0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D0  WCLK WDEN GRST SAE SA0  VDD VVDD VSS column_lite
+xcol1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D1  WCLK WDEN GRST SAE SA1  VDD VVDD VSS column_lite
+xcol2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D2  WCLK WDEN GRST SAE SA2  VDD VVDD VSS column_lite
+xcol3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D3  WCLK WDEN GRST SAE SA3  VDD VVDD VSS column_lite
+xcol4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D4  WCLK WDEN GRST SAE SA4  VDD VVDD VSS column_lite
+xcol5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D5  WCLK WDEN GRST SAE SA5  VDD VVDD VSS column_lite
+xcol6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D6  WCLK WDEN GRST SAE SA6  VDD VVDD VSS column_lite
+xcol7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D7  WCLK WDEN GRST SAE SA7  VDD VVDD VSS column_lite
+xcol8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D8  WCLK WDEN GRST SAE SA8  VDD VVDD VSS column_lite
+xcol9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D9  WCLK WDEN GRST SAE SA9  VDD VVDD VSS column_lite
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D10 WCLK WDEN GRST SAE SA10 VDD VVDD VSS column_lite
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D11 WCLK WDEN GRST SAE SA11 VDD VVDD VSS column_lite
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D12 WCLK WDEN GRST SAE SA12 VDD VVDD VSS column_lite
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D13 WCLK WDEN GRST SAE SA13 VDD VVDD VSS column_lite
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D14 WCLK WDEN GRST SAE SA14 VDD VVDD VSS column_lite
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15 WCLK WDEN GRST SAE SA15 VDD VVDD VSS column
 
 * The wordlines' wiring is in column 15's extraction and in column_lite.
 .ends iguram_crit

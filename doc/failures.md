@@ -248,3 +248,45 @@ delay chains (its SAE chain fires on writes and its write chain on reads, about 
 WDEN drivers' switched capacitance. This is attempt 1. The run also took 25 minutes against 2.5 before, with the
 wclk gate and the supply meters in place, not yet explained. Run: `signoff sim signoff/iguram.toml power
 --corner tt`.
+
+**7.4 Supply meters under KLU made the macro's benches ten times slower.** The zero-volt sources that split the
+supply by block (7.1) were also in the critical netlist, which access, march, wake and power place. KLU keeps
+the pivots of its first factorisation, and with the meters' branch rows in the matrix the critical netlist took
+17.6 Newton iterations a time point (19,797 for 1,123 points in the first 60 ns at tt, 154 s); without the meters
+under KLU, 4.4 (2,784 iterations, 54 s); with them under Sparse 1.3, 4.4 (2,993, 92 s). That was the unexplained
+25-minute power run of 7.3, and access at ss_cold had grown from about 2 to 10 minutes. Fix: the critical
+netlist has no meters; the full macro keeps them for the power bench, which solves with Sparse 1.3
+(`.option sparse` in the bench), while the power-down bench keeps KLU, which needs 2.1 iterations a point there
+(10.4 min at ff_hot against 19.1 under Sparse). After the fix access at ss_cold (three runs) took 5 min 52 s
+with one run at a time. Runs: ngspice on copies of the power run's deck in a scratch folder, `rusage all`.
+
+**7.5 On the full macro p_active is 126.80 uW, not 102.56.** With the meters fixed the power bench runs on the
+full macro with all 16 columns extracted (12 min at tt). Breakdown: columns 70.0 uW, timer 28.9, isolation 8.0,
+array 7.6, decoder 7.5, sequencer 3.4, header 1.4. The critical netlist had given the columns 46.8 uW: its 15
+column_lite copies carry the extracted bitline and control wiring but not the wiring inside the write driver,
+data register and sense amplifier. The extracted column costs 4.38 uW against 2.83 for a column_lite. The
+column bench at tt with every inner net saved (C of each net from the extraction times the rise of its voltage)
+puts the drawn wiring at 146 fJ an access, 46 of it on the bitlines; the rest is the data register's clock
+(ck 4.8 fF and ckb 5.8 fF), the sense amplifier's latch (oa, ob 5.4 and 5.6 fF), and the local SAEB, WDENB, put,
+puc, pdt, pdc, dq and dqb nets at 2.4 to 4.8 fF each. Run: `signoff sim signoff/iguram.toml power --corner tt`.
+
+**7.6 Attempt 2: the timer's delay chains ran on every access.** The SAE chain (six stages of L 0.5 um)
+fired on writes and the write chain (eight) on reads. A supply split of the timer (scratch run on the
+critical netlist) gave: registers 5.65 uW, WDEN driver 5.28, WLEN driver 3.13, SAE driver 2.90, wclk 2.45,
+replica 2.23, write chain 1.99, end and recovery 1.97, SAE chain 1.61, ACC and BUSY 1.44. Fix: each chain's
+first stage is a NAND with the access's read or write flag (a short device under the long one). t_access at
+ss_cold: 4.98 ns at 0 C, 4.71 at 70 C. p_active on the full macro: 125.14 uW (timer 27.16). Kept. Run:
+`signoff sim signoff/iguram.toml power --corner tt`.
+
+**7.7 Attempt 3: end the read's wordline when the sense amplifier fires.** After SAE the wordline stayed on
+0.77 ns at tt and the high bitline rose from 0.555 to 0.820 V. A third input on the WLEN gate, SAEB, ended
+WLEN at SAE while DONE kept its timing. The wordline fell 0.58 ns after SAE (its own fall is slow) and the
+bitline peaked at 0.774 V; p_active came out at 125.20 uW (array -0.29 uW, the rest up by as much), with
+t_access at ss_cold 4.94 ns. No gain: removed. Run: `signoff sim signoff/iguram.toml power --corner tt`.
+
+**7.8 p_active stays open: 125.14 uW at tt.** Analysis: the columns (70.0 uW) and the array (7.6) alone take
+77.6 uW; with the isolation's Q outputs and predischarge line (8.0), the wordlines (7.5) and the timer's three
+line drivers (WDEN 5.3, WLEN 3.1, SAE 2.9), the figure stays above 100 uW even if every other timer, sequencer
+and header figure went to zero. Meeting the row needs the column's periphery redrawn with short inner nets
+(the data register's clock, the sense amplifier's latch and the write driver's local nets: about 23 uW over
+16 columns), which is layout work for a later issue. The row is listed in `signoff/pending` with this figure.
