@@ -35,9 +35,11 @@ rs_grst   grst_s   grst   100
 rs_clamp  clamp_s  clamp  100
 rs_iso_n  iso_n_s  iso_n  100
 
-* trtol 2 and device bypass: against trtol 1, a mismatch sample runs a quarter
-* faster and its least split and WL-to-SAE delay move by under 0.2%.
-.option trtol=2 bypass=1
+* ngspice's default trtol (7) and device bypass: this bench judges bits. Against
+* trtol 2 a mismatch sample at ss_cold ran 1.7 times sooner with the same bits;
+* its least split read 338.3 mV against 329.3 (sampled at SAE between coarser
+* steps) and its WL-to-SAE delay 0.936 ns against 0.936.
+.option bypass=1
 
 .save v(clk) v(q15) v(sae) v(xcol15.bl) v(xcol15.blb) v(xcol15.xcell0.qb)
 +     v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)

@@ -19,9 +19,10 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vvdd)
 
-* trtol 2 and device bypass: this bench judges bits, not edges, and march at
-* tt gave the same reads 17% sooner than at trtol 1.
-.option trtol=2 bypass=1
+* ngspice's default trtol (7) and device bypass: this bench judges bits, not
+* edges. A mismatch sample at ss_cold read the same bits 1.7 times sooner than
+* at trtol 2 (failure notes, section 4).
+.option bypass=1
 
 .control
 tran 1n 674n

@@ -115,10 +115,12 @@ named "CI run of commit dc4b671" are the clean-clone sign-off run of the first c
    * - F2. Active power had 3.6% margin (96.4 of 100 uW at tt) before the wiring was drawn, and power ran on
        iguram_crit, where only one column would carry the extracted wiring
      - high: p_active fails once every column carries its drawn wiring
-     - the data registers take a write-only clock (wclk); power runs on iguram_crit, whose 15 lite columns carry
-       the extracted column's wiring, because the full macro did not finish in 30 minutes
-     - open: 102.56 uW at tt (power bench, signoff sim), over the 100 uW limit; the breakdown is in the
-       failure notes, section 7
+     - the data registers take a write-only clock (wclk); the timer's SAE chain runs on reads only and its
+       write chain on writes only; power runs on the full macro, all 16 columns extracted, with supply meters
+       by block under Sparse 1.3 (the meters had stalled KLU, which made the full macro miss its time-out)
+     - open, listed in signoff/pending: 125.14 uW at tt on the full macro (`signoff sim ... power --corner
+       tt`, 12 min), over the 100 uW limit; the drawn column's inner wiring adds about 23 uW, and the columns
+       and array alone take 77.6 uW; three attempts and the breakdown are in the failure notes, section 7
    * - F3. CI time was over its aim (147.7 to 164.4 core-minutes) before the extracted column arrived
      - medium: CI near its time limit on a 2-core machine
      - pin vectors as PWL sources at trtol 1 (the tolerance that XSPICE sources had set) with device bypass;

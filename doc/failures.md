@@ -165,6 +165,15 @@ bits only, so they run at trtol 2; march at tt gave 0 wrong bits and a lowest VV
 4.0 minutes against 4.9 at trtol 1. access and wake, which time edges, stay at trtol 1. Run: `march` at tt and
 a copy of its deck at trtol 2.
 
+**4.9 The bit-judging benches at trtol 2 made up most of CI's simulation.** In the first clean-clone run after
+7.4, mismatch took about 3 minutes a sample with eight runs at once, and 40 samples of it, 45 of holdread and
+10 of retention outweighed the rest. A mismatch sample at ss_cold (sample 1, copy of its deck) at trtol 7,
+ngspice's default, against 2: 77 s against 133 s, the same bits, least split 338.3 against 329.3 mV (the split
+is sampled at SAE, between coarser steps) and WL-to-SAE 0.936 against 0.936 ns. Fix: march, retention,
+shortpd, mismatch and holdread run at the default trtol with device bypass; access, wake, power and sleep,
+which time edges or average a current, stay at trtol 1. march at tt at the default: 0 wrong bits, lowest
+VVDD 96.04% (`signoff sim signoff/iguram.toml march --corner tt`, 3 min 24 s beside a CI run).
+
 ## 6. The drawn column in the macro's path
 
 **6.1 The wordline falling edge kicks the low node below VSS.** In a write or read the far cell's low node
