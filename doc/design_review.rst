@@ -108,25 +108,26 @@ named "CI run of commit dc4b671" are the clean-clone sign-off run of the first c
      - a rig (iguram_rig) drives the extracted column from the timer, decoder, clamps and the isolation's output
        and predischarge gates as transistors at the run's corner, each an instance with its own mismatch; only
        the pins and the sequencer's outputs are sources, through 100 ohm
-     - mismatch, holdread and holdread_mismatch on the rig print the least split at SAE and the WL-to-SAE delay:
-       0 wrong bits in 20 samples at ss_cold (least split 285.6 mV, WL-to-SAE 0.820 to 0.932 ns) and in 5
-       samples at ff_hot (least split 279.9 mV, 0.380 to 0.407 ns) in a sign-off run stopped before its end;
-       holdread_mismatch 0 bits in 20 samples at ss_cold (least split 234 mV)
+     - mismatch, holdread and holdread_mismatch on the rig print the least split at SAE and the WL-to-SAE delay;
+       in the clean-clone CI run of commit 1072d8c: 0 wrong bits in 20 samples at ss_cold (least split 299.0 mV,
+       WL-to-SAE 0.882 to 1.007 ns) and in 20 at ff_hot (296.6 mV, 0.414 to 0.454 ns); holdread_mismatch 0
+       bits in 20 samples at ss_cold (236.9 mV) and at sf_cold (311.1 mV)
    * - F2. Active power had 3.6% margin (96.4 of 100 uW at tt) before the wiring was drawn, and power ran on
        iguram_crit, where only one column would carry the extracted wiring
      - high: p_active fails once every column carries its drawn wiring
      - the data registers take a write-only clock (wclk); the timer's SAE chain runs on reads only and its
        write chain on writes only; power runs on the full macro, all 16 columns extracted, with supply meters
        by block under Sparse 1.3 (the meters had stalled KLU, which made the full macro miss its time-out)
-     - open, listed in signoff/pending: 125.14 uW at tt on the full macro (`signoff sim ... power --corner
-       tt`, 12 min), over the 100 uW limit; the drawn column's inner wiring adds about 23 uW, and the columns
+     - open, listed in signoff/pending: 125.14 uW at tt on the full macro (the same CI run, and `signoff sim
+       ... power --corner tt`, 12 min), over the 100 uW limit; the drawn column's inner wiring adds about 23 uW, and the columns
        and array alone take 77.6 uW; three attempts and the breakdown are in the failure notes, section 7
    * - F3. CI time was over its aim (147.7 to 164.4 core-minutes) before the extracted column arrived
      - medium: CI near its time limit on a 2-core machine
      - pin vectors as PWL sources at trtol 1 (the tolerance that XSPICE sources had set) with device bypass;
-       trtol 2 in the benches that judge bits only; retention steps of up to 1 us asleep
-     - open: the partial sign-off run took 217 core-minutes for access, retention, sleep, wake and mismatch
-       alone, with eight runs at once; CI is over its 30-minute aim
+       retention steps of up to 1 us asleep; no supply meters in the critical netlist (they stalled KLU), the
+       power bench under Sparse 1.3; ngspice's default trtol in the benches that judge bits only
+     - `.ci/run` on a clean clone of commit 1072d8c took 24 min 23 s on 8 cores, within the 30-minute aim;
+       its simulation took 183.7 core-minutes, still over the 150 aimed at (CI time document)
    * - F4. The wordline's falling edge kicks a cell's low node below VSS (-0.35 V at ss_cold, -0.41 V at ff_hot)
      - low: no read fails, but the drain junction nears forward bias
      - none needed: the access device conducts in reverse from its bitline at VSS (8.3 nA at ss_cold, 107 nA at

@@ -36,29 +36,37 @@ each column's sense-amplifier output and the timer's ACC and BUSY.
 ## 2. Results
 
 The table gives every row of the specification and of the project. Only SIGNOFF PASS on the last line of
-`signoff run` is signed off; the run ends SIGNOFF OPEN while rows stand in `signoff/pending`. No whole sign-off run was made on this
-state: the figures below come from the runs named beside them, made with `signoff sim` or from the partial
-sign-off run of commit 242f986 (access, retention, sleep, wake, mismatch), each on the extracted column.
+`signoff run` is signed off. Every figure below comes from one run of `.ci/run` on a clean clone of commit
+1072d8c with an empty HOME (8 cores, 24 min 23 s), whose sign-off of the macro ended SIGNOFF OPEN: p_active
+and the rows not yet built stand in `signoff/pending`; the column's configuration ended SIGNOFF PASS. Every
+bench that places a column simulates the extracted one; the other blocks are schematics.
 
-| Row | Limit | Result | Worst at | Source, run | Status |
+| Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| t_access, read access time | at most 6 ns at ss_cold, 0 and 70 C | 4.93 ns (4.64 at 70 C) | ss_cold 0 C | extracted column, `signoff sim ... access --corner ss_cold` with the write clock | met |
-| retention, 50 us power-down, each value | 0 bits | 0 bits | every corner, 0 and 70 C | extracted column, partial sign-off run | met |
-| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0038 uA | ff_hot | extracted columns, `signoff sim ... sleep --corner ff_hot` | met |
-| t_wake, release to the first correct read | at most 40 ns | 26.7 ns | ss_cold | extracted column, partial sign-off run | met |
-| mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits, least split 285.6 mV | ss_cold | extracted column on the rig, partial sign-off run (20 samples at ss_cold, 5 at ff_hot) | met where run |
-| p_active, 20 MHz alternating write and read | at most 100 uW at tt | 102.56 uW | tt | extracted column 15, column_lite with extracted wiring, `signoff sim ... power --corner tt` | missed |
-| func_tt and func | 0 bits | 0 bits | tt | extracted column, `signoff sim ... march --corner tt` | met at tt |
+| t_access, read access time | at most 6 ns at ss_cold, 0 and 70 C | 4.98 ns (4.71 at 70 C) | ss_cold 0 C | extracted column | met |
+| retention, 50 us power-down, each value | 0 bits | 0 bits | 5 corners, 0 and 70 C | extracted column | met |
+| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0038 uA | ff_hot | 16 extracted columns | met |
+| t_wake, release to the first correct read | at most 40 ns | 26.5 ns | ss_cold | extracted column | met |
+| mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits; least split 299.0 mV (ss_cold), 296.6 mV (ff_hot) | | extracted column on the rig | met |
+| p_active, 20 MHz alternating write and read | at most 100 uW at tt | 125.14 uW | tt | 16 extracted columns | missed, pending |
+| func_tt and func, march | 0 bits | 0 bits; VVDD at least 95.7% | 5 corners | extracted column | met |
 | model_access, logic_bench, logic_reset, five flow rows | | | | | not built (pending) |
-| column (column configuration) | 0 bits | 0 bits, least split 449 mV | ss_cold | extracted, `signoff run signoff/column.toml` | met |
-| balance (project, column configuration) | at most 2% | 0.91% | | extracted, same run | met |
-| holdread and holdread_mismatch (project) | 0 bits | 0 bits, least split 234 mV | ss_cold | extracted column on the rig, `signoff sim ... holdread --corner ss_cold` | met at ss_cold |
-| high_node (stretch), read_high_node (project) | at least 60% and 50% | 90.6% | ss_cold | extracted column, access run | met |
+| i_sleep_tt (stretch) | at most 0.5 uA at tt | 0.0003 uA | tt | 16 extracted columns | met |
+| high_node (stretch), read_high_node (project) | at least 60% and 50% | 91.4% at ff_hot; 87.4% | sf_cold | extracted column | met |
+| decoder (project) | at most 10% | 0.045% | ff_hot | schematic | met |
+| hold, hold_mismatch (project) | at least 500 mV | 954 mV; 922 mV under mismatch | | bit cell schematic | met |
+| holdread, holdread_mismatch (project) | 0 bits | 0 bits; least split 210.9 mV (fs_cold), 236.9 mV under mismatch (ss_cold) | | extracted column on the rig | met |
+| short_powerdown (project) | 0 bits | 0 bits | 5 corners | extracted column | met |
+| array_leakage (project) | at most 300 nA at ff_hot | 1.11 nA | ff_hot | bit cell schematic | met |
+| column (column configuration) | 0 bits | 0 bits | 5 corners | extracted | met |
+| balance (project, column configuration) | at most 2% | 0.91% | | extracted | met |
 
-The power breakdown at tt (power bench, same run) is: columns 46.8 uW, timer 28.6, isolation 7.9, decoder
-7.7, array 7.1, sequencer 3.4, header 1.0; 83.1 uW of the 102.6 flow through the header into the gated domain.
-The other rows of the first circuit (hold, hold_mismatch, array_leakage, decoder, short_powerdown, i_sleep_tt)
-were not rerun on this state.
+Active power at tt, by block (power bench, same run): columns 70.0 uW, timer 27.2, isolation 7.9, array 7.7,
+decoder 7.5, sequencer 3.4, header 1.4; 104.7 uW of the 125.1 flow through the header into the gated domain.
+The row is missed because the drawn column's inner nets (the data register's clock, the sense amplifier's
+latch, the write driver's local nets) add about 23 uW over the 16 columns; the three attempts and the analysis
+are in the failure notes (doc/failures.md, section 7). The column's periphery has to be redrawn with short
+inner nets to meet it.
 
 ## 3. Area
 
