@@ -26,8 +26,8 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 * Time steps as tight as with digital sources (trtol 1), so edges and
 * pulse widths keep their timing; bypass skips settled devices. The meters are
 * zero-volt sources, whose branch rows KLU keeps the first pivots for: with
-* them the macro took 18 Newton iterations a time point under KLU and 4.4 under
-* Sparse 1.3, so this bench alone solves with Sparse.
+* them the critical netlist took 18 Newton iterations a time point under KLU
+* and 4.4 under Sparse 1.3, so this bench alone solves with Sparse.
 .option trtol=1 bypass=1 sparse
 
 .control

@@ -65,7 +65,7 @@ Active power at tt, by block (power bench, same run): columns 70.0 uW, timer 27.
 decoder 7.5, sequencer 3.4, header 1.4; 104.7 uW of the 125.1 flow through the header into the gated domain.
 The row is missed because the drawn column's inner nets (the data register's clock, the sense amplifier's
 latch, the write driver's local nets) add about 23 uW over the 16 columns; the three attempts and the analysis
-are in the failure notes (doc/failures.md, section 7). The column's periphery has to be redrawn with short
+are in the failure notes, section 7. The column's periphery has to be redrawn with short
 inner nets to meet it.
 
 ## 3. Area

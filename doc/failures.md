@@ -258,7 +258,7 @@ WDEN drivers' switched capacitance. This is attempt 1. The run also took 25 minu
 wclk gate and the supply meters in place, not yet explained. Run: `signoff sim signoff/iguram.toml power
 --corner tt`.
 
-**7.4 Supply meters under KLU made the macro's benches ten times slower.** The zero-volt sources that split the
+**7.4 Supply meters under KLU made the macro's benches several times slower.** The zero-volt sources that split the
 supply by block (7.1) were also in the critical netlist, which access, march, wake and power place. KLU keeps
 the pivots of its first factorisation, and with the meters' branch rows in the matrix the critical netlist took
 17.6 Newton iterations a time point (19,797 for 1,123 points in the first 60 ns at tt, 154 s); without the meters
@@ -277,7 +277,8 @@ data register and sense amplifier. The extracted column costs 4.38 uW against 2.
 column bench at tt with every inner net saved (C of each net from the extraction times the rise of its voltage)
 puts the drawn wiring at 146 fJ an access, 46 of it on the bitlines; the rest is the data register's clock
 (ck 4.8 fF and ckb 5.8 fF), the sense amplifier's latch (oa, ob 5.4 and 5.6 fF), and the local SAEB, WDENB, put,
-puc, pdt, pdc, dq and dqb nets at 2.4 to 4.8 fF each. Run: `signoff sim signoff/iguram.toml power --corner tt`.
+puc, pdt, pdc, dq and dqb nets at 2.4 to 4.8 fF each. Runs: `signoff sim signoff/iguram.toml power --corner tt`;
+the wiring figure from a copy of the column bench's deck at tt with every inner net saved.
 
 **7.6 Attempt 2: the timer's delay chains ran on every access.** The SAE chain (six stages of L 0.5 um)
 fired on writes and the write chain (eight) on reads. A supply split of the timer (scratch run on the
