@@ -8,24 +8,24 @@ spice_sym_def="* iso_and2 is a leaf of its own, defined once in netlist/iso_and2
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -20 -80 100 {}
-L 4 80 -20 80 100 {}
-T {@symname} -40 104 0 0 0.25 0.25 {}
-T {@name} -40 -40 0 0 0.2 0.2 {}
-L 4 -100 0 -80 0 {}
-T {A} -75 -6 0 0 0.18 0.18 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=A dir=in}
-L 4 -100 20 -80 20 {}
-T {B} -75 14 0 0 0.18 0.18 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=B dir=in}
-L 4 -100 40 -80 40 {}
-T {Y} -75 34 0 0 0.18 0.18 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=Y dir=out}
-L 4 -100 60 -80 60 {}
-T {VDD} -75 54 0 0 0.18 0.18 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VDD dir=inout}
-L 4 -100 80 -80 80 {}
-T {VSS} -75 74 0 0 0.18 0.18 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VSS dir=inout}
+L 4 -30 -30 -30 30 {}
+L 4 -30 -30 5 -30 {}
+L 4 -30 30 5 30 {}
+A 4 5 0 30 270 180 {}
+L 4 35 0 60 0 {}
+L 4 -60 -20 -30 -20 {}
+L 4 -60 20 -30 20 {}
+L 4 -10 -50 -10 -30 {}
+L 4 -10 30 -10 50 {}
+T {@name} 15 -62 0 0 0.2 0.2 {}
+T {@symname} 15 48 0 0 0.2 0.2 {}
+T {A} -55 -34 0 0 0.15 0.15 {}
+T {B} -55 6 0 0 0.15 0.15 {}
+T {Y} 55 -14 0 1 0.15 0.15 {}
+T {VDD} -6 -48 0 0 0.15 0.15 {}
+T {VSS} -6 36 0 0 0.15 0.15 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=A dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=B dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=Y dir=out}
+B 5 -12.5 -52.5 -7.5 -47.5 {name=VDD dir=inout}
+B 5 -12.5 47.5 -7.5 52.5 {name=VSS dir=inout}

@@ -300,3 +300,19 @@ line drivers (WDEN 5.3, WLEN 3.1, SAE 2.9), the figure stays above 100 uW even i
 and header figure went to zero. Meeting the row needs the column's periphery redrawn with short inner nets
 (the data register's clock, the sense amplifier's latch and the write driver's local nets: about 23 uW over
 16 columns), which is layout work for a later issue. The row is listed in `signoff/pending` with this figure.
+
+## 8. The redrawn schematics
+
+**8.1 `make schematic-match` failed on the timer before any redraw.** Its reference netlist was taken before
+the chains' first stages became NANDs with the read and write flags (7.6), so MDsp1_nb, MDsp1_pb, MDwr1_nb and
+MDwr1_pb were missing from it. Fix: the reference is now the timer's netlist as it stood before the redraw, with
+the dffr it places kept from the older reference, which the wdrv reference shares. Run: `make schematic-match`.
+
+**8.2 The decoder drawn from symbols cannot pass `make schematic-match`.** Its netlist places five subcircuits
+(dec_predec, dec_nand2, dec_inv, dec_nand3 and dec_wldrv) where the reference holds 176 devices in one
+subcircuit. Netgen matches the two uniquely once it has flattened them, but the parameter comparison pairs
+devices by name within one subcircuit, so it reports every device as missing. The decoder stays out of MATCHED
+until that comparison flattens both sides. Instead, flattened copies of both netlists were matched with netgen
+with the devices read as MOSFETs (unique match, no property errors, so W, L, nf and m agree), and their device
+parameters were compared as sets (equal). A W changed in one driver and a row gate moved to another predecode
+line were both caught by that check. Run: `make schematic-match` with the decoder added to MATCHED.
