@@ -12,7 +12,7 @@ STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematic-match seq stimuli layout generated unit test blocks crossings area clean
+.PHONY: all netlists schematic-match seq stimuli layout generated unit test blocks crossings area flow clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -140,6 +140,10 @@ area: generated
 	python3 tools/area.py --report build/signoff/column/report.json \
 	  --lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  netlist/*.spice spice/column.spice spice/wclk.spice spice/iguram_seq.spice
+
+# The sequencer through the stock OpenROAD flow; reports and figures in build/flow/.
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -300,3 +300,36 @@ line drivers (WDEN 5.3, WLEN 3.1, SAE 2.9), the figure stays above 100 uW even i
 and header figure went to zero. Meeting the row needs the column's periphery redrawn with short inner nets
 (the data register's clock, the sense amplifier's latch and the write driver's local nets: about 23 uW over
 16 columns), which is layout work for a later issue. The row is listed in `signoff/pending` with this figure.
+
+## 8. The sequencer's flow
+
+**8.1 The stock flow removed the wake delay line.** With no cell kept, the resizer removed the twelve
+clkdlybuf4s50 delay cells and the discharge and GCLK buffers as plain buffers (RSZ-0026, 14 buffers) and
+upsized five clears to and2_4. GCLK then left through a clkdlybuf4s15_1 port buffer, and VDIS no longer
+followed SLEEP through its own buffer. Fix: `flow/keep.tcl` marks the RTL's kit cells dont_touch before
+floorplanning, and `flow/run.sh` compares the line's cells and connections in 1_synth.odb and 6_final.odb and
+looks each cell up in 6_final.v. Run: the ORFS make with PRE_FLOORPLAN_TCL emptied, in a scratch run folder;
+17 of the 24 line cells were then missing from 6_final.v or had another size.
+
+**8.2 Kept nets and a kept register stopped the flow.** Keeping every net on a line pin stopped the
+floorplan's timing repair with ODB-0373 when it swapped the pins of a free cell on awake. Keeping the state
+register stopped clock tree synthesis with ODB-0370, because the tree builder reconnects clock pins. Fix: only
+the 21 nets that touch line cells alone are kept, and u_state and u_clock_gate stay free (the flow upsizes
+u_state to dfbbn_2).
+
+**8.3 The timer saw CLK-launched edges through the whole line.** With the outputs at 40% of the cycle, RDY
+missed setup by 9.0 ns at the slow corner on the synthesised netlist. OpenSTA times awake's fall through all
+twelve delay cells, but every clear's B input takes the line low first, and awake never rises on a CLK edge.
+Fix: a false path from clk through the delay cells' outputs, with that reason beside it. The worst CLK path is
+then CLAMP, 0.80 ns of slack at the slow corner after routing. The release from PD passes the registers'
+clear arcs, which OpenSTA leaves untimed by default, so the line's delay is judged by the transistor-level
+benches.
+
+**8.4 keep.tcl first found no line cells.** OpenDB names the generate instances with escaped brackets
+(`g_line\[1\].u_delay`), so the pattern `g_line\[*\].u_delay` matched nothing, and the script's own count
+stopped the floorplan. Fix: the patterns are `g_line*.u_delay` and `g_line*.u_clear`.
+
+**8.5 The flow bench printed no figure that signoff could read.** `flow/run.sh` first printed
+`flow.violations = 0`, while signoff adds the bench's name itself and looked for `violations = number`. Fix:
+the script prints bare names (violations, setup_slack_slow_ns and so on), which signoff reports as
+flow.violations and the like. Run: `signoff sim signoff/iguram.toml flow --corner tt`.
