@@ -37,7 +37,7 @@ endef
 $(foreach c,$(LEAVES),$(eval $(call leaf_rule,$(c))))
 
 # Redrawn schematics against their netlists from before the redraw
-MATCHED      := bitcell pdis wdrv sa dffr timer dffs header wlclamp iso iso_and2
+MATCHED      := bitcell pdis wdrv sa dffr timer dffs header wlclamp iso iso_and2 dec
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
 schematic-match:

@@ -4,8 +4,8 @@
 # ----------------------------------------------------------------------------
 """Compare each named cell of a set of netlists with the same cell of a set of
 reference netlists. Netgen, with the kit's setup, judges devices, connectivity,
-W and L. It drops the junction expressions, so the port order and every
-device's model and parameters are also compared here, by device name."""
+W and L. It drops nf and the junction expressions, so the port order and every
+device's model and parameters are also compared here, on flattened cells."""
 
 import argparse
 import os
@@ -16,10 +16,22 @@ import subprocess
 import sys
 
 PARAM = re.compile(r"(\w+)=('[^']*'|\S+)")
+PARAMS = re.compile(r"(\s+\w+=('[^']*'|\S+))*\s*")
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_01v8(_[lhm]vt)?")
+
+
+def parse_instance(line):
+    """(name, nets, model, {parameter: value}) of one instance line, or None."""
+    first = PARAM.search(line)
+    head = line[:first.start()] if first else line
+    words = head.split()
+    if len(words) < 3 or words[0][0] not in "Xx" or not PARAMS.fullmatch(line[len(head.rstrip()):]):
+        return None
+    return words[0], words[1:-1], words[-1], dict(PARAM.findall(line[len(head):]))
 
 
 def read_subckts(paths):
-    """{name: (ports, lines)} of every .subckt in the files, each defined once."""
+    """{name: (ports, instances)} of every .subckt in the files, each defined once."""
     subckts = {}
     for path in paths:
         lines = []
@@ -31,10 +43,10 @@ def read_subckts(paths):
         body = None
         for line in lines:
             words = line.split()
-            if not words:
+            if not words or line.startswith("*"):
                 continue
             key = words[0].lower()
-            if key == ".subckt":
+            if key == ".subckt" and body is None and len(words) > 1:
                 name, ports, body = words[1], words[2:], []
             elif key == ".ends" and body is not None:
                 definition = (ports, body)
@@ -42,21 +54,14 @@ def read_subckts(paths):
                     raise SystemExit(f"schematic_match: {name} is defined twice, differently, in {path}")
                 subckts[name] = definition
                 body = None
-            elif body is not None and not line.startswith("*"):
-                body.append(line)
+            elif body is not None:
+                instance = parse_instance(line)
+                if instance is None:
+                    raise SystemExit(f"schematic_match: {path}: cannot read '{line}'")
+                body.append(instance)
+        if body is not None:
+            raise SystemExit(f"schematic_match: {path}: {name} has no .ends")
     return subckts
-
-
-def devices(lines):
-    """{instance: (model, {parameter: value})} of a subcircuit's body."""
-    found = {}
-    for line in lines:
-        first = PARAM.search(line)
-        head = line[:first.start()] if first else line
-        words = head.split()
-        params = dict(PARAM.findall(line[len(head):]))
-        found[words[0]] = (words[-1], params)
-    return found
 
 
 def hierarchy(cell, subckts):
@@ -66,55 +71,139 @@ def hierarchy(cell, subckts):
     def visit(name):
         if name in order or name not in subckts:
             return
-        for model, _ in devices(subckts[name][1]).values():
-            visit(model)
+        for instance in subckts[name][1]:
+            visit(instance[2])
         order.append(name)
 
     visit(cell)
     return order
 
 
+def flatten(cell, subckts):
+    """(path, model, nets, parameters) of every kit device under the cell."""
+    found = []
+
+    def expand(name, prefix, outer):
+        for instance, nets, model, params in subckts[name][1]:
+            nets = [outer.get(net, prefix + net) for net in nets]
+            if model in subckts:
+                ports = subckts[model][0]
+                if len(ports) != len(nets) or params:
+                    raise SystemExit(f"schematic_match: {prefix}{instance} does not fit {model}")
+                expand(model, f"{prefix}{instance}.", dict(zip(ports, nets)))
+            elif MOSFET.fullmatch(model) and len(nets) != 4:
+                raise SystemExit(f"schematic_match: {prefix}{instance} has {len(nets)} terminals")
+            else:
+                found.append((prefix + instance, model, nets, params))
+
+    expand(cell, "", {port: port for port in subckts[cell][0]})
+    return found
+
+
+def terminals(model, nets):
+    # drain and source of a MOSFET are interchangeable
+    if MOSFET.fullmatch(model):
+        return [("d/s", nets[0]), ("g", nets[1]), ("d/s", nets[2]), ("b", nets[3])]
+    return list(enumerate(nets))
+
+
+def pair_devices(ports, got, want):
+    """Pairs of devices that take the same place in both circuits, and the
+    devices of either circuit that have none."""
+    # Flattened paths (Xrow3.XMPC) share no names with a flat reference, so
+    # devices are paired by their connections. Net and device classes are
+    # refined on both circuits together from the port names, and the first
+    # round that counts a class differently shows where the circuits differ.
+    # Devices left in one class are interchangeable, except in very regular
+    # circuits that colour refinement cannot separate, where netgen's exact
+    # match still judges the topology.
+    circuits = (got, want)
+    net_class = [{net: ports.get(net, "") for _, _, nets, _ in devices for net in nets} for devices in circuits]
+
+    count = 0
+    while True:
+        table, device_class = {}, [[], []]
+        for side in (0, 1):
+            for _, model, nets, _ in circuits[side]:
+                key = model, tuple(sorted((role, net_class[side][net]) for role, net in terminals(model, nets)))
+                device_class[side].append(table.setdefault(key, len(table)))
+        members = [{}, {}]
+        for side in (0, 1):
+            for device, key in zip(circuits[side], device_class[side]):
+                members[side].setdefault(key, []).append(device)
+        unpaired = [[device for key, group in members[side].items()
+                     if len(group) != len(members[1 - side].get(key, [])) for device in group] for side in (0, 1)]
+        if unpaired[0] or unpaired[1]:
+            return [], unpaired
+
+        table, incident = {}, [{}, {}]
+        for side in (0, 1):
+            for (_, model, nets, _), key in zip(circuits[side], device_class[side]):
+                for role, net in terminals(model, nets):
+                    incident[side].setdefault(net, []).append((key, role))
+        for side in (0, 1):
+            net_class[side] = {net: table.setdefault((old, tuple(sorted(incident[side][net], key=str))), len(table))
+                               for net, old in net_class[side].items()}
+        if len(table) == count:
+            break
+        count = len(table)
+
+    def order(device):
+        return sorted(device[3].items()), device[0]
+
+    pairs = []
+    for key, group in members[0].items():
+        pairs.extend(zip(sorted(group, key=order), sorted(members[1][key], key=order)))
+    return pairs, [[], []]
+
+
+def compare_parameters(cell, new, reference):
+    """Differences in port order, device models and parameters, both cells flattened."""
+    if cell not in new:
+        return [f"{cell}: not defined"]
+    if new[cell][0] != reference[cell][0]:
+        return [f"{cell}: ports {' '.join(new[cell][0])}, reference {' '.join(reference[cell][0])}"]
+    ports = {port: f"port {port}" for port in reference[cell][0]}
+    pairs, unpaired = pair_devices(ports, flatten(cell, new), flatten(cell, reference))
+
+    problems = []
+    for side, where in ((0, "has no counterpart in the reference"), (1, "of the reference has no counterpart")):
+        for path, model, _, _ in sorted(unpaired[side])[:6]:
+            problems.append(f"{cell}: {path} ({model}) {where}")
+        if len(unpaired[side]) > 6:
+            problems.append(f"{cell}: {len(unpaired[side]) - 6} more like it")
+    for (path, _, _, have), (other, _, _, expected) in sorted(pairs):
+        label = path if path == other else f"{path} (reference {other})"
+        for key in sorted(set(have) | set(expected)):
+            if have.get(key) != expected.get(key):
+                problems.append(f"{cell}: {label} {key}={have.get(key)}, reference {expected.get(key)}")
+    return problems
+
+
 def write_library(path, names, subckts):
+    """The subcircuits for netgen, with kit MOSFETs as M devices.
+
+    Netgen keeps an X instance of an undefined subcircuit as a black box with
+    no properties, which it merges in parallel without comparing W or L."""
     with open(path, "w") as out:
         for name in names:
             ports, body = subckts[name]
             out.write(f".subckt {name} {' '.join(ports)}\n")
-            out.writelines(line + "\n" for line in body)
+            for instance, nets, model, params in body:
+                prefix = "M" if MOSFET.fullmatch(model) and model not in subckts else ""
+                values = "".join(f" {key}={value}" for key, value in params.items())
+                out.write(f"{prefix}{instance} {' '.join(nets)} {model}{values}\n")
             out.write(".ends\n\n")
-
-
-def compare_parameters(cell, new, reference):
-    """Differences in port order, device names, models and parameters."""
-    problems = []
-    for name in hierarchy(cell, reference):
-        if name not in new:
-            problems.append(f"{name}: not defined")
-            continue
-        if new[name][0] != reference[name][0]:
-            problems.append(f"{name}: ports {' '.join(new[name][0])}, reference {' '.join(reference[name][0])}")
-        got, want = devices(new[name][1]), devices(reference[name][1])
-        for device in sorted(set(got) | set(want)):
-            if device not in got:
-                problems.append(f"{name}: {device} is missing")
-            elif device not in want:
-                problems.append(f"{name}: {device} is not in the reference")
-            elif got[device][0] != want[device][0]:
-                problems.append(f"{name}: {device} is a {got[device][0]}, reference {want[device][0]}")
-            else:
-                have, expected = got[device][1], want[device][1]
-                for key in sorted(set(have) | set(expected)):
-                    if have.get(key) != expected.get(key):
-                        problems.append(f"{name}: {device} {key}={have.get(key)}, reference {expected.get(key)}")
-    return problems
 
 
 def netgen(cell, new, reference, setup, work):
     """Netgen's verdict: (matched, report path)."""
-    new_file, reference_file = work / f"{cell}.spice", work / f"{cell}.reference.spice"
+    new_file, reference_file = work / f"{cell}.lvs.spice", work / f"{cell}.lvs.reference.spice"
     write_library(new_file, hierarchy(cell, new), new)
     write_library(reference_file, hierarchy(cell, reference), reference)
     report = work / f"{cell}.lvs.txt"
     log = work / f"{cell}.netgen.log"
+    report.unlink(missing_ok=True)
     with open(log, "w") as out:
         subprocess.run(["netgen", "-batch", "lvs", f"{new_file} {cell}", f"{reference_file} {cell}",
                         str(setup), str(report)], stdout=out, stderr=subprocess.STDOUT, check=False)
@@ -150,9 +239,8 @@ def main():
             continue
         matched, report = netgen(cell, new, reference, args.setup, work)
         problems = compare_parameters(cell, new, reference)
-        count = sum(len(devices(reference[name][1])) for name in hierarchy(cell, reference))
         if matched and not problems:
-            print(f"{cell}: match, {count} instances")
+            print(f"{cell}: match, {len(flatten(cell, reference))} devices")
             continue
         failed += 1
         print(f"{cell}: FAIL")

@@ -308,11 +308,17 @@ the chains' first stages became NANDs with the read and write flags (7.6), so MD
 MDwr1_pb were missing from it. Fix: the reference is now the timer's netlist as it stood before the redraw, with
 the dffr it places kept from the older reference, which the wdrv reference shares. Run: `make schematic-match`.
 
-**8.2 The decoder drawn from symbols cannot pass `make schematic-match`.** Its netlist places five subcircuits
-(dec_predec, dec_nand2, dec_inv, dec_nand3 and dec_wldrv) where the reference holds 176 devices in one
-subcircuit. Netgen matches the two uniquely once it has flattened them, but the parameter comparison pairs
-devices by name within one subcircuit, so it reports every device as missing. The decoder stays out of MATCHED
-until that comparison flattens both sides. Instead, flattened copies of both netlists were matched with netgen
-with the devices read as MOSFETs (unique match, no property errors, so W, L, nf and m agree), and their device
-parameters were compared as sets (equal). A W changed in one driver and a row gate moved to another predecode
-line were both caught by that check. Run: `make schematic-match` with the decoder added to MATCHED.
+**8.2 The decoder drawn from symbols could not pass `make schematic-match`.** Its netlist places five
+subcircuits (dec_predec, dec_nand2, dec_inv, dec_nand3 and dec_wldrv) where the reference holds 176 devices in
+one subcircuit. Netgen matched the two uniquely once it had flattened them, but the parameter comparison paired
+devices by name within one subcircuit, so it reported every device as missing. Fix: `tools/schematic_match.py`
+flattens both sides and pairs the devices by their connections, starting from the port names, because the
+flattened instance paths share no names with the flat reference. The decoder is now in MATCHED and matches with
+176 devices. Run: `make schematic-match`.
+
+**8.3 Netgen compared no W or L in `make schematic-match`.** The kit's devices are placed as X instances of
+subcircuits that the netlists do not define, so netgen read them as black boxes without properties and merged
+parallel ones unchecked. Only the comparison by device name looked at W and L. Fix: the devices are handed to
+netgen as MOSFETs, so the kit's setup compares W and L within its own tolerance of 1 %. That setup drops nf and
+the junction and stress parameters, so the tool still compares every parameter exactly on the flattened cells,
+and it also catches a change in the number of parallel devices that netgen merges. Run: `make schematic-match`.
