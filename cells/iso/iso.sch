@@ -64,7 +64,7 @@ N 800 860 800 1000 {}
 N 800 860 980 860 {}
 N 800 1000 800 1140 {}
 N 800 1000 980 1000 {}
-N 800 1140 1000 1140 {}
+N 800 1140 980 1140 {}
 N 880 -20 980 -20 {}
 N 880 120 980 120 {}
 N 880 260 980 260 {}
@@ -73,10 +73,7 @@ N 880 540 980 540 {}
 N 880 680 980 680 {}
 N 880 820 980 820 {}
 N 880 960 980 960 {}
-N 880 1120 1000 1120 {}
-N 940 1160 940 1280 {}
-N 940 1160 1000 1160 {}
-N 940 1280 1240 1280 {}
+N 880 1100 980 1100 {}
 N 1100 0 1180 0 {}
 N 1100 140 1180 140 {}
 N 1100 280 1180 280 {}
@@ -85,6 +82,7 @@ N 1100 560 1180 560 {}
 N 1100 700 1180 700 {}
 N 1100 840 1180 840 {}
 N 1100 980 1180 980 {}
+N 1100 1120 1180 1120 {}
 C {devices/ipin.sym} 0 -200 0 0 {name=p1 lab=ISO_N}
 C {devices/iopin.sym} 0 -120 0 1 {name=p2 lab=VDD}
 C {devices/iopin.sym} 0 -80 0 1 {name=p3 lab=VSS}
@@ -175,8 +173,8 @@ C {devices/ipin.sym} 880 960 0 0 {name=p36 lab=SA15}
 C {devices/opin.sym} 1180 980 0 0 {name=p37 lab=Q15}
 C {devices/lab_pin.sym} 1030 930 3 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1030 1030 1 0 {name=l36 sig_type=std_logic lab=VSS}
-C {iso_nand2/iso_nand2.sym} 1100 1120 0 0 {name=XPDIS}
-C {devices/ipin.sym} 880 1120 0 0 {name=p38 lab=ACC}
-C {devices/opin.sym} 1240 1280 0 0 {name=p39 lab=PDIS}
-C {devices/lab_pin.sym} 1000 1180 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1000 1200 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {iso_nand2/iso_nand2.sym} 1040 1120 0 0 {name=XPDIS}
+C {devices/ipin.sym} 880 1100 0 0 {name=p38 lab=ACC}
+C {devices/opin.sym} 1180 1120 0 0 {name=p39 lab=PDIS}
+C {devices/lab_pin.sym} 1030 1070 3 0 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1030 1170 1 0 {name=l38 sig_type=std_logic lab=VSS}
