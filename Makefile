@@ -12,7 +12,7 @@ STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematic-match seq stimuli layout generated unit test blocks crossings area flow clean
+.PHONY: all netlists schematic-match seq stimuli layout generated unit test blocks crossings area flow model seqbench mismatch300 clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -144,6 +144,25 @@ area: generated
 # The sequencer through the stock OpenROAD flow; reports and figures in build/flow/.
 flow:
 	flow/run.sh build/flow
+
+# The model's parameters and its access time against the transistors' at
+# every corner, as the sign-off runs them; figures in build/model/.
+MODEL_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_cold
+
+model: generated
+	@mkdir -p build/model
+	signoff sim signoff/iguram.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model \
+	  | tee build/model/figures.txt
+
+seqbench:
+	bash tb/run.sh
+
+# 300 mismatch samples of the drawn column at ss_cold and ff_hot, outside CI
+# (about 600 core-minutes); build/mc300/figures.txt lists every sample.
+mismatch300: generated
+	@mkdir -p build/mc300
+	signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 4 \
+	  --out build/mc300 | tee build/mc300/figures.txt
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ xdut clk cen wen a a a a d d d d d d d d d d d d d d d d
 +    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_crit
 
 .save v(pd) v(rdy) v(xdut.vvdd) v(xdut.grst)
-.option trtol=1 bypass=1
+.option bypass=1
 
 * figures in the control block
 .csparam vdd = {vdd}
@@ -35,7 +35,7 @@ xdut clk cen wen a a a a d d d d d d d d d d d d d d d d
 .control
 let half = vdd/2
 let v95 = 0.95*vdd
-tran 20p $&t_stop
+tran 0.1n $&t_stop
 meas tran t_pd   when v(pd)=$&half fall=1
 meas tran t_up   when v(xdut.vvdd)=$&v95 rise=1
 meas tran t_grst when v(xdut.grst)=$&half fall=1
