@@ -118,6 +118,8 @@ blocks: generated
 	done
 	signoff sim benches/blocks/blocks.toml saoff --corner ss_cold,ff_hot --samples 20 -j 2 \
 	  --out build/blocks/saoff | tee build/blocks/saoff.txt
+	signoff sim benches/blocks/blocks.toml seqjunction --corner ff_hot \
+	  --out build/blocks/seqjunction | tee build/blocks/seqjunction.txt
 
 # Each block's shortest bench where the ranges cross; figures in build/crossings/.
 CROSS        := benches/crossings/crossings.toml
