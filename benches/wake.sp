@@ -33,9 +33,10 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* Time steps as tight as with digital sources (trtol 1), so edges and
-* pulse widths keep their timing; bypass skips settled devices.
-.option trtol=1 bypass=1
+* ngspice's default trtol (7) and device bypass: against trtol 1 the wake
+* time at ss_cold moved from 26.50 to 26.71 ns with the same bits, in less
+* than half the time.
+.option bypass=1
 
 .control
 tran 1n 1124n

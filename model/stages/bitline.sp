@@ -43,7 +43,7 @@ bsplit split 0 v=abs(v(xcol.bl)-v(xcol.blb))
 .csparam vdd = {vdd}
 .csparam v_sa_need = {v_sa_need}
 .csparam t_sae = {t_wl50+t_wlen_sae-t_wl}
-.csparam t_stop = {t_wl50+4n}
+.csparam t_stop = {max(t_wl50+4n, t_wl50+t_wlen_sae-t_wl+1n)}
 
 .control
 let half = vdd/2
