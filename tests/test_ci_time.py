@@ -33,6 +33,22 @@ def test_known_times_and_total(tmp_path):
     assert "| march | 2 | 7.0 | 5.0 |" in text
 
 
+def test_command_bench_times(tmp_path):
+    make_run(tmp_path, "march", "tt", 120)
+    folder = tmp_path / "model" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 model/characterise.py\n")
+    (folder / "command.log").write_text("t_access_err_pct = 4.5\n")
+    os.utime(folder / "command.log.cmd", (2000, 2000))
+    os.utime(folder / "command.log", (2330, 2330))
+    times = ci_time.run_times(tmp_path)
+    assert times["model"] == {"ss_cold": 330}
+    assert times["march"] == {"tt": 120}
+    os.remove(folder / "command.log")
+    with pytest.raises(SystemExit):
+        ci_time.run_times(tmp_path)
+
+
 def test_missing_log_or_runs_fail(tmp_path):
     with pytest.raises(SystemExit):
         ci_time.run_times(tmp_path)

@@ -3,9 +3,11 @@
 # ci_time.py: simulation time of each sign-off run
 # ----------------------------------------------------------------------------
 """Tabulate each bench's simulation time at each corner from a sign-off run's
-folders (build/signoff/NAME/spec/BENCH/RUN/). A run's time is from its deck
-(run.sp, written just before ngspice starts) to the last write of its log;
-ngspice runs on one thread, so this is its core time."""
+folders (build/signoff/NAME/spec/BENCH/RUN/). A deck's run is timed from its
+deck (run.sp, written just before ngspice starts) to the last write of its
+log; a command bench's from its command line (command.log.cmd) to the last
+write of command.log. Both run one simulation at a time on one thread, so
+this is their core time."""
 
 import argparse
 import collections
@@ -17,10 +19,11 @@ import sys
 def run_times(spec):
     """{bench: {run: seconds}} for every run folder that holds a deck and a log."""
     times = collections.defaultdict(dict)
-    for deck in sorted(pathlib.Path(spec).glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
+    starts = sorted(pathlib.Path(spec).glob("*/*/run.sp")) + sorted(pathlib.Path(spec).glob("*/*/command.log.cmd"))
+    for deck in starts:
+        log = deck.with_name("run.log" if deck.name == "run.sp" else "command.log")
         if not log.exists():
-            raise SystemExit(f"ci_time: {deck.parent} has no run.log")
+            raise SystemExit(f"ci_time: {deck.parent} has no {log.name}")
         seconds = os.stat(log).st_mtime - os.stat(deck).st_mtime
         if seconds < 0:
             raise SystemExit(f"ci_time: {deck.parent}: log older than deck")
