@@ -304,6 +304,10 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 +   v(xdut.xcol15.xcell15_q)={0} v(xdut.xcol15.xcell15_qb)={vdd}
 
 .save v(clk) v(pd) i(vdd)
++     i(vclk_s) i(vcen_s) i(vwen_s) i(va0_s) i(va1_s) i(va2_s) i(va3_s) i(vd0_s)
++     i(vd1_s) i(vd2_s) i(vd3_s) i(vd4_s) i(vd5_s) i(vd6_s) i(vd7_s) i(vd8_s)
++     i(vd9_s) i(vd10_s) i(vd11_s) i(vd12_s) i(vd13_s) i(vd14_s) i(vd15_s) i(vpd_s)
++     i(vrst_n_s)
 
 * Time steps as tight as with digital sources (trtol 1). No device bypass:
 * the figure is a nanoampere average.
@@ -315,5 +319,38 @@ tran 2n 860n uic
 meas tran i_mean avg i(vdd) from=804n to=854n
 let i_sleep_ua = -i_mean * 1e6
 print i_sleep_ua
+* current that each pin's driver sends into the macro or takes from it, summed
+meas tran i_clk avg i(vclk_s) from=804n to=854n
+meas tran i_cen avg i(vcen_s) from=804n to=854n
+meas tran i_wen avg i(vwen_s) from=804n to=854n
+meas tran i_a0 avg i(va0_s) from=804n to=854n
+meas tran i_a1 avg i(va1_s) from=804n to=854n
+meas tran i_a2 avg i(va2_s) from=804n to=854n
+meas tran i_a3 avg i(va3_s) from=804n to=854n
+meas tran i_d0 avg i(vd0_s) from=804n to=854n
+meas tran i_d1 avg i(vd1_s) from=804n to=854n
+meas tran i_d2 avg i(vd2_s) from=804n to=854n
+meas tran i_d3 avg i(vd3_s) from=804n to=854n
+meas tran i_d4 avg i(vd4_s) from=804n to=854n
+meas tran i_d5 avg i(vd5_s) from=804n to=854n
+meas tran i_d6 avg i(vd6_s) from=804n to=854n
+meas tran i_d7 avg i(vd7_s) from=804n to=854n
+meas tran i_d8 avg i(vd8_s) from=804n to=854n
+meas tran i_d9 avg i(vd9_s) from=804n to=854n
+meas tran i_d10 avg i(vd10_s) from=804n to=854n
+meas tran i_d11 avg i(vd11_s) from=804n to=854n
+meas tran i_d12 avg i(vd12_s) from=804n to=854n
+meas tran i_d13 avg i(vd13_s) from=804n to=854n
+meas tran i_d14 avg i(vd14_s) from=804n to=854n
+meas tran i_d15 avg i(vd15_s) from=804n to=854n
+meas tran i_pd avg i(vpd_s) from=804n to=854n
+meas tran i_rst_n avg i(vrst_n_s) from=804n to=854n
+let i_pins = abs(i_clk) + abs(i_cen) + abs(i_wen) + abs(i_a0) + abs(i_a1) + abs(i_a2)
+let i_pins = i_pins + abs(i_a3) + abs(i_d0) + abs(i_d1) + abs(i_d2) + abs(i_d3) + abs(i_d4)
+let i_pins = i_pins + abs(i_d5) + abs(i_d6) + abs(i_d7) + abs(i_d8) + abs(i_d9) + abs(i_d10)
+let i_pins = i_pins + abs(i_d11) + abs(i_d12) + abs(i_d13) + abs(i_d14) + abs(i_d15) + abs(i_pd)
+let i_pins = i_pins + abs(i_rst_n)
+let i_pins_na = i_pins * 1e9
+print i_pins_na
 .endc
 .end

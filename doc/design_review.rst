@@ -143,8 +143,17 @@ named "CI run of commit dc4b671" are the clean-clone sign-off run of the first c
        for each parent that uses it, so ngspice warns once, with two equal copies
    * - F6. The schematics were netlists laid out as grids, with no wire
      - medium: the LVS reference and the review could not be read
-     - bitcell, pdis, wdrv with dffr as a symbol, sa and dffr redrawn with wires, supplies up, ground down,
-       signal left to right, each size reason beside its device; the other leaves follow with the model work
-     - `make schematic-match`: netgen and a per-device parameter check against the netlists before the redraw
-       (tests/cases/schematic_reference/): bitcell 4, pdis 2, wdrv 53, sa 31, dffr 30 and timer 170 devices
-       match
+     - every leaf redrawn with wires, supplies up, ground down, signal left to right, each size reason beside
+       its device; the decoder built from predecoder, NAND and wordline-driver symbols, the isolation from its
+       gate symbols
+     - `make schematic-match`: netgen with the kit's devices as transistors and an exact parameter check on the
+       flattened cells against the netlists before the redraw (tests/cases/schematic_reference/): bitcell 4,
+       pdis 2, wdrv 52, sa 31, dffr 30, timer 288, dffs 30, header 7, wlclamp 1, iso 103, iso_and2 6 and dec
+       176 devices match
+   * - A pin held high in power-down drives a register's transmission gate in the unpowered gated domain: CEN
+       and WEN each sourced 117 uA at ff_hot and lifted VVDD to 0.92 V, unseen by the sleep row, which counts
+       the VDD pin
+     - high: the power-down current of a real chip is set by its input pins
+     - every pin of the gated domain meets an input buffer on VVDD first (`inbuf`), so it drives gates only
+     - the `pin_leak` row: the sum of every pin's current in the sleep bench, with half of the address and data
+       pins and CEN and WEN high, at most 15 nA at ff_hot

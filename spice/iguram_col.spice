@@ -17,13 +17,25 @@ xseq    CLK PD CEN RST_N BUSY SLEEP VDIS CLAMP ISO_N GRST RDY GCLK VDD VSS igura
 * power switch
 xheader VDD VVDD SLEEP VDIS VSS header
 
+* input buffers
+* Every pin of the gated domain meets a gate first: with VVDD off, a pin held
+* high would otherwise feed VVDD through a register's transmission gate.
+xbcen   CEN  CENI  VVDD VSS inbuf
+xbwen   WEN  WENI  VVDD VSS inbuf
+xba0    A0   A0I   VVDD VSS inbuf
+xba1    A1   A1I   VVDD VSS inbuf
+xba2    A2   A2I   VVDD VSS inbuf
+xba3    A3   A3I   VVDD VSS inbuf
+
+xbd15   D15  D15I  VVDD VSS inbuf
+
 * timer and decoder
-xtimer  GCLK CEN WEN A0 A1 A2 A3 GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
+xtimer  GCLK CENI WENI A0I A1I A2I A3I GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
 +       WLEN SAE WDEN ACC BUSYG VVDD VSS timer
 xdec    AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVDD VSS dec
 
 * write clock, the data registers' only
-xwclk   GCLK CEN WEN WCLK VVDD VSS wclk
+xwclk   GCLK CENI WENI WCLK VVDD VSS wclk
 
 * wordline clamps
 xclamp0  WL0  CLAMP VSS wlclamp
@@ -48,7 +60,7 @@ xiso    ISO_N VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS SA15 B
 +       Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BUSY PDIS VDD VSS iso
 
 * the critical column only
-xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15 WCLK WDEN GRST SAE SA15 VDD VVDD VSS column
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D15I WCLK WDEN GRST SAE SA15 VDD VVDD VSS column
 
 * wordline wiring of the 15 absent columns, 1.73 fF each in the extracted column
 cwwl0  WL0  VSS 26f

@@ -14,8 +14,18 @@
 .subckt iguram_rig GCLK GRST CLAMP ISO_N CEN WEN A0 A1 A2 A3
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS WDEN SAE SA Q VDD VSS
 
+* input buffers
+* Every pin of the gated domain meets a gate first: with VVDD off, a pin held
+* high would otherwise feed VVDD through a register's transmission gate.
+xbcen   CEN  CENI  VDD VSS inbuf
+xbwen   WEN  WENI  VDD VSS inbuf
+xba0    A0   A0I   VDD VSS inbuf
+xba1    A1   A1I   VDD VSS inbuf
+xba2    A2   A2I   VDD VSS inbuf
+xba3    A3   A3I   VDD VSS inbuf
+
 * timer and decoder
-xtimer  GCLK CEN WEN A0 A1 A2 A3 GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
+xtimer  GCLK CENI WENI A0I A1I A2I A3I GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
 +       WLEN SAE WDEN ACC BUSYG VDD VSS timer
 xdec    AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS dec
 

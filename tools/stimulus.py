@@ -245,9 +245,10 @@ def wake():
 
 
 def sleep():
-    """Held in power-down from reset with the clock running at 20 MHz."""
+    """Held in power-down from reset with the clock running at 20 MHz, and
+    half of the address and data pins high with CEN and WEN."""
     s = Stimulus(20.0)
-    s.set(2.0, RST_N=1)
+    s.set(2.0, RST_N=1, **word_levels(10, 0x5555))
     s.clock(4.0, 860.0 + 25.0, 50.0)
     s.end = 860.0
     s.set(860.0)

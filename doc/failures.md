@@ -355,3 +355,16 @@ stopped the floorplan. Fix: the patterns are `g_line*.u_delay` and `g_line*.u_cl
 `flow.violations = 0`, while signoff adds the bench's name itself and looked for `violations = number`. Fix:
 the script prints bare names (violations, setup_slack_slow_ns and so on), which signoff reports as
 flow.violations and the like. Run: `signoff sim signoff/iguram.toml flow --corner tt`.
+
+## 10. Input pins in power-down
+
+**10.1 The input pins powered the gated domain in power-down.** The timer's input registers and the write
+drivers' data registers take D on a transmission gate, whose pfet sits in the VVDD n-well. With VVDD off, a pin
+held high forward-biased that drain and turned the pfet on, so CEN and WEN each sourced 117 uA from their
+drivers at ff_hot and lifted VVDD to 0.92 V; a user's logic on the same supply would have paid it in every
+sleep. The sleep row counts the VDD pin only, so it did not show. Fix: every pin of the gated domain (CEN, WEN,
+A, D) meets an input buffer (`inbuf`, two inverters on VVDD) first, so it drives gates only. The pins then
+carry attoamperes in the same bench, and VVDD stays at VSS. Run: a transient of the timer, write clock and header
+at ff_hot with CEN and WEN at 1.98 V through 100 ohm, before and after. The sleep bench now holds half of the
+address and data pins high with CEN and WEN, and the project's `pin_leak` row bounds the sum of every pin's
+current there.

@@ -1,0 +1,167 @@
+# IGURAM datasheet
+
+256-bit synchronous SRAM hard macro on SKY130 (sky130A), 16 words of 16 bits, 1.62 to 1.98 V, 0 to 70 C.
+
+## 1. Description
+
+IGURAM stores 16 words of 16 bits in loadless P-latch N-access 4T cells: two cross-coupled pfet_01v8 hold the
+data and two nfet_01v8_lvt access devices tie the storage nodes to bitlines that rest at VSS. The access
+devices' off-current holds the low node down, so the cell needs no load devices and keeps its data on the
+always-on supply while the periphery is switched off. The cell follows "A 4-kB 500-MHz 4-T CMOS SRAM Using
+Low-VTHN Bitline Drivers and High-VTHP Latches" (IEEE Transactions on VLSI Systems, 2004, sections II.B and
+II.C), drawn under SKY130's ordinary logic rules with the bitlines predischarged to VSS.
+
+The decoder, timer, write drivers and sense amplifiers sit on a gated rail (VVDD) behind a pMOS header. A
+sequencer of sky130_fd_sc_hd cells on the always-on rail turns the header off in power-down and back on at
+wake-up, clamps the wordlines and bitlines to VSS, isolates Q and holds the gated registers in reset until
+VVDD has settled. Accesses are synchronous to CLK; the read is self-timed, with the sense amplifier enabled a
+fixed delay after the wordline by a chain in the timer.
+
+The design has no feedback amplifier and no self-biased block, so no stability or start-up figure applies.
+The sense amplifier is a clocked StrongARM latch with no trim; its offset is covered by the mismatch rows.
+
+## 2. Pins
+
+The macro has one supply pin pair. Each signal pin belongs to the always-on domain (VDD) or feeds a register
+of the gated domain (VVDD), which is unpowered in power-down.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.62 to 1.98 V; the only supply |
+| CLK | input | always-on | rising edge starts an access while RDY is high; blocked at the pin in power-down |
+| CEN | input | gated | active-low enable, sampled at CLK rising |
+| WEN | input | gated | active-low write enable, sampled at CLK rising |
+| A[3:0] | input | gated | word address, sampled at CLK rising |
+| D[15:0] | input | gated | write data, sampled at CLK rising |
+| Q[15:0] | output | always-on | read data, valid t_access after CLK and held until the next read; 0 in power-down |
+| PD | input | always-on | 1 requests power-down, taken at the first CLK edge with CEN high; release (PD low) needs no clock |
+| RST_N | input | always-on | asynchronous reset into power-down, for power-on |
+| RDY | output | always-on | 1 while accesses are accepted |
+
+Every input of the gated domain meets a buffer on VVDD before its register, so in power-down the pins drive
+gates only and may be held at either level; their current is the `pin_leak` row (section 4).
+
+## 3. Operation
+
+A read or write is started by a CLK rising edge with CEN low while RDY is high. WEN low selects a write of D to
+word A; WEN high a read of word A onto Q. Q holds its value until the next read. An edge with CEN high starts
+no access.
+
+Power-down is requested by PD high and is taken at the first CLK edge with CEN high. RDY falls at the CLK
+falling edge that follows, half a clock after the taking edge, and the sequencer then clamps the wordlines and
+bitlines, resets the gated registers, isolates Q to 0 and turns the header off. CLK is blocked at the pin, so a
+clock that keeps running costs no dynamic current. The array keeps its data.
+
+Wake-up starts when PD falls, with no clock. The header turns on, VVDD ramps, and a delay line of kit delay
+cells releases GRST, then the isolation and clamps, then RDY. The first CLK edge that the macro accepts is
+t_pd_clk after PD falls. RST_N low takes the macro to power-down at once.
+
+The timing contract is given in the next table. Setup and hold were measured by `make setup-hold`, which moves
+each input's edge towards CLK until a read or a write fails (section 6).
+
+| Parameter | Min | Max | Unit | Notes |
+|---|---|---|---|---|
+| CLK period | 50 | | ns | 20 MHz, the rate of the active-power row |
+| t_access, CLK rising to Q valid | | 6 | ns | 1.62 V, ss, 0 and 70 C |
+| t_pd_clk, PD falling to the first accepted CLK edge | 20 | | ns | one value at every corner |
+| CEN high at every CLK edge from PD falling until t_pd_clk | | | | edges before t_pd_clk must not start accesses |
+| RDY falling after the CLK edge that takes PD | | | | at the next CLK falling edge |
+| t_wake, PD falling to Q valid of a read clocked at t_pd_clk | | 40 | ns | every corner |
+@@SETUPHOLD@@
+
+The waveform below shows a write, a read and a power-down with its wake-up.
+
+```
+CLK   __/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\______________________/‾‾\__/‾‾\__
+CEN   ‾‾\_____/‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾
+WEN   ‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+A, D  ==X=W===X========R==X=================================X===R=X===
+PD    ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________
+RDY   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________/‾‾‾‾‾‾‾‾‾‾‾‾
+Q     ==================X=data=====X__0____________________________X=d=
+                        |<-t_access                        |<-t_pd_clk->|
+                                  edge with CEN high takes PD   PD falls
+```
+
+## 4. Characteristics
+
+Every row of the specification and of the project is listed below with its limit, its figure at the worst
+corner, the margin and the netlist that produced it. Every figure is from @@RUN@@. Only SIGNOFF PASS on the
+last line of `signoff run` is signed off; a row listed in `signoff/pending` is open. "Extracted" means that the
+drawn column (all 16 cells with predischarge, write driver and sense amplifier) is simulated as extracted from
+its layout by Magic, with the other blocks as schematics.
+
+@@ROWS@@
+
+## 5. Real-number model
+
+`model/iguram.sv` is a real-number SystemVerilog model of the macro. It contains the sequencer's RTL and models
+the gated domain and the array at the pins: writes, reads, power-down, RDY and the timing contract. A read that
+breaks the setup or hold time, or that follows a wake whose GRST came before VVDD settled, drives X on Q. The
+model's parameters are characterised at each corner by the `model` bench (`model/characterise.py`), which runs
+one short ngspice bench for each stage with its own load and input edge, not the full path:
+
+| Parameter | Stage bench | Load |
+|---|---|---|
+| T_CLK_WLEN | CLK pin to WLEN through the pin gate, clock gate and timer | decoder, 16 columns' control inputs |
+| T_WLEN_SAE | WLEN to SAE, the timer's own chain | 16 sense amplifiers |
+| T_WL | WLEN to the far wordline, with the front stage's WLEN edge | a full row, the drawn column last |
+| T_SPLIT | far wordline to a bitline split of 80 mV (six offset sigma) | drawn column |
+| T_DECIDE | SAE to the latch output, from the split reached at SAE | drawn column, Q gate |
+| T_OUT | latch output to Q | 10 fF |
+| I_CELL, I_HEADER, I_SEQ, I_ISO | power-down current of one cell, the header, the sequencer with CLK running, the isolation | |
+| T_VVDD, T_GRST, T_RDY | PD falling to VVDD at 95%, GRST low and RDY high | critical netlist |
+
+The model's equations are these:
+
+    t_access = T_CLK_WLEN + max(T_WLEN_SAE, T_WL + T_SPLIT) + T_DECIDE + T_OUT
+    i_sleep  = 256 I_CELL + I_HEADER + I_SEQ + I_ISO
+    t_wake   = t_pd_clk + t_access,   provided T_RDY < t_pd_clk and T_VVDD < T_GRST
+
+SAE is self-timed from WLEN, so a bitline slower than the timer does not delay the circuit's output but breaks
+the read; the model drives X on Q when T_WL + T_SPLIT exceeds T_WLEN_SAE. The same bench simulates the
+transistors' read access on the critical netlist with the access sequence and compares it with the model's,
+run in Icarus on the same sequence. The table gives the parameters and both access times at each corner.
+
+@@MODEL@@
+
+The kit's functional cell models give the sequencer's delay line no delay in Icarus, so the model raises RDY
+T_RDY after the RTL's own RDY and accepts no edge before it. The line's timing is judged by the SPICE benches
+(`wake`, `shortpd`).
+
+The planted circuit fault `timer_slow_sense_chain` draws the three inverters of the sense-enable chain at L 1.5
+instead of 0.5. At ss_cold the model's T_WLEN_SAE moves from 1.36 to 5.82 ns, its access time to 9.74 ns
+against 9.43 ns on transistors, and the access-time row fails (`signoff sim signoff/iguram.toml model --corner
+ss_cold` on a copy with the patch applied, commit 1a06fa3).
+
+## 6. Curves
+
+@@CURVES@@
+
+## 7. Power
+
+Active power at 20 MHz with alternating writes and reads, tt, 1.8 V, 27 C, is given by block in the next table
+(power bench on the full macro with all 16 columns extracted, @@POWERRUN@@).
+
+@@POWER@@
+
+The row's limit of 100 uW is missed. The drawn column's inner nets (the data register's clock, the sense
+amplifier's latch, the write driver's local nets) add about 23 uW over the 16 columns against the schematic,
+and the columns and the array alone take 77.6 uW. The three attempts and the analysis are in the failure notes,
+section 7; the column's periphery must be redrawn with short inner nets to meet the row.
+
+The power-down current is taken from a transient of the full 16 x 16 macro with every latch in a known state
+and CLK running at 20 MHz. It leaves out the drain junctions of the sequencer's kit cells, whose netlists carry
+no junction areas. The block bench `seqjunction` (`make blocks`) gives 0.123 pA for 1 um of nfet width and
+0.094 pA for 1 um of pfet width at ff_hot with the supply across the drain. The sequencer holds 68.6 um of nfet
+and 67.3 um of pfet width (293 devices); with about half of the drains reverse-biased the missing current is
+about 7 pA, and 15 pA at most, under 0.5% of the figure at ff_hot. The inputs of the gated domain are left out
+too: the sleep row counts VDD only, and the pins are held low (section 2).
+
+## 8. Mismatch
+
+@@MISMATCH@@
+
+## 9. Area
+
+@@AREA@@
