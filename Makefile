@@ -138,14 +138,15 @@ crossings: generated layout
 	done
 
 # Macro area from the signed-off column and the periphery's devices.
-area: generated
-	python3 tools/area.py --report build/signoff/column/report.json \
+area: generated flow
+	python3 tools/area.py --report build/signoff/column/report.json --flow build/flow/figures.txt \
 	  --lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  netlist/*.spice spice/column.spice spice/wclk.spice spice/iguram_seq.spice
 
 # The sequencer through the stock OpenROAD flow; reports and figures in build/flow/.
 flow:
-	flow/run.sh build/flow
+	@mkdir -p build/flow
+	flow/run.sh build/flow | tee build/flow/figures.txt
 
 # The model's parameters and its access time against the transistors' at
 # every corner, as the sign-off runs them; figures in build/model/.

@@ -54,3 +54,19 @@ def test_report_figure_lookup():
     assert area.find_figure(report, "column.area_um2") == 812.5
     with pytest.raises(KeyError):
         area.find_figure({"checks": []}, "column.area_um2")
+
+
+def test_flow_area_replaces_the_kit_cells(tmp_path):
+    figures = tmp_path / "figures.txt"
+    figures.write_text("violations = 0\narea_um2 = 495.48\n")
+    assert area.flow_area(figures) == pytest.approx(495.48)
+    subcircuits = {"column": [("sky130_fd_pr__nfet_01v8", {"w": 1.0, "l": 0.15, "nf": 1})],
+                   "seq": [("sky130_fd_sc_hd__inv_1", {})]}
+    lef = {"sky130_fd_sc_hd__inv_1": 3.75}
+    _, rows, _ = area.estimate(10.0, subcircuits, lef, [("seq", 1)], 0.5, {"seq": 100.0})
+    assert rows[0][4] == pytest.approx(200.0)
+    _, rows, _ = area.estimate(10.0, subcircuits, lef, [("seq", 1)], 0.5)
+    assert rows[0][4] == pytest.approx(7.5)
+    figures.write_text("violations = 0\n")
+    with pytest.raises(KeyError):
+        area.flow_area(figures)

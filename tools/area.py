@@ -127,17 +127,20 @@ def flop_store_area(lef_areas):
 # ----------------------------------------------------------------------------
 # report
 # ----------------------------------------------------------------------------
-def estimate(column_area, subcircuits, lef_areas, blocks, cell_utilisation):
+def estimate(column_area, subcircuits, lef_areas, blocks, cell_utilisation, placed_cells=None):
     """Macro area from the drawn column and the periphery's device area.
 
     The periphery is taken at the device density of the drawn column, and the
-    sequencer's kit cells at cell_utilisation after placement."""
+    sequencer's kit cells at cell_utilisation after placement. placed_cells,
+    the cell area that the flow placed for a block, replaces its kit cells."""
     column_devices = block_area("column", subcircuits, lef_areas)[0]
     density = column_devices / column_area
     rows = []
     total = 16 * column_area
     for block, count in blocks:
         devices, cells = block_area(block, subcircuits, lef_areas)
+        if placed_cells and block in placed_cells:
+            cells = placed_cells[block]
         area = count * (devices / density + cells / cell_utilisation)
         rows.append((block, count, devices * count, cells * count, area))
         total += area
@@ -149,6 +152,7 @@ def main(argv=None):
     parser.add_argument("--report", required=True, help="signoff report.json of the column's configuration")
     parser.add_argument("--lef", required=True)
     parser.add_argument("--utilisation", type=float, default=0.7)
+    parser.add_argument("--flow", help="the flow's figures (flow.area_um2: the sequencer's placed cells)")
     parser.add_argument("netlists", nargs="+")
     args = parser.parse_args(argv)
 
@@ -157,8 +161,10 @@ def main(argv=None):
     column_area = find_figure(report, "column.area_um2")
     subcircuits = read_subcircuits(args.netlists)
     lef_areas = read_lef_areas(args.lef)
-    blocks = [("dec", 1), ("timer", 1), ("header", 1), ("iso", 1), ("wlclamp", 16), ("iguram_seq", 1)]
-    density, rows, total = estimate(column_area, subcircuits, lef_areas, blocks, args.utilisation)
+    blocks = [("dec", 1), ("timer", 1), ("wclk", 1), ("inbuf", 22), ("header", 1), ("iso", 1),
+              ("wlclamp", 16), ("iguram_seq", 1)]
+    placed = {"iguram_seq": flow_area(args.flow)} if args.flow else None
+    density, rows, total = estimate(column_area, subcircuits, lef_areas, blocks, args.utilisation, placed)
 
     print(f"column_area_um2 = {column_area:.1f}")
     print(f"column_device_density = {density:.3f}")
@@ -169,6 +175,16 @@ def main(argv=None):
     print(f"flop_store_area_um2 = {store:.1f}   (cells before routing)")
     print(f"flop_store_placed_area_um2 = {store / args.utilisation:.1f}   (at the same utilisation)")
     return 0
+
+
+def flow_area(path):
+    """The sequencer's placed cell area from the flow's printed figures."""
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*(?:flow\.)?area_um2\s*=\s*([0-9.eE+-]+)\s*$", line)
+            if match:
+                return float(match.group(1))
+    raise KeyError(f"{path} has no area_um2 figure")
 
 
 def find_figure(report, name):
