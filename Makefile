@@ -2,9 +2,9 @@
 # Makefile: IGURAM netlists, sequencer, stimuli and sign-off
 # ----------------------------------------------------------------------------
 
-SHELL   := /bin/bash
-LEAVES  := bitcell pdis wlclamp wdrv sa dec timer header iso iso_and2 iso_nand2 dffr inbuf
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SHELL     := /bin/bash
+LEAVES    := bitcell pdis wlclamp wdrv sa dec timer header iso iso_and2 iso_nand2 dffr inbuf
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCENARIOS := march access retention shortpd wake sleep power mismatch holdread column
 
 NETLISTS := $(foreach c,$(LEAVES),netlist/$(c).spice)
@@ -36,7 +36,7 @@ netlist/$(1).spice: cells/$(1)/$(1).sch $(wildcard cells/*/*.sch) tools/xnetlist
 endef
 $(foreach c,$(LEAVES),$(eval $(call leaf_rule,$(c))))
 
-# Redrawn schematics against their netlists from before the redraw
+# redrawn schematics against their netlists from before the redraw
 MATCHED      := bitcell pdis wdrv sa dffr timer dffs header wlclamp iso iso_and2 dec
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
@@ -109,7 +109,7 @@ test:
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# Block benches outside sign-off; each run's figures land in build/blocks/.
+# Block benches outside sign-off, figures in build/blocks/
 blocks: generated
 	@mkdir -p build/blocks
 	for bench in seq header iso; do \
@@ -121,7 +121,7 @@ blocks: generated
 	signoff sim benches/blocks/blocks.toml seqjunction --corner ff_hot \
 	  --out build/blocks/seqjunction | tee build/blocks/seqjunction.txt
 
-# Each block's shortest bench where the ranges cross; figures in build/crossings/.
+# Each block's shortest bench where the ranges cross, figures in build/crossings/
 CROSS        := benches/crossings/crossings.toml
 CROSS_SUPPLY := hold decoder seq header iso saoff column access
 CROSS_WIRING := column_wiring access_wiring
@@ -137,18 +137,18 @@ crossings: generated layout
 	    --out build/crossings/$$bench | tee build/crossings/$$bench.txt; \
 	done
 
-# Macro area from the signed-off column and the periphery's devices.
+# Macro area from the signed-off column and the periphery's devices
 area: generated
 	python3 tools/area.py --report build/signoff/column/report.json \
 	  --lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  netlist/*.spice spice/column.spice spice/wclk.spice spice/iguram_seq.spice
 
-# The sequencer through the stock OpenROAD flow; reports and figures in build/flow/.
+# Sequencer through the stock OpenROAD flow, reports and figures in build/flow/
 flow:
 	flow/run.sh build/flow
 
-# The model's parameters and its access time against the transistors' at
-# every corner, as the sign-off runs them; figures in build/model/.
+# Model parameters and access time against the transistors' at every corner,
+# as the sign-off runs them, figures in build/model/
 MODEL_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_cold
 
 model: generated
@@ -160,7 +160,7 @@ seqbench:
 	bash tb/run.sh
 
 # 300 mismatch samples of the drawn column at ss_cold and ff_hot, outside CI
-# (about 600 core-minutes); build/mc300/figures.txt lists every sample.
+# (about 600 core-minutes), every sample listed in build/mc300/figures.txt
 mismatch300: generated
 	@mkdir -p build/mc300
 	signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 4 \

@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * access.sp: read access time and high node, critical netlist
 * ----------------------------------------------------------------------------
-* Row 15 and column 15 switch both ways; the far cell (15, 15) is read last.
+
 * macro
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/wclk.spice
@@ -10,6 +10,7 @@
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
+* Row 15 and column 15 switch both ways, and the far cell (15, 15) is read last.
 .include $ROOT/tests/cases/access.pins.spice
 .include $ROOT/benches/fixture.spice
 
@@ -18,8 +19,8 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .save v(vdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcol15.xcell15_q) v(xdut.xcol15.xcell15_qb)
 
-* Time steps as tight as with digital sources (trtol 1), so edges and
-* pulse widths keep their timing; bypass skips settled devices.
+* Hold trtol at 1, as the digital sources did, so that edges and pulse widths
+* keep their timing. Bypass skips settled devices.
 .option trtol=1 bypass=1
 
 .control

@@ -2,10 +2,6 @@
 * ----------------------------------------------------------------------------
 * column.sp: column write and read-back, drawn column
 * ----------------------------------------------------------------------------
-* The column alone, its control pins driven with the timer's pulses at ss_cold
-* (tools/stimulus.py, COLUMN_TIMING) through 100 ohm with 100 ps edges. Cells
-* 0, 8 and 15 are written with each value and read back; OUT drives the input
-* pair of the isolation AND.
 
 * column
 .include $ROOT/spice/column.spice
@@ -40,6 +36,9 @@ xrow14 wl14 rowload
 xrow15 wl15 rowload
 
 * control pins
+* The timer's pulses at ss_cold (tools/stimulus.py, COLUMN_TIMING) drive the
+* pins through 100 ohm with 100 ps edges. Cells 0, 8 and 15 are written with
+* each value and read back.
 .include $ROOT/tests/cases/column.pins.spice
 rs_gclk  gclk_s  gclk  100
 rs_grst  grst_s  grst  100
@@ -66,7 +65,7 @@ rs_wl15  wl15_s  wl15  100
 
 .save v(gclk) v(q15) v(sae) v(xcol.bl) v(xcol.blb)
 
-* time steps as tight as with digital sources
+* trtol 1, as with digital sources, for the pulse timing
 .option trtol=1
 
 .control

@@ -1,8 +1,9 @@
+* timer and row decoder, unselected wordline disturbance
 * ----------------------------------------------------------------------------
 * decoder.sp: timer and row decoder, unselected wordline disturbance
 * ----------------------------------------------------------------------------
 
-* supply; the header is not in this bench, so VVDD is the supply
+* supply, standing in for VVDD (no header here)
 vdd   vdd   0  {vdd}
 vvss  vss   0  0
 
@@ -12,8 +13,8 @@ rclk  clks  gclk  100
 vrst  rsts  0  pwl(0 {vdd} 2n {vdd} 2.05n 0)
 rrst  rsts  grst  100
 
-* reads only; A toggles 0000 / 1111 at each edge, changing mid-cycle
-* the edge at 65 ns has CEN high and must raise no wordline
+* reads only, A toggling between 0000 and 1111 at each edge, changed mid-cycle
+* The edge at 65 ns has CEN high and must raise no wordline.
 vcen  cens  0  pwl(0 0 55n 0 55.05n {vdd} 75n {vdd} 75.05n 0)
 rcen  cens  cen  100
 vwen  wens  0  {vdd}

@@ -1,11 +1,9 @@
 * ----------------------------------------------------------------------------
 * fixture.spice: macro pin drivers, loads and supply for the benches
 * ----------------------------------------------------------------------------
-* The deck includes its pin sources (tests/cases/NAME.pins.spice) before this.
-* Each input pin is driven with 100 ps edges through 100 ohm; each Q pin
-* carries 10 fF.
+* The deck must include its pin sources (tests/cases/NAME.pins.spice) first.
 
-* source impedance
+* source impedance, 100 ohm behind 100 ps edges
 rs_clk    clk_s    clk    100
 rs_cen    cen_s    cen    100
 rs_wen    wen_s    wen    100
@@ -32,7 +30,7 @@ rs_d15    d15_s    d15    100
 rs_pd     pd_s     pd     100
 rs_rst_n  rst_n_s  rst_n  100
 
-* output loads
+* output loads, 10 fF a Q pin
 cq0  q0  0 10f
 cq1  q1  0 10f
 cq2  q2  0 10f

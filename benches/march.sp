@@ -2,8 +2,7 @@
 * ----------------------------------------------------------------------------
 * march.sp: written pattern read back, critical netlist
 * ----------------------------------------------------------------------------
-* Every word gets a pattern and its complement; column 15 and row 15 are
-* judged. The lowest VVDD after wake-up covers the 16-bit writes.
+
 * macro
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/wclk.spice
@@ -11,6 +10,8 @@
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
+* Every word is written with its own pattern and read back, which puts both
+* values in every column. Column 15 and row 15 are judged.
 .include $ROOT/tests/cases/march.pins.spice
 .include $ROOT/benches/fixture.spice
 
@@ -19,13 +20,14 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vvdd)
 
-* ngspice's default trtol (7) and device bypass: this bench judges bits, not
-* edges. A mismatch sample at ss_cold read the same bits 1.7 times sooner than
-* at trtol 2 (failure notes, section 4).
+* Keep ngspice's default trtol (7) and bypass settled devices, because this
+* bench judges bits, not edges. A mismatch sample at ss_cold read the same
+* bits 1.7 times sooner than at trtol 2 (failure notes, section 4).
 .option bypass=1
 
 .control
 tran 1n 674n
+* lowest VVDD after wake-up, over the 16-bit writes
 let vvdd = v(xdut.vvdd)
 set wr_singlescale
 set wr_vecnames

@@ -2,16 +2,15 @@
 * ----------------------------------------------------------------------------
 * power.sp: active power at 20 MHz alternating write and read
 * ----------------------------------------------------------------------------
-* The full macro: all 16 columns are the extracted column, every cell a
-* transistor. Row 15 is written and read back in every column. Supply meters
-* in the macro's netlist split the power by block.
-* macro
+
+* full macro, all 16 columns extracted and every cell a transistor
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram.spice
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
+* Row 15 is written and read back in every column.
 .include $ROOT/tests/cases/power.pins.spice
 .include $ROOT/benches/fixture.spice
 
@@ -23,11 +22,12 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 +     i(v.xdut.vseq) i(v.xdut.vheader) i(v.xdut.viso) i(v.xdut.varray)
 +     i(v.xdut.vtimer) i(v.xdut.vdec) i(v.xdut.vcolumns)
 
-* Time steps as tight as with digital sources (trtol 1), so edges and
-* pulse widths keep their timing; bypass skips settled devices. The meters are
-* zero-volt sources, whose branch rows KLU keeps the first pivots for: with
-* them the critical netlist took 18 Newton iterations a time point under KLU
-* and 4.4 under Sparse 1.3, so this bench alone solves with Sparse.
+* Hold trtol at 1, as the digital sources did, so that edges and pulse widths
+* keep their timing. Bypass skips settled devices. Solve with Sparse, because
+* KLU keeps its first pivots for the branch rows of the supply meters (the
+* zero-volt sources in the macro's netlist that split the power by block).
+* With them the critical netlist took 18 Newton iterations a time point under
+* KLU and 4.4 under Sparse 1.3. This bench alone solves with Sparse.
 .option trtol=1 bypass=1 sparse
 
 .control

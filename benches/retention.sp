@@ -2,31 +2,32 @@
 * ----------------------------------------------------------------------------
 * retention.sp: data kept through 50 us of power-down, critical column
 * ----------------------------------------------------------------------------
-* Every cell of the critical column holds each value in turn through 50 us
-* asleep and is read back. The periphery is the macro's around that column
-* alone; only the pins are saved, and steps of up to 1 us are allowed while
-* asleep.
-* macro
+
+* macro, its periphery around the critical column alone
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram_col.spice
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
+* Every cell of the critical column holds each value in turn through 50 us
+* asleep and is read back.
 .include $ROOT/tests/cases/retention.pins.spice
 .include $ROOT/benches/fixture.spice
 
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_col
 
+* pins only
 .save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* ngspice's default trtol (7) and device bypass: this bench judges bits, not
-* edges. A mismatch sample at ss_cold read the same bits 1.7 times sooner than
-* at trtol 2 (failure notes, section 4).
+* Keep ngspice's default trtol (7) and bypass settled devices, because this
+* bench judges bits, not edges. A mismatch sample at ss_cold read the same
+* bits 1.7 times sooner than at trtol 2 (failure notes, section 4).
 .option bypass=1
 
 .control
+* steps of up to 1 us while asleep
 tran 20n 101032n 0 1u
 set wr_singlescale
 set wr_vecnames

@@ -2,17 +2,17 @@
 * ----------------------------------------------------------------------------
 * shortpd.sp: data kept through short power-downs, critical column
 * ----------------------------------------------------------------------------
-* Power-down is released 0, 2, ... 20 ns after its entry, while VVDD is still
-* falling, and the macro must come back with every gated register reset and
-* the wordlines clamped until VVDD is up again: no word may change. The
-* periphery is the macro's around the critical column alone.
-* macro
+
+* macro, its periphery around the critical column alone
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram_col.spice
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
+* Power-down is released 0, 2, ... 20 ns after its entry, while VVDD is still
+* falling. The macro must come back with every gated register reset and the
+* wordlines clamped until VVDD is up again, and no word may change.
 .include $ROOT/tests/cases/shortpd.pins.spice
 .include $ROOT/benches/fixture.spice
 
@@ -21,9 +21,9 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* ngspice's default trtol (7) and device bypass: this bench judges bits, not
-* edges. A mismatch sample at ss_cold read the same bits 1.7 times sooner than
-* at trtol 2 (failure notes, section 4).
+* Keep ngspice's default trtol (7) and bypass settled devices, because this
+* bench judges bits, not edges. A mismatch sample at ss_cold read the same
+* bits 1.7 times sooner than at trtol 2 (failure notes, section 4).
 .option bypass=1
 
 .control

@@ -2,13 +2,6 @@
 * ----------------------------------------------------------------------------
 * sleep.sp: power-down supply current of the full array
 * ----------------------------------------------------------------------------
-* RST_N puts the macro into power-down at once and PD keeps it there, with CLK
-* running at 20 MHz throughout. Every cell starts in the march pattern by .ic,
-* the sequencer by its reset and the gated domain discharged, so every latch
-* is in a known state before the current is taken. The transient starts from
-* these values (uic): an operating point with 512 held nodes did not finish
-* its gmin stepping in several minutes, and every other node settles within
-* nanoseconds of the start.
 
 * macro
 .include $ROOT/spice/column.spice
@@ -17,6 +10,8 @@
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
+* RST_N puts the macro into power-down at once and PD keeps it there, with CLK
+* running at 20 MHz throughout.
 .include $ROOT/tests/cases/sleep.pins.spice
 .include $ROOT/benches/fixture.spice
 
@@ -30,6 +25,9 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 +    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram
 
 * cells
+* Every cell starts in the march pattern, the sequencer in its reset and the
+* gated domain discharged, so that every latch is in a known state before the
+* current is taken.
 * word 0: 3b92
 .ic v(xdut.xcol0.xcell0_q)={0} v(xdut.xcol0.xcell0_qb)={vdd}
 +   v(xdut.xcol1.xcell0_q)={vdd} v(xdut.xcol1.xcell0_qb)={0}
@@ -309,11 +307,14 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 +     i(vd9_s) i(vd10_s) i(vd11_s) i(vd12_s) i(vd13_s) i(vd14_s) i(vd15_s) i(vpd_s)
 +     i(vrst_n_s)
 
-* Time steps as tight as with digital sources (trtol 1). No device bypass:
+* Hold trtol at 1, as the digital sources did, and bypass no device, because
 * the figure is a nanoampere average.
 .option trtol=1
 
 .control
+* Start from the held values (uic). An operating point with 512 held nodes did
+* not finish its gmin stepping in several minutes, and every other node
+* settles within nanoseconds of the start.
 tran 2n 860n uic
 * mean supply current over one clock period, 800 ns into power-down
 meas tran i_mean avg i(vdd) from=804n to=854n

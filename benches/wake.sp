@@ -2,9 +2,7 @@
 * ----------------------------------------------------------------------------
 * wake.sp: power-down release to the first correct read
 * ----------------------------------------------------------------------------
-* Every wake clocks its first read exactly t_pd_clk after PD falls. Before the
-* first power-down a write comes with PD high on the same edge; later wakes
-* carry an ignored clock pulse stepped across RDY's rise (tools/stimulus.py).
+
 * macro
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/wclk.spice
@@ -12,6 +10,9 @@
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
+* Every wake clocks its first read exactly t_pd_clk after PD falls. Before the
+* first power-down a write comes with PD high on the same edge. Later wakes
+* carry an ignored clock pulse stepped across RDY's rise (tools/stimulus.py).
 .include $ROOT/tests/cases/wake.pins.spice
 .include $ROOT/benches/fixture.spice
 
@@ -33,9 +34,9 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* ngspice's default trtol (7) and device bypass: against trtol 1 the wake
-* time at ss_cold moved from 26.50 to 26.71 ns with the same bits, in less
-* than half the time.
+* Keep ngspice's default trtol (7) and bypass settled devices. Against trtol 1
+* the wake time at ss_cold moved from 26.50 to 26.71 ns with the same bits,
+* in less than half the time.
 .option bypass=1
 
 .control

@@ -1,15 +1,13 @@
 # ----------------------------------------------------------------------------
 # column.tcl: IGURAM bit column, drawn in Magic
 # ----------------------------------------------------------------------------
-# Run in batch from the project's root (make layout). Coordinates are in um.
-# Devices come from the kit's generator; every wire, contact, tap and well is
-# drawn here.
 
+# run in batch from the project's root (make layout)
 set out build/layout
 file mkdir $out
 
 # ----------------------------------------------------------------------------
-# drawing helpers
+# drawing helpers, coordinates in um
 # ----------------------------------------------------------------------------
 # Strips of the periphery are drawn in a frame that can be mirrored in y.
 set frame {0 1}

@@ -2,12 +2,8 @@
 # ----------------------------------------------------------------------------
 # characterise.py: model parameters from stage benches, model against transistors
 # ----------------------------------------------------------------------------
-"""Run the model's stage benches at one corner, write the model's parameters,
-simulate the model in Icarus and the transistors in ngspice on the same read
-sequence, and print both access times and their difference.
-
-Runs as the sign-off command bench `model`: SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR and SIGNOFF_VDD come from the environment."""
+"""Model parameters from the stage benches at one corner, and the model's
+access time against the transistors' on the same read sequence."""
 
 import argparse
 import os
@@ -30,31 +26,32 @@ LEVELS = ["spice/column.spice", "spice/wclk.spice", "spice/iguram_crit.spice",
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
-# The sense amplifier's need: six sigma of its input offset (12 to 14 mV in
-# the block bench) rounded up, so the split stage ends where a read is safe.
+# Bitline split that the sense amplifier needs: six sigma of its input offset
+# (12 to 14 mV in the block bench), rounded up, so that the split stage ends
+# where a read is safe.
 V_SA_NEED = 0.080
 
-# Transistor and model runs stop after the third read: it holds both edges.
+# Transistor and model runs stop after the third read, which holds both edges.
 ACCESS_STOP_NS = 124.0
 READS = "tests/cases/access.reads"
 VECTORS = "tests/cases/access.vec"
 PINS = "tests/cases/access.pins.spice"
 
-# SystemVerilog parameter: stage figure, scale from SI
+# SystemVerilog parameter, stage figure and scale from SI
 PARAMETERS = [
-    ("T_CLK_WLEN", "t_clk_wlen", 1e9),
-    ("T_WLEN_SAE", "t_wlen_sae", 1e9),
-    ("T_WL",       "t_wl",       1e9),
-    ("T_SPLIT",    "t_split",    1e9),
-    ("T_DECIDE",   "t_decide",   1e9),
-    ("T_OUT",      "t_out",      1e9),
-    ("I_CELL",     "i_cell",     1e6),
-    ("I_HEADER",   "i_header",   1e6),
-    ("I_SEQ",      "i_seq",      1e6),
-    ("I_ISO",      "i_iso",      1e6),
-    ("T_VVDD",     "t_vvdd",     1e9),
+    ("T_CLK_WLEN", "t_clk_wlen",     1e9),
+    ("T_WLEN_SAE", "t_wlen_sae",     1e9),
+    ("T_WL",       "t_wl",           1e9),
+    ("T_SPLIT",    "t_split",        1e9),
+    ("T_DECIDE",   "t_decide",       1e9),
+    ("T_OUT",      "t_out",          1e9),
+    ("I_CELL",     "i_cell",         1e6),
+    ("I_HEADER",   "i_header",       1e6),
+    ("I_SEQ",      "i_seq",          1e6),
+    ("I_ISO",      "i_iso",          1e6),
+    ("T_VVDD",     "t_vvdd",         1e9),
     ("T_GRST",     "t_grst_release", 1e9),
-    ("T_RDY",      "t_rdy_rise", 1e9),
+    ("T_RDY",      "t_rdy_rise",     1e9),
 ]
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -67,9 +64,9 @@ class StageError(Exception):
     pass
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # netlists
-# ============================================================================
+# ----------------------------------------------------------------------------
 def subcircuits(text):
     """Name -> text of every .subckt in a SPICE file, and the lines outside them."""
     found, outside, current, lines = {}, [], None, []
@@ -122,9 +119,9 @@ def levels(netlist_text, pdk_root):
     return "\n".join(["* levels above the leaves, and the kit cells they place"] + parts + [body] + kit) + "\n"
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # one stage
-# ============================================================================
+# ----------------------------------------------------------------------------
 def run_stage(work, deck, params, shared):
     """Run one stage deck in its own folder; its printed figures."""
     folder = work / deck.replace(".sp", "") if "name" not in params else work / params.pop("name")
@@ -159,9 +156,9 @@ def need(figures, stage, *names):
     return [figures[name] for name in names]
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # the read path, the leakage paths and the wake path
-# ============================================================================
+# ----------------------------------------------------------------------------
 def characterise(work, vdd, shared):
     stage = {}
 
@@ -207,9 +204,9 @@ def characterise(work, vdd, shared):
     return stage
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # the transistors' access and the model's
-# ============================================================================
+# ----------------------------------------------------------------------------
 def trimmed_reads(work):
     """The access sequence's reads that end before the runs stop."""
     kept = [line for line in (ROOT / READS).read_text().splitlines()
@@ -315,10 +312,12 @@ def model_access(work, stage, vdd, reads, pdk_root):
     return errors, access, figures
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # main
-# ============================================================================
+# ----------------------------------------------------------------------------
 def main(argv=None):
+    """The sign-off command bench `model`, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+    SIGNOFF_DIR and SIGNOFF_VDD from the environment."""
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:

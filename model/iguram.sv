@@ -44,7 +44,7 @@ module iguram #(
   // ==========================================================================
 
   // t_access = T_CLK_WLEN + max(T_WLEN_SAE, T_WL + T_SPLIT) + T_DECIDE + T_OUT
-  // SAE is self-timed from WLEN; a bitline slower than the timer delays
+  // SAE is self-timed from WLEN, and a bitline slower than the timer delays
   // nothing in the circuit, so the model flags that read as broken instead.
   localparam real T_SENSE  = (T_WLEN_SAE > T_WL + T_SPLIT) ? T_WLEN_SAE : T_WL + T_SPLIT;
   localparam real T_ACCESS = T_CLK_WLEN + T_SENSE + T_DECIDE + T_OUT;

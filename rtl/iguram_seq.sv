@@ -47,7 +47,7 @@ module iguram_seq #(
   // Power-down state
   // The request is committed at the next CLK falling edge, so the pin gate
   // closes while CLK is low and the last GCLK pulse keeps its full width. RST_N
-  // sets the state at once; PD low clears it with no clock.
+  // sets the state at once, and PD low clears it with no clock.
   sky130_fd_sc_hd__dfbbn_1 u_state (
     .CLK_N(clk_pin), .D(taken), .SET_B(RST_N), .RESET_B(release_n), .Q(down), .Q_N(awake)
   );
@@ -70,7 +70,7 @@ module iguram_seq #(
   assign RDY   = line[LINE_STAGES];
 
   // Header and VVDD discharge
-  // On entry SLEEP waits for ISO_N to fall, and VDIS for SLEEP; on release
+  // On entry SLEEP waits for ISO_N to fall, and VDIS for SLEEP. On release
   // both fall at once.
   assign SLEEP = ~(awake | line[ISO_STAGE]);
   sky130_fd_sc_hd__buf_1 u_discharge_buffer (.A(SLEEP), .X(VDIS));

@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # synth.tcl: synthesis of iguram_seq onto sky130_fd_sc_hd
 # ----------------------------------------------------------------------------
-# yosys -c rtl/synth.tcl, from the project's root, with TMPDIR=/tmp for abc
 
 yosys -import
 
+# Run from the project's root (yosys -c rtl/synth.tcl) with TMPDIR=/tmp for abc.
 set lib    $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set outdir build/rtl
 file mkdir $outdir

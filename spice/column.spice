@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * column.spice: one bit column, 16 cells with predischarge, write driver, SA
 * ----------------------------------------------------------------------------
-* The column is drawn (layout/column.tcl); its bitline wiring comes from the
-* extraction, so the schematic carries no wire estimate.
+* The bitline wiring comes from the extraction of the drawn column
+* (layout/column.tcl), so this schematic carries no wire estimate.
 
 * access device of bitcell, for the loads of column_lite
 .param wacc = 0.42 lacc = 1.5
@@ -36,11 +36,8 @@ xsa    BL BLB SAE GRST OUT VVDD VSS     sa
 * ----------------------------------------------------------------------------
 * column_lite: row 15 as transistors, rows 0 to 14 as device loads
 * ----------------------------------------------------------------------------
-* The critical-path netlist keeps one cell of each non-critical column. The
-* other 15 cells are represented by their access devices: on each bitline one
-* nfet_01v8_lvt as wide as 15 access devices with its gate at VSS (their drain
-* junctions and off-current), on each wordline one as wide as two access
-* devices with drain and source at VSS (gate load). Sizes follow the access
+* The critical-path netlist keeps one cell of each non-critical column, and the
+* other 15 cells are represented by nfet_01v8_lvt loads sized as the access
 * devices of bitcell.
 
 .subckt column_lite WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS D GCLK WDEN GRST SAE OUT VDD VVDD VSS
@@ -49,6 +46,7 @@ xsa    BL BLB SAE GRST OUT VVDD VSS     sa
 xcell15 BL BLB WL15 VDD VSS bitcell
 
 * wordline loads of rows 0 to 14
+* Each is as wide as two access devices, with drain and source at VSS (gate load).
 xwll0  VSS WL0  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*wacc} L={lacc} nf=2 ad={wacc*0.29} as={2*wacc*0.29} pd={2*(wacc+0.29)} ps={4*(wacc+0.29)}
 xwll1  VSS WL1  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*wacc} L={lacc} nf=2 ad={wacc*0.29} as={2*wacc*0.29} pd={2*(wacc+0.29)} ps={4*(wacc+0.29)}
 xwll2  VSS WL2  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*wacc} L={lacc} nf=2 ad={wacc*0.29} as={2*wacc*0.29} pd={2*(wacc+0.29)} ps={4*(wacc+0.29)}
@@ -66,6 +64,8 @@ xwll13 VSS WL13 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*wacc} L={lacc} nf=2 ad=
 xwll14 VSS WL14 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*wacc} L={lacc} nf=2 ad={wacc*0.29} as={2*wacc*0.29} pd={2*(wacc+0.29)} ps={4*(wacc+0.29)}
 
 * bitline loads of rows 0 to 14
+* Each is as wide as 15 access devices, with its gate at VSS (their drain
+* junctions and off-current).
 xbll   BL  VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W={15*wacc} L={lacc} nf=15 ad={8*wacc*0.29} as={8*wacc*0.29} pd={16*(wacc+0.29)} ps={16*(wacc+0.29)}
 xbllb  BLB VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W={15*wacc} L={lacc} nf=15 ad={8*wacc*0.29} as={8*wacc*0.29} pd={16*(wacc+0.29)} ps={16*(wacc+0.29)}
 

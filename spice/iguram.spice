@@ -7,10 +7,10 @@
 
 * supply meters
 * Zero-volt sources split each rail by block, so that a bench can read a
-* block's own current (i(v.xdut.vtimer) and so on). On the critical netlist they
-* slowed KLU to 18 Newton iterations a time point (4.4 under Sparse 1.3), so the
-* power bench solves with Sparse; the power-down bench keeps KLU, which needs
-* about 2 there.
+* block's own current (i(v.xdut.vtimer) and so on). On the critical netlist
+* they slowed KLU to 18 Newton iterations a time point (4.4 under Sparse 1.3).
+* The power bench therefore solves with Sparse, while the power-down bench
+* keeps KLU, which needs about 2 there.
 vseq     VDD  VDD_SEQ     0
 vheader  VDD  VDD_HEADER  0
 viso     VDD  VDD_ISO     0
@@ -26,7 +26,7 @@ xseq    CLK PD CEN RST_N BUSY SLEEP VDIS CLAMP ISO_N GRST RDY GCLK VDD_SEQ VSS i
 xheader VDD_HEADER VVDD SLEEP VDIS VSS header
 
 * input buffers
-* Every pin of the gated domain meets a gate first: with VVDD off, a pin held
+* Every pin of the gated domain meets a gate first. With VVDD off, a pin held
 * high would otherwise feed VVDD through a register's transmission gate.
 xbcen   CEN  CENI  VVDD_TIMER VSS inbuf
 xbwen   WEN  WENI  VVDD_TIMER VSS inbuf

@@ -2,11 +2,11 @@
 * iguram_col.spice: macro periphery around the critical column alone
 * ----------------------------------------------------------------------------
 * Same ports, sequencer, header, timer, decoder, clamps and isolation as
-* iguram, with only column 15; D0 to D14 drive nothing and Q0 to Q14 stay
-* low. Retention runs on it: the cells keep their data on the always-on
-* supply, and every cell of the critical column is live. The gated domain
-* carries one column's periphery instead of 16, so VVDD ramps faster here
-* than in the macro.
+* iguram, with only column 15. D0 to D14 drive nothing and Q0 to Q14 stay
+* low. Retention runs on it, because the cells keep their data on the
+* always-on supply and every cell of the critical column is live. Note that
+* VVDD ramps faster here than in the macro, because the gated domain carries
+* one column's periphery instead of 16.
 
 .subckt iguram_col CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD RST_N RDY VDD VSS
@@ -18,7 +18,7 @@ xseq    CLK PD CEN RST_N BUSY SLEEP VDIS CLAMP ISO_N GRST RDY GCLK VDD VSS igura
 xheader VDD VVDD SLEEP VDIS VSS header
 
 * input buffers
-* Every pin of the gated domain meets a gate first: with VVDD off, a pin held
+* Every pin of the gated domain meets a gate first. With VVDD off, a pin held
 * high would otherwise feed VVDD through a register's transmission gate.
 xbcen   CEN  CENI  VVDD VSS inbuf
 xbwen   WEN  WENI  VVDD VSS inbuf

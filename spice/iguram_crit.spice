@@ -18,7 +18,7 @@ xseq    CLK PD CEN RST_N BUSY SLEEP VDIS CLAMP ISO_N GRST RDY GCLK VDD VSS igura
 xheader VDD VVDD SLEEP VDIS VSS header
 
 * input buffers
-* Every pin of the gated domain meets a gate first: with VVDD off, a pin held
+* Every pin of the gated domain meets a gate first. With VVDD off, a pin held
 * high would otherwise feed VVDD through a register's transmission gate.
 xbcen   CEN  CENI  VVDD VSS inbuf
 xbwen   WEN  WENI  VVDD VSS inbuf

@@ -5,8 +5,8 @@
 * isolation that act on one column drive the control ports of that column,
 * which the bench places beside the rig. The other 15 columns are represented
 * by their gate loads on the wordlines and the column control lines. The
-* header is left out, so VVDD is VDD. The sequencer is left out too: GCLK,
-* GRST, CLAMP and ISO_N are ports.
+* header is left out, so VVDD is VDD. The sequencer is left out too, and
+* GCLK, GRST, CLAMP and ISO_N are ports.
 
 * access device of bitcell, for the wordline loads
 .param wacc = 0.42 lacc = 1.5
@@ -15,7 +15,7 @@
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS WDEN SAE SA Q VDD VSS
 
 * input buffers
-* Every pin of the gated domain meets a gate first: with VVDD off, a pin held
+* Every pin of the gated domain meets a gate first. With VVDD off, a pin held
 * high would otherwise feed VVDD through a register's transmission gate.
 xbcen   CEN  CENI  VDD VSS inbuf
 xbwen   WEN  WENI  VDD VSS inbuf

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * wclk.spice: write-only clock for the columns' data registers
 * ----------------------------------------------------------------------------
-* The write drivers' data registers take D only on write accesses. A latch,
-* open while GCLK is low, holds the write request through the high phase, so
-* WCLK carries no runt pulse when WEN or CEN moves after the edge.
+* A latch, open while GCLK is low, holds the write request through the high
+* phase, so that WCLK carries no runt pulse when WEN or CEN moves after the
+* edge. The write drivers' data registers take D only on write accesses.
 
 .subckt wclk GCLK CEN WEN WCLK VVDD VSS
 

@@ -95,7 +95,7 @@ module iguram_seq_tb;
     repeat (cycles) @(negedge CLK);
   endtask
 
-  // PD taken at a CLK edge with CEN high; RDY falls at the next falling edge
+  // PD taken at a CLK edge with CEN high, RDY low at the next falling edge
   task automatic power_down();
     @(negedge CLK);
     PD = 1'b1;
@@ -111,7 +111,7 @@ module iguram_seq_tb;
     if (Q !== '0) fail("Q not held at 0 in power-down");
   endtask
 
-  // PD released at an offset into the CLK period; CEN high until t_pd_clk
+  // PD released at an offset into the CLK period, CEN high until t_pd_clk
   task automatic wake(input real offset);
     @(posedge CLK);
     #(offset);
@@ -144,7 +144,7 @@ module iguram_seq_tb;
     for (word = 0; word < 16; word++) write_word(word[3:0], 16'h1234 * (word + 1) ^ 16'ha5c3);
     for (word = 0; word < 16; word++) read_word(word[3:0]);
 
-    // PD with CEN low is not taken: back-to-back reads with PD held high
+    // back-to-back reads with PD held high, not taken while CEN is low
     @(negedge CLK);
     PD  = 1'b1;
     CEN = 1'b0;

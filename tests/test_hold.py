@@ -32,8 +32,9 @@ def write_table(path, rest, lifted, leakage=4e-12):
     return str(path)
 
 
+# ----------------------------------------------------------------------------
 # known answers
-
+# ----------------------------------------------------------------------------
 def test_margin_without_duty():
     margin, low = hold.hold(VOLTAGE, parabola(0.4, 1.4), parabola(0.4, 1.4), duty=0.0)
     assert low == pytest.approx(0.4, abs=1e-3)
@@ -82,8 +83,9 @@ def test_worst_stored_value_in_both_orders(tmp_path, order):
     assert result["i_array_na"] == pytest.approx(256 * 6e-12 * 1e9, rel=1e-6)
 
 
+# ----------------------------------------------------------------------------
 # broken inputs
-
+# ----------------------------------------------------------------------------
 def test_missing_table_fails(tmp_path):
     with pytest.raises(hold.BenchError):
         hold.figures([str(tmp_path / "absent.txt")])

@@ -9,10 +9,10 @@ import re
 import sys
 
 DIFFUSION_UM = 0.29          # source and drain length beside each gate, as in the netlists' ad and as
-KIT_PREFIX = "sky130_fd_pr__"
-CELL_PREFIX = "sky130_fd_sc_hd__"
+KIT_PREFIX   = "sky130_fd_pr__"
+CELL_PREFIX  = "sky130_fd_sc_hd__"
 
-# incumbent store: cell and count, before routing
+# incumbent flip-flop store, cells before routing
 FLOP_STORE = [
     ("dfxtp_1", 256),        # one flop a bit
     ("dlclkp_1", 16),        # one clock gate a word
@@ -46,7 +46,7 @@ def read_subcircuits(paths):
             text = handle.read()
         current = None
         for line in logical_lines(text):
-            # quoted expressions hold spaces; drop them, only W, L and nf are read
+            # Quoted expressions are replaced because they hold spaces. Only W, L and nf are read.
             line = re.sub(r"'[^']*'", "0", line)
             words = line.split()
             head = words[0].lower()

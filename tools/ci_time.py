@@ -2,12 +2,7 @@
 # ----------------------------------------------------------------------------
 # ci_time.py: simulation time of each sign-off run
 # ----------------------------------------------------------------------------
-"""Tabulate each bench's simulation time at each corner from a sign-off run's
-folders (build/signoff/NAME/spec/BENCH/RUN/). A deck's run is timed from its
-deck (run.sp, written just before ngspice starts) to the last write of its
-log; a command bench's from its command line (command.log.cmd) to the last
-write of command.log. Both run one simulation at a time on one thread, so
-this is their core time."""
+"""Core time of each bench at each corner, from a sign-off run's folders."""
 
 import argparse
 import collections
@@ -17,7 +12,13 @@ import sys
 
 
 def run_times(spec):
-    """{bench: {run: seconds}} for every run folder that holds a deck and a log."""
+    """{bench: {run: seconds}} for every run folder that holds a deck and a log.
+
+    The folders are build/signoff/NAME/spec/BENCH/RUN/. A deck's run is timed
+    from its deck (run.sp, written just before ngspice starts) to the last
+    write of run.log, and a command bench's run from its command line
+    (command.log.cmd) to the last write of command.log. Both run one
+    simulation at a time on one thread, so the span is their core time."""
     times = collections.defaultdict(dict)
     starts = sorted(pathlib.Path(spec).glob("*/*/run.sp")) + sorted(pathlib.Path(spec).glob("*/*/command.log.cmd"))
     for deck in starts:

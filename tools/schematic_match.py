@@ -3,9 +3,7 @@
 # schematic_match.py: match leaf netlists against reference netlists
 # ----------------------------------------------------------------------------
 """Compare each named cell of a set of netlists with the same cell of a set of
-reference netlists. Netgen, with the kit's setup, judges devices, connectivity,
-W and L. It drops nf and the junction expressions, so the port order and every
-device's model and parameters are also compared here, on flattened cells."""
+reference netlists."""
 
 import argparse
 import os
@@ -158,7 +156,11 @@ def pair_devices(ports, got, want):
 
 
 def compare_parameters(cell, new, reference):
-    """Differences in port order, device models and parameters, both cells flattened."""
+    """Differences in port order, device models and parameters, both cells flattened.
+
+    Netgen, with the kit's setup, judges devices, connectivity, W and L. It
+    drops nf and the junction expressions, so the port order and every device's
+    model and parameters are compared here as well."""
     if cell not in new:
         return [f"{cell}: not defined"]
     if new[cell][0] != reference[cell][0]:

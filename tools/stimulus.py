@@ -2,14 +2,7 @@
 # ----------------------------------------------------------------------------
 # stimulus.py: pin vectors and expected reads for the macro benches
 # ----------------------------------------------------------------------------
-"""Write tests/cases/NAME.vec (an XSPICE d_source table for the macro's input
-pins) and tests/cases/NAME.reads (one line per read: edge time, strobe time,
-address, expected word) for each bench scenario.
-
-Inputs change half a period before the clock edge that samples them and hold
-for half a period after it. Power-down is requested at an edge with CEN high;
-release is PD falling, and the first edge after it comes exactly t_pd_clk
-later."""
+"""Pin vectors and expected reads of each bench scenario."""
 
 import argparse
 import pathlib
@@ -17,7 +10,7 @@ import sys
 
 PINS = ["CLK", "CEN", "WEN", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)] + ["PD", "RST_N"]
 
-# datasheet constant: PD release to the first accepted clock edge
+# PD release to the first accepted clock edge, a datasheet constant
 T_PD_CLK_NS = 20.0
 
 
@@ -35,6 +28,13 @@ def word_levels(address, data):
 
 
 class Stimulus:
+    """The macro's input pins over time, and the reads they make.
+
+    Inputs change half a period before the clock edge that samples them and
+    hold for half a period after it. Power-down is requested at an edge with
+    CEN high. Release is PD falling, and the first edge after it comes exactly
+    t_pd_clk later."""
+
     pins = PINS
     start = dict(CEN=1, WEN=1, PD=1, RST_N=0)
 
@@ -134,6 +134,7 @@ class Stimulus:
         self.end = end
 
     def vectors(self, header):
+        """The pin levels as an XSPICE d_source table (tests/cases/NAME.vec)."""
         lines = [f"* {header}", "* time_ns " + " ".join(self.pins)]
         # the last state set at a time wins
         final = {}
@@ -149,6 +150,8 @@ class Stimulus:
         return "\n".join(lines) + "\n"
 
     def read_table(self, header):
+        """One line a read (tests/cases/NAME.reads): edge time, strobe time,
+        address and expected word."""
         lines = [f"# {header}", "# edge_ns strobe_ns address expected_hex"]
         for edge, strobe, address, expected in self.reads:
             if expected is None:
@@ -328,16 +331,16 @@ def mismatch():
 # ----------------------------------------------------------------------------
 COLUMN_PINS = ["GCLK", "GRST", "D", "WDEN", "SAE", "PDIS"] + [f"WL{i}" for i in range(16)]
 
-# Pulse times after the clock edge, in ns, as the timer and decoder give them
-# at ss_cold. Only the column's own block bench uses them; the macro's rows
+# Pulse times after the clock edge in ns, as the timer and decoder give them
+# at ss_cold. Only the column's own block bench uses them. The macro's rows
 # run the column from the timer and decoder themselves.
 COLUMN_TIMING = {
-    "pdis_off": 0.50,     # ACC, then the isolation NAND
-    "wl_on": 1.45,        # WLEN after the address replica, then the WL driver
-    "wl_off_read": 3.32,  # read WLEN width 1.87
-    "wl_off_write": 3.69, # write WLEN width 2.24
-    "sae_on": 2.32,       # 0.87 after the wordline
-    "pdis_on": 4.20,      # ACC width 3.80, then the isolation NAND
+    "pdis_off":     0.50,   # ACC, then the isolation NAND
+    "wl_on":        1.45,   # WLEN after the address replica, then the WL driver
+    "wl_off_read":  3.32,   # read WLEN width 1.87
+    "wl_off_write": 3.69,   # write WLEN width 2.24
+    "sae_on":       2.32,   # 0.87 after the wordline
+    "pdis_on":      4.20,   # ACC width 3.80, then the isolation NAND
 }
 
 

@@ -2,15 +2,18 @@
 * ----------------------------------------------------------------------------
 * header.sp: header droop, wake ramp, inrush and off-current
 * ----------------------------------------------------------------------------
-vdd vdd 0 {vdd}
+
+* supplies of the header and of the drivers
+vdd  vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
 
-
+* input driver, two kit inverters
 .subckt drive in out vdd
 x1 in  0 0 vdd vdd mid sky130_fd_sc_hd__inv_1
 x2 mid 0 0 vdd vdd out sky130_fd_sc_hd__inv_4
 .ends
 
+* header, SLEEP falling at 20 ns
 vsl sl_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xdsl sl_s sleep vdrv drive
 xdvd sl_s vdis vdrv drive
@@ -26,6 +29,7 @@ xwr bl wn vvdd vvdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad='20*0.29' as='20
 cbl bl 0 0.65p
 
 .tran 0.01n 80n
+
 .control
 run
 let half = v(vdd)[0]/2

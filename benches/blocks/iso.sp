@@ -2,17 +2,20 @@
 * ----------------------------------------------------------------------------
 * iso.sp: isolation delays and power-down current
 * ----------------------------------------------------------------------------
+
+* supplies
 vdd  vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
-* gated supply of the input drivers: collapses at 30 ns
+* gated supply of the input drivers, collapsing at 30 ns
 vvv  vvdd 0 pwl(0 {vdd} 30n {vdd} 50n 0)
 
+* input driver, two kit inverters
 .subckt drive in out vsup
 x1 in  0 0 vsup vsup mid sky130_fd_sc_hd__inv_1
 x2 mid 0 0 vsup vsup out sky130_fd_sc_hd__inv_2
 .ends drive
 
-* ISO_N from the always-on side: low at 25 ns
+* ISO_N from the always-on side, low at 25 ns
 viso iso_s 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 xdiso iso_s iso_n vdrv drive
 * SA and ACC from the gated side
@@ -39,7 +42,7 @@ rsa14 mid_s sa14 10k
 rsa15 mid_s sa15 10k
 rbusy mid_s busyg 10k
 xiso iso_n sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 busyg acc q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 busy pdis vdd 0 iso
-* loads: 10 fF a pin; PDIS drives 32 predischarge gates (nfet W 1) and 100 um of wire
+* loads: 10 fF a pin, and on PDIS 32 predischarge gates (nfet W 1) and 100 um of wire
 cq0 q0 0 10f
 cq1 q1 0 10f
 cq2 q2 0 10f
@@ -92,6 +95,7 @@ xpd31 0 pdis 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad='0.29' as='0.29' pd='2.58
 cwire pdis 0 20f
 
 .tran 0.01n 400n
+
 .control
 run
 let half = v(vdd)[0]/2

@@ -2,11 +2,12 @@
 * ----------------------------------------------------------------------------
 * junction.sp: access-device drain below VSS
 * ----------------------------------------------------------------------------
-* The low storage node of bitcell pulled below VSS: its access device with
-* gate, source and body at VSS, and its latch pfet off with gate at VDD. The
-* access device's body current is its drain junction's forward current; its
-* source current is the channel's, which conducts in reverse once the drain is
-* a threshold below the gate.
+
+* low storage node of bitcell, pulled below VSS
+* The access device has gate, source and body at VSS, and the latch pfet is
+* off with its gate at VDD. The access device's body current is its drain
+* junction's forward current. Its source current is the channel's, which
+* conducts in reverse once the drain is a threshold below the gate.
 vdd     vdd    0  {vdd}
 vdrain  drain  0  0
 vsource source 0  0

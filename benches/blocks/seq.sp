@@ -14,6 +14,7 @@ x1 in  0 0 vdrv vdrv mid sky130_fd_sc_hd__inv_1
 x2 mid 0 0 vdrv vdrv out sky130_fd_sc_hd__inv_2
 .ends drive
 
+* stimulus, CLK gated off at 650 ns
 vclk  clk_s  0 pulse(0 {vdd} 9.95n 100p 100p 24.9n 50n)
 vpd   pd_s   0 pwl(0 0 100n 0 100.1n {vdd} 412n {vdd} 412.1n 0 500n 0 500.1n {vdd} 538n {vdd} 538.1n 0)
 vrst  rst_s  0 pwl(0 0 30n 0 30.1n {vdd} 600n {vdd} 600.1n 0)
@@ -94,7 +95,6 @@ cgclk  gclk  0 70f
 .meas tran rst_rdy_fall trig v(rst_n) val='vdd/2' fall=1 targ v(rdy) val='vdd/2' fall=3
 .meas tran rst_sleep    trig v(rst_n) val='vdd/2' fall=1 targ v(sleep) val='vdd/2' rise=3
 .meas tran rst_clkpin   max v(xseq.clk_pin) from=620n to=1000n
-
 
 .control
 run

@@ -3,10 +3,12 @@
 * seqjunction.sp: drain junction leakage of the sequencer's cells
 * ----------------------------------------------------------------------------
 * The kit's cell netlists give no junction areas, so the sequencer's drain
-* junctions leak nothing in the sign-off benches. Each pair here is one
-* device 1 um wide with the kit's 0.29 um drain extension and its twin with
-* no junction, both off with the drain reverse-biased by the supply; their
-* difference is the junction's leakage for 1 um of device width.
+* junctions leak nothing in the sign-off benches.
+
+* device pairs, drains reverse-biased by the supply
+* Each pair is one device 1 um wide with the kit's 0.29 um drain extension and
+* its twin with no junction, both off. Their difference is the junction's
+* leakage for 1 um of device width.
 vdn   dn  0 {vdd}
 vdn0  dn0 0 {vdd}
 vdp   dp  0 0

@@ -83,7 +83,7 @@ def main(argv=None):
     with open(os.path.join(folder, "scaled.spice"), "w") as handle:
         handle.write(cells)
 
-    # the deck's includes are inlined without their copies of the cells
+    # Inline the deck's includes without their copies of the cells, which scaled.spice holds.
     root = os.getcwd()
     with open(args.deck) as handle:
         body = handle.read().splitlines()
@@ -98,7 +98,7 @@ def main(argv=None):
                 deck.extend(without_subcircuits(handle.read(), cell_names).splitlines())
         else:
             deck.append(line)
-    # the sequencer's kit cells, which signoff adds to a deck but not to a command's netlist
+    # Add the sequencer's kit cells, because signoff adds them to a deck but not to a command's netlist.
     if any("sky130_fd_sc_hd__" in line for line in deck) and "sky130_fd_sc_hd__" not in cells:
         library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
                                "sky130_fd_sc_hd.spice")

@@ -2,10 +2,7 @@
 # ----------------------------------------------------------------------------
 # balance.py: bitline capacitance balance of an extracted column
 # ----------------------------------------------------------------------------
-"""Sum the extracted capacitance on BL and on BLB, each to every other net,
-in one subcircuit of a SPICE netlist, and print both totals and their
-imbalance: the difference over the mean of the two, in percent. A capacitor
-between BL and BLB counts in both totals."""
+"""Extracted capacitance on BL and on BLB in one subcircuit, and their imbalance."""
 
 import argparse
 import re
@@ -64,7 +61,9 @@ def capacitors(path, cell):
 
 
 def totals(caps, nets):
-    """Capacitance on each named net to every other net, in farads."""
+    """Capacitance on each named net to every other net, in farads.
+
+    A capacitor between two named nets (BL to BLB) counts in both totals."""
     sums = {net.lower(): 0.0 for net in nets}
     for a, b, value in caps:
         if a == b:
@@ -79,6 +78,7 @@ def totals(caps, nets):
 
 
 def imbalance_pct(first, second):
+    """Difference over the mean of the two, in percent."""
     return abs(first - second) / ((first + second) / 2.0) * 100.0
 
 

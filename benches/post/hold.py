@@ -2,25 +2,7 @@
 # ----------------------------------------------------------------------------
 # hold.py: bit cell hold margin from two DC sweeps
 # ----------------------------------------------------------------------------
-"""Hold noise margin of the 4T cell from the tables that benches/hold.sp writes.
-
-Each table is ngspice wrdata output (set wr_singlescale, set wr_vecnames) of a
-nested DC sweep: the forced low node from 0 to the supply, repeated with the
-low node's bitline at VSS and then at VDD. Its columns are the sweep voltage,
-the free high node, the current that the cell drives into the forced low node
-(positive lifts it) and the current that the high node's access device leaks
-into its bitline.
-
-With d the share of time that a write holds the low node's bitline at VDD, the
-net current into the low node is
-
-    I(V) = (1 - d) * I_rest(V) + d * I_lifted(V)
-
-The stable low equilibrium is the first fall of I through zero, the trip point
-the next rise through zero; the hold margin is their distance. A cell with no
-such pair inside 0 to VDD cannot hold: its margin is 0, and with no fall
-through zero its low node rises to the supply, which is then reported as the
-equilibrium."""
+"""Hold noise margin of the 4T cell from the tables that benches/hold.sp writes."""
 
 import argparse
 import os
@@ -37,7 +19,14 @@ class BenchError(Exception):
 
 
 def load_sweep(path):
-    """Return (voltage, high node, current into the low node, access leakage), each (2, n)."""
+    """Return (voltage, high node, current into the low node, access leakage), each (2, n).
+
+    The table is ngspice wrdata output (set wr_singlescale, set wr_vecnames)
+    of a nested DC sweep. The forced low node goes from 0 to the supply, once
+    with the low node's bitline at VSS and then again at VDD. Its columns are
+    the sweep voltage, the free high node, the current that the cell drives
+    into the forced low node (positive lifts it) and the current that the high
+    node's access device leaks into its bitline."""
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
@@ -69,7 +58,18 @@ def crossing(voltage, current, start, rising):
 
 
 def hold(voltage, current_rest, current_lifted, duty=DUTY):
-    """Return (margin, equilibrium) in volts; margin 0 where the cell cannot hold."""
+    """Return (margin, equilibrium) in volts.
+
+    With d the share of time that a write holds the low node's bitline at VDD,
+    the net current into the low node is
+
+        I(V) = (1 - d) * I_rest(V) + d * I_lifted(V)
+
+    The stable low equilibrium is the first fall of I through zero and the
+    trip point is the next rise through zero. The hold margin is their
+    distance. A cell with no such pair inside 0 to VDD cannot hold, and its
+    margin is 0. With no fall through zero its low node rises to the supply,
+    which is then reported as the equilibrium."""
     net = (1 - duty) * current_rest + duty * current_lifted
     equilibrium = crossing(voltage, net, voltage[0], rising=False)
     if equilibrium is None:

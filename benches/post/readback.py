@@ -2,14 +2,7 @@
 # ----------------------------------------------------------------------------
 # readback.py: read errors, access and wake time from bench waveforms
 # ----------------------------------------------------------------------------
-"""Judge the macro's reads in a waveform table that a bench wrote.
-
-The table is ngspice's wrdata output with one time column and named vectors
-(set wr_singlescale, set wr_vecnames): clk, pd, q0 ... q15 and, where asked for,
-vvdd, sae, bl, blb and wl0 ... wl15.
-The reads file comes from tools/stimulus.py. A bit is read correctly when its
-Q pin is on the right side of half the supply at the strobe and outside the
-band from 30% to 70% of the supply."""
+"""Judge the macro's reads in a waveform table that a bench wrote."""
 
 import argparse
 import os
@@ -30,6 +23,7 @@ class BenchError(Exception):
 
 
 def load_reads(path):
+    """The reads file that tools/stimulus.py writes, times in seconds."""
     reads = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -50,6 +44,10 @@ def load_reads(path):
 
 
 def load_waves(path):
+    """ngspice wrdata output with one time column and named vectors.
+
+    The benches write it with wr_singlescale and wr_vecnames set: clk, pd, q0
+    to q15 and, where asked for, vvdd, sae, bl, blb and wl0 to wl15."""
     with open(path) as handle:
         header = handle.readline().split()
         if not header:
@@ -101,7 +99,10 @@ def crossing(waves, name, level, start, stop, rising=None, first=False):
 
 
 def judge(reads, waves, vdd, live):
-    """Count wrong bits, and find the latest 50% crossing of a changing Q."""
+    """Count wrong bits, and find the latest 50% crossing of a changing Q.
+
+    A bit is read correctly when its Q pin is on the right side of half the
+    supply at the strobe and outside the band from 30% to 70% of the supply."""
     errors = 0
     access = []
     previous = 0                  # Q is held at 0 from power-down until the first read

@@ -8,7 +8,7 @@ T {bitcell.sch: loadless P-latch N-access 4T cell} 0 -560 0 0 0.4 0.4 {}
 T {P1, P2: L 0.35 keeps the off-current
 at GIDL level; W 1.26 keeps Q above
 80% of VDD in a read at ff_hot} 610 -290 0 0 0.2 0.2 {}
-T {N1, N2: W 0.42 is the least the lvt model takes; L 1.5 weakens
+T {N1, N2: W 0.42 is the least the lvt model takes. L 1.5 weakens
 the pull on Q in a read but not the low-drain leakage that holds QB} 250 40 0 0 0.2 0.2 {}
 N 60 -40 270 -40 {}
 N 100 -420 100 -80 {}

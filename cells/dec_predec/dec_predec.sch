@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dec_predec.sch: 2:4 predecoder} 0 -520 0 0 0.4 0.4 {}
-T {Pk is high when A1:A0 equals k; AB0 and AB1 are the complements.} 0 -460 0 0 0.22 0.22 {}
+T {Pk is high when A1:A0 equals k, and AB0 and AB1 are the complements.} 0 -460 0 0 0.22 0.22 {}
 N 0 -380 60 -380 {}
 N 0 -340 60 -340 {}
 N 0 -260 100 -260 {}

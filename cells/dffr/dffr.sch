@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dffr.sch: D register, rising edge, asynchronous clear} -440 -460 0 0 0.4 0.4 {}
-T {Transmission-gate master-slave register; master transparent while CLK is low.
+T {Transmission-gate master-slave register, master transparent while CLK is low.
 R high forces Q to 0 in both latches, so release at either CLK phase keeps it.} -440 -400 0 0 0.22 0.22 {}
 T {minimum size:
 internal node} -330 -280 0 0 0.2 0.2 {}
@@ -15,12 +15,12 @@ T {local clock,
 drives four gates} -180 770 0 0 0.2 0.2 {}
 T {master input
 gate, minimum} 70 -280 0 0 0.2 0.2 {}
-T {master; ctlb low
+T {master, ctlb low
 forces mstb high} 340 -280 0 0 0.2 0.2 {}
 T {master keeper, weak} 380 710 0 0 0.2 0.2 {}
 T {slave input
 gate, minimum} 690 -280 0 0 0.2 0.2 {}
-T {slave; R high
+T {slave, R high
 forces qi low} 960 -280 0 0 0.2 0.2 {}
 T {slave keeper, weak} 1000 710 0 0 0.2 0.2 {}
 T {output: four predecoder

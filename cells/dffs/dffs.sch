@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {dffs.sch: D register, rising edge, asynchronous set} -440 -460 0 0 0.4 0.4 {}
-T {Transmission-gate master-slave register; master transparent while CLK is low.
+T {Transmission-gate master-slave register, master transparent while CLK is low.
 S high forces Q to 1 in both latches, so release at either CLK phase keeps it.} -440 -400 0 0 0.22 0.22 {}
 T {minimum size:
 internal node} -330 -280 0 0 0.2 0.2 {}
 T {master input
 gate, minimum} 70 -280 0 0 0.2 0.2 {}
-T {master; S high
+T {master, S high
 forces mstb low} 340 -300 0 0 0.2 0.2 {}
 T {slave input
 gate, minimum} 690 -280 0 0 0.2 0.2 {}
-T {slave; ctlb low
+T {slave, ctlb low
 forces qi high} 960 -280 0 0 0.2 0.2 {}
 T {output, as in dffr: four
 predecoder inputs and wire} 1340 -280 0 0 0.2 0.2 {}

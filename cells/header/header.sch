@@ -5,26 +5,26 @@ V {}
 S {}
 E {}
 T {header.sch: pMOS header, VVDD discharge and decoupling} 0 -560 0 0 0.4 0.4 {}
-T {SLEEP high turns MSW off through two inverters; VDIS then empties VVDD through MDIS.} 0 -500 0 0 0.22 0.22 {}
-T {MP1: hvt, off while asleep; a
+T {SLEEP high turns MSW off through two inverters. VDIS then empties VVDD through MDIS.} 0 -500 0 0 0.22 0.22 {}
+T {MP1: hvt, off while asleep. A
 standard-Vt device of this size
 leaks tens of nA at ff_hot} 100 -340 0 0 0.2 0.2 {}
 T {MN1: minimum; first driver
 stage, keeps the SLEEP load
 small} 100 280 0 0 0.2 0.2 {}
 T {MP2: W 8 (2 fingers), turns MSW
-off quickly at entry; hvt, it is
-on while asleep} 400 -340 0 0 0.2 0.2 {}
+off quickly at entry. It is hvt
+as it is on while asleep} 400 -340 0 0 0.2 0.2 {}
 T {MN2: W 1 sets the soft start:
 VVDD reaches 95% in 3.4 ns at
 ss_cold with the inrush held to
 4.4 mA (8.5 mA at ff_hot)} 400 280 0 0 0.2 0.2 {}
 T {MSW: W 400 L 0.35 (40 fingers).
 L 0.35 leaves GIDL as the
-off-current; W holds the droop of
+off-current. W holds the droop of
 a 16-bit write to 4.3% at ss_cold} 700 -180 0 0 0.2 0.2 {}
 T {MDIS: W 1 L 0.5, only has to empty
-VVDD while asleep; weak, so the
+VVDD while asleep. It is weak, so the
 overlap with MSW at release
 costs little} 740 280 0 0 0.2 0.2 {}
 T {MDEC: nMOS gate capacitor,

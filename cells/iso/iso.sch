@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {iso.sch: output isolation and predischarge gate} 0 -420 0 0 0.4 0.4 {}
-T {ISO_N low holds Q0 to Q15 and BUSY low and PDIS high while VVDD is off; the sense amplifier
+T {ISO_N low holds Q0 to Q15 and BUSY low and PDIS high while VVDD is off. The sense amplifier
 outputs, BUSYG and ACC come from the VVDD domain and may float then.} 0 -360 0 0 0.22 0.22 {}
 N 0 -200 200 -200 {}
 N 0 -120 60 -120 {}

@@ -10,7 +10,7 @@ T {MPB: hvt W 0.84,
 holds YB high in
 power-down} 40 -330 0 0 0.2 0.2 {}
 T {MPA: hvt W 0.84 for
-leakage; it is off in an
+leakage, off in an
 idle read of 1} 260 -330 0 0 0.2 0.2 {}
 T {MNA: W 0.84, upper device of
 the stack; A may float while

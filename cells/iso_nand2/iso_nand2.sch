@@ -72,4 +72,4 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
 T {MNB: W 4, 2 fingers, lower device of
-the stack; B low cuts it} 250 -60 0 0 0.2 0.2 {}
+the stack. B low cuts it} 250 -60 0 0 0.2 0.2 {}

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {sa.sch: pMOS-input StrongARM sense amplifier and output latch} -1000 -620 0 0 0.4 0.4 {}
-T {Bitlines rise from VSS, so the input pair is pMOS; outputs and tails reset to VSS while SAE is low.
-BL above BLB raises ob; the NAND latch holds OUT while both outputs are reset.} -1000 -560 0 0 0.22 0.22 {}
+T {Bitlines rise from VSS, so the input pair is pMOS. Outputs and tails reset to VSS while SAE is low.
+BL above BLB raises ob, and the NAND latch holds OUT while both outputs are reset.} -1000 -560 0 0 0.22 0.22 {}
 T {drives tail and
 four reset gates} -940 190 0 0 0.2 0.2 {}
 T {minimum} -620 190 0 0 0.2 0.2 {}
-T {tail: decision in 0.6 ns at ss_cold;
-wider raises the offset} 310 -360 0 0 0.2 0.2 {}
+T {tail: decision in 0.6 ns at ss_cold.
+A wider one raises the offset} 310 -360 0 0 0.2 0.2 {}
 T {input pair:
 offset sigma 13 mV,
 7 fF on each bitline} 110 -250 0 0 0.2 0.2 {}

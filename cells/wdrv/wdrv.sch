@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {wdrv.sch: bitline write driver with data register} -600 -460 0 0 0.4 0.4 {}
-T {While WDEN is high BL goes to VVDD and BLB to VSS for a stored 1, the reverse for 0;
-all four drivers are off while WDEN is low, and the predischarge holds the bitlines.} -600 -400 0 0 0.22 0.22 {}
+T {While WDEN is high BL goes to VVDD and BLB to VSS for a stored 1, the reverse for 0.
+All four drivers are off while WDEN is low, and the predischarge holds the bitlines.} -600 -400 0 0 0.22 0.22 {}
 T {data register,
 cleared by GRST} -240 235 0 0 0.2 0.2 {}
 T {one per column,

@@ -29,8 +29,8 @@ cgrst   grst 0 20f
 * figures in the control block
 .csparam vdd = {vdd}
 
-* Steps of 20 ps at most: coarser ones integrate the clock's charge pulses at
-* the pin gate into a current of the wrong size.
+* Limit steps to 20 ps, because coarser ones integrate the clock's charge
+* pulses at the pin gate into a current of the wrong size.
 .control
 tran 20p 210n 100n 20p
 meas tran i_avg avg i(vseq) from=110n to=210n

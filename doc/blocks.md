@@ -1,15 +1,15 @@
 # Block figures
 
 The sequencer, header, isolation gates and sense amplifier were sized with block benches that run outside
-sign-off: `make blocks` runs benches/blocks/*.sp through `signoff sim` with the configuration
+sign-off. `make blocks` runs benches/blocks/*.sp through `signoff sim` with the configuration
 benches/blocks/blocks.toml. The figures below are from one run of `make blocks` on commit 59ef957 (schematic
 netlists). Times are from the 50% point of the named edge.
 
 ## 1. Sequencer
 
 The bench drives the sequencer through kit inverters with CLK at 20 MHz, loads it with the real header and
-isolation gates, 16 clamp gates, 200 fF on GRST and 70 fF on GCLK, and walks it through reset, an access
-blocked by BUSY, power-down, release, a 3 ns power-down and reset again.
+isolation gates, 16 clamp gates, 200 fF on GRST and 70 fF on GCLK, and walks it through reset, an access blocked
+by BUSY, power-down, release, a 3 ns power-down and reset again. Its figures are listed below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -30,8 +30,8 @@ RDY is high 10.8 ns after release at ss_cold, so the datasheet constant t_pd_clk
 
 ## 2. Header
 
-The load is 0.65 pF charged in 0.41 ns (about 1.05 pC, more than the 0.65 pC of sixteen bitlines) plus 1 pF of
-gated-domain capacitance.
+The header bench loads VVDD with 1 pF of gated-domain capacitance and charges a further 0.65 pF from it in 0.41
+ns (about 1.05 pC, more than the 0.65 pC of sixteen bitlines). Its figures are listed below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -40,12 +40,13 @@ gated-domain capacitance.
 | inrush peak (mA) | 6.5 | 4.4 | 8.5 |
 | off-current (nA) | 0.015 | 0.004 | 0.093 |
 
-The droop target of 5% is set at ss_cold; ff_hot's 5.4% in this load is 4.8% in the macro's own writes (the
+The droop target of 5% is set at ss_cold. The 5.4% of ff_hot in this load is 4.8% in the macro's own writes (the
 march's lowest VVDD, 95.2% at ff_hot).
 
 ## 3. Isolation
 
-Loads: 32 predischarge gates of W 1 um and 20 fF on PDIS, 10 fF on each Q pin.
+The isolation bench loads PDIS with 32 predischarge gates of W 1 um and 20 fF, and each Q pin with 10 fF. Its
+figures are listed below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -58,7 +59,7 @@ Loads: 32 predischarge gates of W 1 um and 20 fF on PDIS, 10 fF on each Q pin.
 
 The input offset is found by bisection of the input split over eleven steps, in 20 fixed-seed samples at each
 corner. The row in blocks.toml asks for a sigma of at most 16.7 mV, a sixth of the 100 mV split that the timer
-waits for.
+waits for. The results are listed below.
 
 | Figure | ss_cold | ff_hot |
 |---|---|---|

@@ -2,36 +2,36 @@
 
 Each entry is a design or bench failure met while building IGURAM, with its cause, its fix and the run that
 showed it. Runs named `signoff sim CONFIG BENCH` were made on a development configuration holding the cells
-named; runs of the sign-off configuration are named by their bench and corner.
+named, and runs of the sign-off configuration are named by their bench and corner.
 
 ## 1. Bit cell and its assist
 
-The cell's assist was chosen by the architecture's order of preference. Option 1 (sizing with a weak zero)
-closes both bounds, so options 2 (read assist) and 3 (hold assist) were not built.
+The cell's assist was chosen by the architecture's order of preference. Option 1 (sizing with a weak zero) closes
+both bounds, so options 2 (read assist) and 3 (hold assist) were not built.
 
 | Option | Sizing | Read: lowest high node | Hold margin, worst | Result |
 |---|---|---|---|---|
 | 1, first try | P W 0.42 L 0.35; N W 0.42, L 0.5 to 3 | 9 to 24% at sf_cold, 35 to 60% at ff_hot | not run | fails read |
 | 1, chosen | P W 1.26 L 0.35; N W 0.42 L 1.5 | 65.6% at sf_cold, 86.2% at ff_hot | 919 mV (ss_cold, 20 samples) | closes both |
 
-**1.1 A P latch of W 0.42 is too weak in a read.** With 25 fF bitlines and a 1.5 ns WL pulse the high node
-fell to 9 to 24% of the supply at sf_cold and 35 to 60% at ff_hot for access lengths from 0.5 to 3 um. Cause:
-the fast access device against the slow pfet. Fix: P W 1.26 um with the access device at L 1.5 um, whose drive
-falls with L while its low-drain off-current does not. Run: a one-cell read bench at sf_cold and ff_hot
-(`signoff sim` of a development deck).
+**1.1 A P latch of W 0.42 is too weak in a read.** With 25 fF bitlines and a 1.5 ns WL pulse the high node fell
+to 9 to 24% of the supply at sf_cold and 35 to 60% at ff_hot for access lengths from 0.5 to 3 um. Cause: the fast
+access device against the slow pfet. Fix: P W 1.26 um with the access device at L 1.5 um, whose drive falls with
+L while its low-drain off-current does not. Run: a one-cell read bench at sf_cold and ff_hot (`signoff sim` of a
+development deck).
 
-**1.2 The simulator's gmin decided the cold hold balance.** ngspice puts 1 pS across every junction; at 0 C
-that is about 1 pA, far above the access device's own 1 to 3 fA, so with the default gmin the low node sat near
-half the supply and the hold margin fell to 377 mV (ss_cold, mismatch). The 0.1 pA access off-current at a
-0.1 V drain that the plan's device probe shows is this 1 pS times 0.1 V. Fix: the sign-off configuration sets
-gmin to 1e-15 for every bench. Run: `hold` at ss_cold with the default gmin and with 1e-15.
+**1.2 The simulator's gmin decided the cold hold balance.** ngspice puts 1 pS across every junction. At 0 C that
+is about 1 pA, far above the access device's own 1 to 3 fA, so with the default gmin the low node sat near half
+the supply and the hold margin fell to 377 mV (ss_cold, mismatch). The 0.1 pA access off-current at a 0.1 V drain
+that the earlier device probe showed is this 1 pS times 0.1 V. Fix: the sign-off configuration sets gmin to 1e-15
+for every bench. Run: `hold` at ss_cold with the default gmin and with 1e-15.
 
-**1.3 The forcing resistor of the hold bench rounded the currents.** A 1 mohm resistor between the forcing
-source and the node rounded the cell's currents to steps of about 0.2 pA, so tt showed a 200 mV margin instead
-of 1317 mV. Fix: 10 kohm. Run: `hold` at tt.
+**1.3 The forcing resistor of the hold bench rounded the currents.** A 1 mohm resistor between the forcing source
+and the node rounded the cell's currents to steps of about 0.2 pA, so tt showed a 200 mV margin instead of 1317
+mV. Fix: 10 kohm. Run: `hold` at tt.
 
-**1.4 A `uic` start left the low node at 0.37 V.** That charge then shared onto the bitline in a read bench.
-Fix: read benches start from a written state, never from `uic`. Run: a one-cell read bench at ff_hot.
+**1.4 A `uic` start left the low node at 0.37 V.** That charge then shared onto the bitline in a read bench. Fix:
+read benches start from a written state, never from `uic`. Run: a one-cell read bench at ff_hot.
 
 **1.5 A wordline clamp of W 2 um held the wordline only to 9.9% of the supply** against a fully on WL driver
 pull-up (pfet W 2 L 0.15) during the VVDD ramp at ff_hot. Fix: W 4 um (5.6% at ff_hot). Run: a clamp bench at
@@ -45,41 +45,41 @@ asleep at ss_cold. No other cell of the library uses that device. Fix: the wake 
 clkdlybuf4s50_1 (2.1 nA). Run: the sequencer's block bench (make blocks) and a device probe at ss_cold.
 
 **2.2 Committing power-down at the rising CLK edge cut the last GCLK pulse to 0.44 ns** at tt, because the pin
-gate closed while CLK was high: a runt clock into the timer. Fix: the request is sampled at the rising edge
-and committed at the next falling edge, so RDY falls half a clock after the edge that takes PD. Run: the
+gate closed while CLK was high, which sent a runt clock into the timer. Fix: the request is sampled at the rising
+edge and committed at the next falling edge, so RDY falls half a clock after the edge that takes PD. Run: the
 sequencer's development bench at tt.
 
-**2.3 The synthesis front end rejects a flip-flop with two asynchronous loads.** Fix: the power-down state is
-an instantiated sky130_fd_sc_hd__dfbbn_1.
+**2.3 The synthesis front end rejects a flip-flop with two asynchronous loads.** Fix: the power-down state is an
+instantiated sky130_fd_sc_hd__dfbbn_1.
 
-**2.4 A standard-Vt pMOS of W 2 L 0.15 in the header driver leaked 54 nA at ff_hot.** Fix: a high-Vt pMOS
-(0.1 nA). Run: the header's block bench (make blocks) at ff_hot.
+**2.4 A standard-Vt pMOS of W 2 L 0.15 in the header driver leaked 54 nA at ff_hot.** Fix: a high-Vt pMOS (0.1
+nA). Run: the header's block bench (make blocks) at ff_hot.
 
 **2.5 A header driver pull-down of W 8 gave a 25 mA inrush at ff_hot.** Fix: W 1, a soft start of 8.5 mA peak
 with a 3.4 ns ramp at ss_cold. Run: the header's block bench (make blocks).
 
 **2.6 Averaging the supply current with a 0.1 ns maximum step while CLK ran gave +2 nA, the wrong sign, at
-ff_hot.** Cause: the clock's charge pulses were integrated on too coarse a grid. Fix: a 0.05 ns maximum step
-in the averaging window. Run: the sequencer's block bench (make blocks) at ff_hot.
+ff_hot.** Cause: the clock's charge pulses were integrated on too coarse a grid. Fix: a 0.05 ns maximum step in
+the averaging window. Run: the sequencer's block bench (make blocks) at ff_hot.
 
 **2.7 VDIS wired straight to SLEEP made two ports of one net,** which the SPICE converter rejects. Fix: an
 explicit buffer.
 
 ## 3. Access periphery
 
-**3.1 The CEN register never captured.** The set-type register's internal slave node `s` was the same net as
-its port `S`, because SPICE names are case-insensitive, so WLEN never rose. Fix: the internal nets are named
-`mst`, `mstb` and `slv`. Run: a timer and decoder development bench at tt.
+**3.1 The CEN register never captured.** The set-type register's internal slave node `s` was the same net as its
+port `S`, because SPICE names are case-insensitive, so WLEN never rose. Fix: the internal nets are named `mst`,
+`mstb` and `slv`. Run: a timer and decoder development bench at tt.
 
 **3.2 The sense amplifier had a systematic offset above +60 mV.** A NOR output latch loaded the two regenerating
-nodes unequally: the latch gate whose output swings adds Miller charge to one side only. Fix: equal inverters on
-both outputs, driving a NAND set-reset latch. Run: the offset search (bisection on the input split) at tt, which
-stopped at its limit.
+nodes unequally, because the latch gate whose output swings adds Miller charge to one side only. Fix: equal
+inverters on both outputs, driving a NAND set-reset latch. Run: the offset search (bisection on the input split)
+at tt, which stopped at its limit.
 
 **3.3 The sense amplifier's offset sigma was 19.2 mV at ss_cold and 24.5 mV at ff_hot** with an input pair of W 1
 L 0.3 um, against a split of about 100 mV at SAE. Fix: W 1.5 L 0.5 um, giving 12.1 and 13.4 mV (20 fixed-seed
-samples each). A weaker tail (W 0.84 L 0.5) gave 11.6 mV but 1.52 ns from SAE to OUT at ss_cold, so the tail stays
-at W 1.0 L 0.15. Run: the offset search with 20 samples at ss_cold and ff_hot.
+samples each). A weaker tail (W 0.84 L 0.5) gave 11.6 mV but 1.52 ns from SAE to OUT at ss_cold, so the tail
+stays at W 1.0 L 0.15. Run: the offset search with 20 samples at ss_cold and ff_hot.
 
 **3.4 The first delay chains were too long** (14 stages each for the split and the write): 5.8 ns from GCLK to
 OUT at ss_cold, against the 6 ns access limit with the clock gate and Q still to come. Fix: 4 and 8 stages. Run:
@@ -95,17 +95,17 @@ a column development bench at ss_cold.
 change met, and XSPICE's d_source refused the whole table and returned its initial state, so the first march
 simulated 1.3 us of an idle macro. Fix: the generator keeps the last state set at each time. Run: `march` at tt.
 
-**4.2 A 50 ns cycle put the first input change before time zero** (release plus t_pd_clk minus half a period), and
-the power bench's clock never ran. Fix: the first inputs after a release change at the release at the earliest.
-Run: `power` at tt.
+**4.2 A 50 ns cycle put the first input change before time zero** (release plus t_pd_clk minus half a period),
+and the power bench's clock never ran. Fix: the first inputs after a release change at the release at the
+earliest. Run: `power` at tt.
 
-**4.3 The power-down current came out at -9 nA** (current into the supply) at tt with the clock running at
-20 MHz, with the trapezoidal and with the Gear method alike. Cause: steps of about a nanosecond across the
-clock's charge pulses at the pin gate. Fix: the average is taken over two clock periods with time points every
-20 ps. Run: `sleep` at tt.
+**4.3 The power-down current came out at -9 nA** (current into the supply) at tt with the clock running at 20
+MHz, with the trapezoidal and with the Gear method alike. Cause: steps of about a nanosecond across the clock's
+charge pulses at the pin gate. Fix: the average is taken over two clock periods with time points every 20 ps.
+Run: `sleep` at tt.
 
 **4.4 An operating point with every cell held by .ic did not converge in minutes** (dynamic gmin stepping on the
-full array at ff_hot). Fix: the power-down bench starts its transient from the held values (uic); the sequencer
+full array at ff_hot). Fix: the power-down bench starts its transient from the held values (uic). The sequencer
 is reset by RST_N and the gated domain starts discharged, so every latch is still in a known state. Run: `sleep`
 at ff_hot.
 
@@ -113,23 +113,45 @@ at ff_hot.
 ns, `access` at ss_cold) and dropped a Q edge. Cause: XSPICE digital sources quietly lower ngspice's truncation
 tolerance trtol from 7 to 1, so the old benches ran at trtol 1, and the PWL deck at the default 7 took steps too
 coarse for the self-timed pulses. Fix: the pin vectors become PWL sources (tools/pwl.py) and every transient deck
-sets trtol 1 itself; with device bypass on as well, `access` at ss_cold took 83 s instead of 97 s with 4.236 ns
+sets trtol 1 itself. With device bypass on as well, `access` at ss_cold took 83 s instead of 97 s with 4.236 ns
 against 4.228 ns, and the first 300 ns of `retention` at tt 38.5 s instead of 54 s. Runs: copies of the `access`
 and `retention` decks made by `signoff sim`, rerun with ngspice and the settings named.
 
 **4.6 Retention spent a quarter of its time in 20 ns steps through the two 50 us power-downs.** Fix: a maximum
-step of 1 us; the whole run at tt, 70 C took 165 s instead of 230 s with the same reads. Run: a copy of the
+step of 1 us. The whole run at tt, 70 C took 165 s instead of 230 s with the same reads. Run: a copy of the
 `retention` deck at tt, 70 C.
+
+**4.7 The mismatch rig took 120 s a sample** with the drawn column (96 accesses, about 530 devices of timer,
+decoder, column and isolation, 19,200 time points at trtol 1), so 40 samples alone would have taken 80
+core-minutes. Fix: trtol 2 in the rig's benches (mismatch and holdread). Rerun of one sample at ss_cold: 86 s
+against 113 s, least split 304.85 against 305.11 mV, WL-to-SAE 0.8730 against 0.8713 ns, no wrong bit. reltol
+2e-3 was as fast but moved the split by 1%, so it was not taken. Run: a copy of the `mismatch` deck of sample 1
+at ss_cold.
+
+**4.8 The functional benches ran at the timing benches' tolerance.** march, retention and shortpd judge read bits
+only, so they run at trtol 2. At tt, march gave 0 wrong bits and a lowest VVDD of 95.66% against 95.61%, in 4.0
+minutes against 4.9 at trtol 1. access and wake, which time edges, stay at trtol 1. Run: `march` at tt and a copy
+of its deck at trtol 2.
+
+**4.9 The bit-judging benches at trtol 2 made up most of CI's simulation.** In the first clean-clone run after
+7.4, mismatch took about 3 minutes a sample with eight runs at once, and 40 samples of it, 45 of holdread and 10
+of retention outweighed the rest. A mismatch sample at ss_cold (sample 1, copy of its deck) at trtol 7, ngspice's
+default, against 2: 77 s against 133 s, the same bits, least split 338.3 against 329.3 mV (the split is sampled
+at SAE, between coarser steps) and WL-to-SAE 0.936 against 0.936 ns. Fix: march, retention, shortpd, mismatch and
+holdread run at the default trtol with device bypass. The access, wake, power and sleep benches, which time edges
+or average a current, stay at trtol 1. march at tt at the default: 0 wrong bits, lowest VVDD 96.04% (`signoff sim
+signoff/iguram.toml march --corner tt`, 3 min 24 s beside a CI run).
 
 ## 5. Column layout
 
-Failures met while drawing the column (`layout/column.tcl`). The checks were Magic's full DRC inside the drawing script while each block was drawn, then `signoff run
-signoff/column.toml --only drc,lvs,pex` on the whole column.
+These failures were met while drawing the column (`layout/column.tcl`). The checks were Magic's full DRC inside
+the drawing script while each block was drawn, then `signoff run signoff/column.toml --only drc,lvs,pex` on the
+whole column.
 
-**5.1 Wells of the generated pFETs broke the strips' n-well.** Each generated pFET carries its own n-well, 0.31 µm
-beyond its diffusion, and where a strip's well ended 0.01 to 0.13 µm short of it Magic found n-well notches
-(nwell.2a). Fix: every strip's well covers the generated wells, running 0.2 µm past the pitch on each side,
-where it merges with the neighbouring column's.
+**5.1 Wells of the generated pFETs broke the strips' n-well.** Each generated pFET carries its own n-well, 0.31
+µm beyond its diffusion, and where a strip's well ended 0.01 to 0.13 µm short of it Magic found n-well notches
+(nwell.2a). Fix: every strip's well covers the generated wells, running 0.2 µm past the pitch on each side, where
+it merges with the neighbouring column's.
 
 **5.2 Same-net li shapes closer than 0.17 µm.** An mcon landing beside a contact stripe of the same net left a
 0.03 µm gap, which DRC counts as a spacing error whatever the nets (li.3). Fix: such landings are drawn as one
@@ -153,59 +175,38 @@ landing in the driver strip. Fix: that strap tap moved 0.4 µm left, and both bi
 above the driver strip's rail, still mirror images. LVS matched at the first run, and the bitlines' wiring
 capacitance differed by 0.91 %.
 
-**4.7 The mismatch rig took 120 s a sample** with the drawn column (96 accesses, about 530 devices of timer,
-decoder, column and isolation, 19,200 time points at trtol 1), so 40 samples alone would have taken 80
-core-minutes. Fix: trtol 2 in the rig's benches (mismatch and holdread). Rerun of one sample at ss_cold: 86 s
-against 113 s, least split 304.85 against 305.11 mV, WL-to-SAE 0.8730 against 0.8713 ns, no wrong bit. reltol 2e-3
-was as fast but moved the split by 1%, so it was not taken. Run: a copy of the `mismatch` deck of sample 1 at
-ss_cold.
-
-**4.8 The functional benches ran at the timing benches' tolerance.** march, retention and shortpd judge read
-bits only, so they run at trtol 2; march at tt gave 0 wrong bits and a lowest VVDD of 95.66% against 95.61%, in
-4.0 minutes against 4.9 at trtol 1. access and wake, which time edges, stay at trtol 1. Run: `march` at tt and
-a copy of its deck at trtol 2.
-
-**4.9 The bit-judging benches at trtol 2 made up most of CI's simulation.** In the first clean-clone run after
-7.4, mismatch took about 3 minutes a sample with eight runs at once, and 40 samples of it, 45 of holdread and
-10 of retention outweighed the rest. A mismatch sample at ss_cold (sample 1, copy of its deck) at trtol 7,
-ngspice's default, against 2: 77 s against 133 s, the same bits, least split 338.3 against 329.3 mV (the split
-is sampled at SAE, between coarser steps) and WL-to-SAE 0.936 against 0.936 ns. Fix: march, retention,
-shortpd, mismatch and holdread run at the default trtol with device bypass; access, wake, power and sleep,
-which time edges or average a current, stay at trtol 1. march at tt at the default: 0 wrong bits, lowest
-VVDD 96.04% (`signoff sim signoff/iguram.toml march --corner tt`, 3 min 24 s beside a CI run).
-
 ## 6. The drawn column in the macro's path
 
-**6.1 The wordline falling edge kicks the low node below VSS.** In a write or read the far cell's low node
-falls to -0.32 to -0.38 V when its wordline falls (access bench, `vnode_min_v`; -0.382 V at ss, 1.98 V, 0 C in
-the crossing runs), and the high node rises up to 0.07 V above the supply. Cause: the access gate's channel
-charge and its overlap capacitance (W 0.42 L 1.5, about 1 fF) are shared onto a node that only leakage holds,
-so a 1.6 to 2 V wordline step moves it by a few hundred millivolts. Distance from conduction: the one-device
-bench `junction` (make blocks) pulls that drain below VSS with the cell's own devices. At -0.35 V the drain
-junction's forward current is 1.7 pA at ss_cold and 0.70 nA at ff_hot, and 12 pA and 3.3 nA at -0.41 V; it
-reaches 0.23 nA and 35 nA only at -0.5 V. Long before that the access device conducts in reverse from its
-bitline at VSS (8.3 nA at ss_cold and 107 nA at ff_hot at -0.35 V), so the node is pulled back within
-nanoseconds and the junction injects well under a femtocoulomb into the substrate. No fix is needed while
-every read holds; the figure is printed by `access` at every corner. Runs: `access` at ss_cold with the drawn
-column, the crossing runs, and `junction` at ss_cold and ff_hot.
+**6.1 The wordline falling edge kicks the low node below VSS.** In a write or read the far cell's low node falls
+to -0.32 to -0.38 V when its wordline falls (access bench, `vnode_min_v`, and -0.382 V at ss, 1.98 V, 0 C in the
+crossing runs), and the high node rises up to 0.07 V above the supply. Cause: the access gate's channel charge
+and its overlap capacitance (W 0.42 L 1.5, about 1 fF) are shared onto a node that only leakage holds, so a 1.6
+to 2 V wordline step moves it by a few hundred millivolts. For the distance from conduction, the one-device bench
+`junction` (make blocks) pulls that drain below VSS with the cell's own devices. At -0.35 V the drain junction's
+forward current is 1.7 pA at ss_cold and 0.70 nA at ff_hot, and 12 pA and 3.3 nA at -0.41 V. It reaches 0.23 nA
+and 35 nA only at -0.5 V. Long before that the access device conducts in reverse from its bitline at VSS (8.3 nA
+at ss_cold and 107 nA at ff_hot at -0.35 V), so the node is pulled back within nanoseconds and the junction
+injects well under a femtocoulomb into the substrate. No fix is needed while every read holds, and the figure is
+printed by `access` at every corner. Runs: `access` at ss_cold with the drawn column, the crossing runs, and
+`junction` at ss_cold and ff_hot.
 
 **6.2 The drawn wiring added 0.9 ns to the read access time.** With the extracted column in its place, t_access
 at ss_cold rose from 4.23 to 5.14 ns at 0 C (4.84 ns at 70 C), still under the 6 ns limit. Cause: each column's
-extracted wordline segment is 1.73 fF (27.7 fF a row against the 10 fF estimated) and the control lines carry
-1.4 to 4.2 fF a column (WDEN 67 fF over the 16 columns). No fix yet: the read path keeps 0.86 ns of margin. Run:
+extracted wordline segment is 1.73 fF (27.7 fF a row against the 10 fF estimated) and the control lines carry 1.4
+to 4.2 fF a column (WDEN 67 fF over the 16 columns). No fix yet: the read path keeps 0.86 ns of margin. Run:
 `access` at ss_cold with the column's layout key.
 
 **6.3 Probes into the extracted column.** The extracted netlist is flat, with each inner net named after its
 schematic path (`xcell15/q` becomes `xcell15_q`). The sign-off command renames such probes only for an instance
 placed in the deck itself, so the benches name the extracted nets directly (`xdut.xcol15.xcell15_q`,
-`xdut.xcol15.xsa_ql`, the 512 `.ic` lines of `sleep`); every net that a bench probes is labelled in the
-column's top cell. `access` (ss_cold), `sleep` (ff_hot, 3.82 nA) and `wake` (ss_cold, 26.7 ns) were run once
-this way before the whole sign-off. Runs with `--schematic` would need the hierarchical names back.
+`xdut.xcol15.xsa_ql`, the 512 `.ic` lines of `sleep`), and every net that a bench probes is labelled in the
+column's top cell. `access` (ss_cold), `sleep` (ff_hot, 3.82 nA) and `wake` (ss_cold, 26.7 ns) were run once this
+way before the whole sign-off. Runs with `--schematic` would need the hierarchical names back.
 
 **6.4 Crossing runs.** Each block's shortest bench ran at the crossings of the ranges (`make crossings`,
 benches/crossings/crossings.toml): slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 70 C, and the
-column's extracted capacitance 15% up with fast devices (1.98 V, 70 C) and 15% down with slow ones (1.62 V,
-0 C). Nothing stopped working and no row was missed. The figures are in the table below.
+column's extracted capacitance 15% up with fast devices (1.98 V, 70 C) and 15% down with slow ones (1.62 V, 0 C).
+Nothing stopped working and no row was missed. The figures are in the table below.
 
 | Bench | ss, 1.98 V, 0 C | ff, 1.62 V, 70 C |
 |---|---|---|
@@ -220,11 +221,11 @@ column's extracted capacitance 15% up with fast devices (1.98 V, 70 C) and 15% d
 | access: t_access (ns), wrong bits | 3.17, 0 | 3.33, 0 |
 | access: lowest and highest storage node (V) | -0.382, 2.046 | -0.321, 1.660 |
 
-With the column's wiring scaled, the column bench read every bit with a least split of 688 mV (wiring +15%,
-ff, 1.98 V, 70 C) and 465 mV (wiring -15%, ss, 1.62 V, 0 C). In the macro's read path (access on iguram_crit, only column
-15's extracted capacitors scaled, the other columns' wiring constants not) t_access was 2.37 ns and 5.07 ns,
-with 0 wrong bits and the storage nodes between -0.372 and 2.027 V. The header's droop passes its 5% design target at
-ff and 1.62 V by 0.45%; that target is set at ss_cold and is no row.
+With the column's wiring scaled, the column bench read every bit with a least split of 688 mV (wiring +15%, ff,
+1.98 V, 70 C) and 465 mV (wiring -15%, ss, 1.62 V, 0 C). In the macro's read path (access on iguram_crit, only
+column 15's extracted capacitors scaled, the other columns' wiring constants not) t_access was 2.37 ns and 5.07
+ns, with 0 wrong bits and the storage nodes between -0.372 and 2.027 V. The header's droop passes its 5% design
+target at ff and 1.62 V by 0.45%. That target is set at ss_cold and is not a row.
 
 ## 7. Active power
 
@@ -232,85 +233,85 @@ ff and 1.62 V by 0.45%; that target is set at ss_cold and is no row.
 every block), one run at tt was stopped by the sign-off command's 30-minute time-out, so `p_active` has no figure
 on the full macro yet. The bench still covers six write-read pairs at trtol 1 and averages over four. The run to
 compare against, before a shorter window is taken, needs more than 30 minutes. Run: `signoff sim
-signoff/iguram.toml power --corner tt` (30 min 2 s, no value). At its operating point, with VVDD off, the CEN
-and WEN pins each sourced 95 µA into the gated domain through the timer's input registers (VVDD meter of the
-timer at -189 µA); whether this holds in a transient of power-down was not checked.
+signoff/iguram.toml power --corner tt` (30 min 2 s, no value). At its operating point, with VVDD off, the CEN and
+WEN pins each sourced 95 µA into the gated domain through the timer's input registers (VVDD meter of the timer at
+-189 µA). Whether this holds in a transient of power-down was not checked.
 
 **7.2 The write drivers' data registers were clocked on every cycle**, reads and deselected cycles included,
 because each column's GCLK port took the sequencer's GCLK. Fix: the port now takes WCLK from a clock gate
 (`wclk`, on VVDD), whose latch holds NOR(CEN, WEN) while GCLK is high, so 16 registers and the column's clock
 track switch on writes only. The sense amplifiers already fire on reads only (SAE is gated by the timer's read
 flag), so they were left alone. The data register now takes D one NAND and one inverter after GCLK, which moves
-D's hold window later by that delay. The power figure before and after was not measured, since the runs of
-7.1 did not finish. With the gate, `access` at ss_cold read without error, with t_access 4.93 ns at 0 C (5.14 ns
+D's hold window later by that delay. The power figure before and after was not measured, since the runs of 7.1
+did not finish. With the gate, `access` at ss_cold read without error, with t_access 4.93 ns at 0 C (5.14 ns
 before) and 4.64 ns at 70 C, and the far cell's high node at 90.6 % of the supply: GCLK now loads only the timer
-and the gate, so it rises sooner. Run: `signoff sim signoff/iguram.toml access --corner ss_cold -j 1` (9 min 46 s).
-`march` at tt wrote and read back every bit without error, with VVDD at least 95.6 % of the supply. Run:
+and the gate, so it rises sooner. Run: `signoff sim signoff/iguram.toml access --corner ss_cold -j 1` (9 min 46
+s). `march` at tt wrote and read back every bit without error, with VVDD at least 95.6 % of the supply. Run:
 `signoff sim signoff/iguram.toml march --corner tt` (11 min 32 s).
 
 **7.3 p_active is missed with the drawn wiring: 102.56 uW at tt, against at most 100.** The bench runs on
 iguram_crit with the write-only clock of 7.2 and with every lite column carrying the extracted column's wiring.
-Breakdown: columns 46.8 uW, timer 28.6, isolation 7.9, decoder 7.7, array 7.1, sequencer 3.4, header 1.0; the
+Breakdown: columns 46.8 uW, timer 28.6, isolation 7.9, decoder 7.7, array 7.1, sequencer 3.4, header 1.0, and the
 gated domain takes 83.1 uW. Cause: the extracted wordline (27.7 fF a row against 10 fF estimated) and control
-wiring (WDEN 67 fF, GCLK and SAE over 20 fF each across 16 columns). Not yet fixed; the next steps are the timer's
-delay chains (its SAE chain fires on writes and its write chain on reads, about 2 uW) and the wordline and
-WDEN drivers' switched capacitance. This is attempt 1. The run also took 25 minutes against 2.5 before, with the
-wclk gate and the supply meters in place, not yet explained. Run: `signoff sim signoff/iguram.toml power
+wiring (WDEN 67 fF, GCLK and SAE over 20 fF each across 16 columns). Not yet fixed. The next steps are the
+timer's delay chains (its SAE chain fires on writes and its write chain on reads, about 2 uW) and the wordline
+and WDEN drivers' switched capacitance. This is attempt 1. The run also took 25 minutes against 2.5 before, with
+the wclk gate and the supply meters in place, not yet explained. Run: `signoff sim signoff/iguram.toml power
 --corner tt`.
 
-**7.4 Supply meters under KLU made the macro's benches several times slower.** The zero-volt sources that split the
-supply by block (7.1) were also in the critical netlist, which access, march, wake and power place. KLU keeps
+**7.4 Supply meters under KLU made the macro's benches several times slower.** The zero-volt sources that split
+the supply by block (7.1) were also in the critical netlist, which access, march, wake and power place. KLU keeps
 the pivots of its first factorisation, and with the meters' branch rows in the matrix the critical netlist took
-17.6 Newton iterations a time point (19,797 for 1,123 points in the first 60 ns at tt, 154 s); without the meters
-under KLU, 4.4 (2,784 iterations, 54 s); with them under Sparse 1.3, 4.4 (2,993, 92 s). That was the unexplained
-25-minute power run of 7.3, and access at ss_cold had grown from about 2 to 10 minutes. Fix: the critical
-netlist has no meters; the full macro keeps them for the power bench, which solves with Sparse 1.3
+17.6 Newton iterations a time point (19,797 for 1,123 points in the first 60 ns at tt, 154 s). Without the meters
+under KLU it took 4.4 (2,784 iterations, 54 s), and with them under Sparse 1.3 also 4.4 (2,993, 92 s). That was
+the unexplained 25-minute power run of 7.3, and access at ss_cold had grown from about 2 to 10 minutes. Fix: the
+critical netlist has no meters. The full macro keeps them for the power bench, which solves with Sparse 1.3
 (`.option sparse` in the bench), while the power-down bench keeps KLU, which needs 2.1 iterations a point there
-(10.4 min at ff_hot against 19.1 under Sparse). After the fix access at ss_cold (three runs) took 5 min 52 s
-with one run at a time. Runs: ngspice on copies of the power run's deck in a scratch folder, `rusage all`.
+(10.4 min at ff_hot against 19.1 under Sparse). After the fix access at ss_cold (three runs) took 5 min 52 s with
+one run at a time. Runs: ngspice on copies of the power run's deck in a scratch folder, `rusage all`.
 
 **7.5 On the full macro p_active is 126.80 uW, not 102.56.** With the meters fixed the power bench runs on the
 full macro with all 16 columns extracted (12 min at tt). Breakdown: columns 70.0 uW, timer 28.9, isolation 8.0,
 array 7.6, decoder 7.5, sequencer 3.4, header 1.4. The critical netlist had given the columns 46.8 uW: its 15
 column_lite copies carry the extracted bitline and control wiring but not the wiring inside the write driver,
-data register and sense amplifier. The extracted column costs 4.38 uW against 2.83 for a column_lite. The
-column bench at tt with every inner net saved (C of each net from the extraction times the rise of its voltage)
-puts the drawn wiring at 146 fJ an access, 46 of it on the bitlines; the rest is the data register's clock
-(ck 4.8 fF and ckb 5.8 fF), the sense amplifier's latch (oa, ob 5.4 and 5.6 fF), and the local SAEB, WDENB, put,
-puc, pdt, pdc, dq and dqb nets at 2.4 to 4.8 fF each. Runs: `signoff sim signoff/iguram.toml power --corner tt`;
-the wiring figure from a copy of the column bench's deck at tt with every inner net saved.
+data register and sense amplifier. The extracted column costs 4.38 uW against 2.83 for a column_lite. The column
+bench at tt with every inner net saved (C of each net from the extraction times the rise of its voltage) puts the
+drawn wiring at 146 fJ an access, 46 of it on the bitlines. The rest is the data register's clock (ck 4.8 fF and
+ckb 5.8 fF), the sense amplifier's latch (oa, ob 5.4 and 5.6 fF), and the local SAEB, WDENB, put, puc, pdt, pdc,
+dq and dqb nets at 2.4 to 4.8 fF each. Runs: `signoff sim signoff/iguram.toml power --corner tt`, and the wiring
+figure from a copy of the column bench's deck at tt with every inner net saved.
 
-**7.6 Attempt 2: the timer's delay chains ran on every access.** The SAE chain (six stages of L 0.5 um)
-fired on writes and the write chain (eight) on reads. A supply split of the timer (scratch run on the
-critical netlist) gave: registers 5.65 uW, WDEN driver 5.28, WLEN driver 3.13, SAE driver 2.90, wclk 2.45,
-replica 2.23, write chain 1.99, end and recovery 1.97, SAE chain 1.61, ACC and BUSY 1.44. Fix: each chain's
-first stage is a NAND with the access's read or write flag (a short device under the long one). t_access at
-ss_cold: 4.98 ns at 0 C, 4.71 at 70 C. p_active on the full macro: 125.14 uW (timer 27.16). Kept. Run:
-`signoff sim signoff/iguram.toml power --corner tt`.
+**7.6 Attempt 2: the timer's delay chains ran on every access.** The SAE chain (six stages of L 0.5 um) fired on
+writes and the write chain (eight) on reads. A supply split of the timer (scratch run on the critical netlist)
+gave: registers 5.65 uW, WDEN driver 5.28, WLEN driver 3.13, SAE driver 2.90, wclk 2.45, replica 2.23, write
+chain 1.99, end and recovery 1.97, SAE chain 1.61, ACC and BUSY 1.44. Fix: each chain's first stage is a NAND
+with the access's read or write flag (a short device under the long one). t_access at ss_cold: 4.98 ns at 0 C,
+4.71 at 70 C. p_active on the full macro: 125.14 uW (timer 27.16). Kept. Run: `signoff sim signoff/iguram.toml
+power --corner tt`.
 
-**7.7 Attempt 3: end the read's wordline when the sense amplifier fires.** After SAE the wordline stayed on
-0.77 ns at tt and the high bitline rose from 0.555 to 0.820 V. A third input on the WLEN gate, SAEB, ended
-WLEN at SAE while DONE kept its timing. The wordline fell 0.58 ns after SAE (its own fall is slow) and the
-bitline peaked at 0.774 V; p_active came out at 125.20 uW (array -0.29 uW, the rest up by as much), with
-t_access at ss_cold 4.94 ns. No gain: removed. Run: `signoff sim signoff/iguram.toml power --corner tt`.
+**7.7 Attempt 3: end the read's wordline when the sense amplifier fires.** After SAE the wordline stayed on 0.77
+ns at tt and the high bitline rose from 0.555 to 0.820 V. A third input on the WLEN gate, SAEB, ended WLEN at SAE
+while DONE kept its timing. The wordline fell 0.58 ns after SAE (its own fall is slow) and the bitline peaked at
+0.774 V, and p_active came out at 125.20 uW (array -0.29 uW, the rest up by as much), with t_access at ss_cold
+4.94 ns. With no gain, it was removed. Run: `signoff sim signoff/iguram.toml power --corner tt`.
 
-**7.8 p_active stays open: 125.14 uW at tt.** Analysis: the columns (70.0 uW) and the array (7.6) alone take
-77.6 uW; with the isolation's Q outputs and predischarge line (8.0), the wordlines (7.5) and the timer's three
-line drivers (WDEN 5.3, WLEN 3.1, SAE 2.9), the figure stays above 100 uW even if every other timer, sequencer
-and header figure went to zero. Meeting the row needs the column's periphery redrawn with short inner nets
-(the data register's clock, the sense amplifier's latch and the write driver's local nets: about 23 uW over
-16 columns), which is layout work for a later issue. The row is listed in `signoff/pending` with this figure.
+**7.8 p_active stays open: 125.14 uW at tt.** The columns (70.0 uW) and the array (7.6) alone take 77.6 uW. With
+the isolation's Q outputs and predischarge line (8.0), the wordlines (7.5) and the timer's three line drivers
+(WDEN 5.3, WLEN 3.1, SAE 2.9), the figure stays above 100 uW even if every other timer, sequencer and header
+figure went to zero. Meeting the row needs the column's periphery redrawn with short inner nets (the data
+register's clock, the sense amplifier's latch and the write driver's local nets: about 23 uW over 16 columns),
+which is layout work still to come. The row is listed in `signoff/pending` with this figure.
 
 ## 8. The redrawn schematics
 
-**8.1 `make schematic-match` failed on the timer before any redraw.** Its reference netlist was taken before
-the chains' first stages became NANDs with the read and write flags (7.6), so MDsp1_nb, MDsp1_pb, MDwr1_nb and
+**8.1 `make schematic-match` failed on the timer before any redraw.** Its reference netlist was taken before the
+chains' first stages became NANDs with the read and write flags (7.6), so MDsp1_nb, MDsp1_pb, MDwr1_nb and
 MDwr1_pb were missing from it. Fix: the reference is now the timer's netlist as it stood before the redraw, with
 the dffr it places kept from the older reference, which the wdrv reference shares. Run: `make schematic-match`.
 
-**8.2 The decoder drawn from symbols could not pass `make schematic-match`.** Its netlist places five
-subcircuits (dec_predec, dec_nand2, dec_inv, dec_nand3 and dec_wldrv) where the reference holds 176 devices in
-one subcircuit. Netgen matched the two uniquely once it had flattened them, but the parameter comparison paired
+**8.2 The decoder drawn from symbols could not pass `make schematic-match`.** Its netlist places five subcircuits
+(dec_predec, dec_nand2, dec_inv, dec_nand3 and dec_wldrv) where the reference holds 176 devices in one
+subcircuit. Netgen matched the two uniquely once it had flattened them, but the parameter comparison paired
 devices by name within one subcircuit, so it reported every device as missing. Fix: `tools/schematic_match.py`
 flattens both sides and pairs the devices by their connections, starting from the port names, because the
 flattened instance paths share no names with the flat reference. The decoder is now in MATCHED and matches with
@@ -326,45 +327,42 @@ and it also catches a change in the number of parallel devices that netgen merge
 ## 9. The sequencer's flow
 
 **9.1 The stock flow removed the wake delay line.** With no cell kept, the resizer removed the twelve
-clkdlybuf4s50 delay cells and the discharge and GCLK buffers as plain buffers (RSZ-0026, 14 buffers) and
-upsized five clears to and2_4. GCLK then left through a clkdlybuf4s15_1 port buffer, and VDIS no longer
-followed SLEEP through its own buffer. Fix: `flow/keep.tcl` marks the RTL's kit cells dont_touch before
-floorplanning, and `flow/run.sh` compares the line's cells and connections in 1_synth.odb and 6_final.odb and
-looks each cell up in 6_final.v. Run: the ORFS make with PRE_FLOORPLAN_TCL emptied, in a scratch run folder;
-17 of the 24 line cells were then missing from 6_final.v or had another size.
+clkdlybuf4s50 delay cells and the discharge and GCLK buffers as plain buffers (RSZ-0026, 14 buffers) and upsized
+five clears to and2_4. GCLK then left through a clkdlybuf4s15_1 port buffer, and VDIS no longer followed SLEEP
+through its own buffer. Fix: `flow/keep.tcl` marks the RTL's kit cells dont_touch before floorplanning, and
+`flow/run.sh` compares the line's cells and connections in 1_synth.odb and 6_final.odb and looks each cell up in
+6_final.v. Run: the ORFS make with PRE_FLOORPLAN_TCL emptied, in a scratch run folder, where 17 of the 24 line
+cells were missing from 6_final.v or had another size.
 
-**9.2 Kept nets and a kept register stopped the flow.** Keeping every net on a line pin stopped the
-floorplan's timing repair with ODB-0373 when it swapped the pins of a free cell on awake. Keeping the state
-register stopped clock tree synthesis with ODB-0370, because the tree builder reconnects clock pins. Fix: only
-the 21 nets that touch line cells alone are kept, and u_state and u_clock_gate stay free (the flow upsizes
-u_state to dfbbn_2).
+**9.2 Kept nets and a kept register stopped the flow.** Keeping every net on a line pin stopped the floorplan's
+timing repair with ODB-0373 when it swapped the pins of a free cell on awake. Keeping the state register stopped
+clock tree synthesis with ODB-0370, because the tree builder reconnects clock pins. Fix: only the 21 nets that
+touch line cells alone are kept, and u_state and u_clock_gate stay free (the flow upsizes u_state to dfbbn_2).
 
-**9.3 The timer saw CLK-launched edges through the whole line.** With the outputs at 40% of the cycle, RDY
-missed setup by 9.0 ns at the slow corner on the synthesised netlist. OpenSTA times awake's fall through all
-twelve delay cells, but every clear's B input takes the line low first, and awake never rises on a CLK edge.
-Fix: a false path from clk through the delay cells' outputs, with that reason beside it. The worst CLK path is
-then CLAMP, 0.80 ns of slack at the slow corner after routing. The release from PD passes the registers'
-clear arcs, which OpenSTA leaves untimed by default, so the line's delay is judged by the transistor-level
-benches.
+**9.3 The timer saw CLK-launched edges through the whole line.** With the outputs at 40% of the cycle, RDY missed
+setup by 9.0 ns at the slow corner on the synthesised netlist. OpenSTA times awake's fall through all twelve
+delay cells, but every clear's B input takes the line low first, and awake never rises on a CLK edge. Fix: a
+false path from clk through the delay cells' outputs, with that reason beside it. The worst CLK path is then
+CLAMP, 0.80 ns of slack at the slow corner after routing. The release from PD passes the registers' clear arcs,
+which OpenSTA leaves untimed by default, so the line's delay is judged by the transistor-level benches.
 
 **9.4 keep.tcl first found no line cells.** OpenDB names the generate instances with escaped brackets
-(`g_line\[1\].u_delay`), so the pattern `g_line\[*\].u_delay` matched nothing, and the script's own count
-stopped the floorplan. Fix: the patterns are `g_line*.u_delay` and `g_line*.u_clear`.
+(`g_line\[1\].u_delay`), so the pattern `g_line\[*\].u_delay` matched nothing, and the script's own count stopped
+the floorplan. Fix: the patterns are `g_line*.u_delay` and `g_line*.u_clear`.
 
-**9.5 The flow bench printed no figure that signoff could read.** `flow/run.sh` first printed
-`flow.violations = 0`, while signoff adds the bench's name itself and looked for `violations = number`. Fix:
-the script prints bare names (violations, setup_slack_slow_ns and so on), which signoff reports as
-flow.violations and the like. Run: `signoff sim signoff/iguram.toml flow --corner tt`.
+**9.5 The flow bench printed no figure that signoff could read.** `flow/run.sh` first printed `flow.violations =
+0`, while signoff adds the bench's name itself and looked for `violations = number`. Fix: the script prints bare
+names (violations, setup_slack_slow_ns and so on), which signoff reports as flow.violations and the like. Run:
+`signoff sim signoff/iguram.toml flow --corner tt`.
 
 ## 10. Input pins in power-down
 
 **10.1 The input pins powered the gated domain in power-down.** The timer's input registers and the write
 drivers' data registers take D on a transmission gate, whose pfet sits in the VVDD n-well. With VVDD off, a pin
-held high forward-biased that drain and turned the pfet on, so CEN and WEN each sourced 117 uA from their
-drivers at ff_hot and lifted VVDD to 0.92 V; a user's logic on the same supply would have paid it in every
-sleep. The sleep row counts the VDD pin only, so it did not show. Fix: every pin of the gated domain (CEN, WEN,
-A, D) meets an input buffer (`inbuf`, two inverters on VVDD) first, so it drives gates only. The pins then
-carry attoamperes in the same bench, and VVDD stays at VSS. Run: a transient of the timer, write clock and header
-at ff_hot with CEN and WEN at 1.98 V through 100 ohm, before and after. The sleep bench now holds half of the
-address and data pins high with CEN and WEN, and the project's `pin_leak` row bounds the sum of every pin's
-current there.
+held high forward-biased that drain and turned the pfet on, so CEN and WEN each sourced 117 uA from their drivers
+at ff_hot and lifted VVDD to 0.92 V. A user's logic on the same supply would have paid it in every sleep. The
+sleep row counts the VDD pin only, so it did not show. Fix: every pin of the gated domain (CEN, WEN, A, D) meets
+an input buffer (`inbuf`, two inverters on VVDD) first, so it drives gates only. The pins then carry attoamperes
+in the same bench, and VVDD stays at VSS. Run: a transient of the timer, write clock and header at ff_hot with
+CEN and WEN at 1.98 V through 100 ohm, before and after. The sleep bench now holds half of the address and data
+pins high with CEN and WEN, and the project's `pin_leak` row bounds the sum of every pin's current there.

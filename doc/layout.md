@@ -27,34 +27,34 @@ turn so that neighbours share rails. The blocks are listed below from the array 
 | Register, slave | 4.795 | transmission gate, NOR and clocked inverter, n-well tap row |
 | Register, master | 5.055 | transmission gate, NAND and clocked inverter, D pin, n-well tap row |
 
-BL and BLB run in metal2 through the array and in metal3 down to the write drivers. Signals between strips run
-in metal2, and metal4 straps join the periphery's VSS and VVDD rails.
+BL and BLB run in metal2 through the array and in metal3 down to the write drivers. Signals between strips run in
+metal2, and metal4 straps join the periphery's VSS and VVDD rails.
 
 ## 2. Pitch
 
-The pitch holds five device columns of the periphery at 1.04 µm: a transistor of length 0.15 µm with a contact
-on each side is 0.73 µm wide, and neighbours keep 0.31 µm of field between them for li stubs. The cell alone
-needs 3.9 µm (two access devices and the n-well between them), so it is drawn at the periphery's pitch, the
-extra width lying between the access devices and the well.
+The pitch holds five device columns of the periphery at 1.04 µm: a transistor of length 0.15 µm with a contact on
+each side is 0.73 µm wide, and neighbours keep 0.31 µm of field between them for li stubs. The cell alone needs
+3.9 µm (two access devices and the n-well between them), so it is drawn at the periphery's pitch, the extra width
+lying between the access devices and the well.
 
 ## 3. Bit cell
 
 The access devices are turned a quarter, gate across and length along the bitline, so that each flipped pair of
 rows shares one bitline contact on each side: each bitline carries eight contacts for sixteen cells. The two
 pFETs share one VDD contact. Q runs in li along the left and bottom of the cell and QB along the right and top,
-so the cross-coupling needs no crossing, and the cell is the same after a half turn but for the bitline side.
-The wordline is a metal1 rail on the access devices' gate pads. Taps are in the tap rows: an n-well tap on VDD
-down the middle and a substrate tap under each pair of access devices, on two metal2 VSS lines.
+so the cross-coupling needs no crossing, and the cell is the same after a half turn but for the bitline side. The
+wordline is a metal1 rail on the access devices' gate pads. Taps are in the tap rows: an n-well tap on VDD down
+the middle and a substrate tap under each pair of access devices, on two metal2 VSS lines.
 
 ## 4. Matching
 
-The sense amplifier's pFETs are two diffusion columns of fingers turned a quarter. Each device of the input
-pair (W 0.75 µm fingers) and of the cross-coupled pair (W 0.5 µm fingers) has one finger in each column,
-placed point-symmetrically about one centre, so each pair has a common centroid. Every finger has one shared
-diffusion region and one end facing a 0.27 µm gap, and each column has its gate pads on its outer side, so the
-fingers of both devices of a pair see the same edges and no dummy is needed. The cross-coupled nFETs (W 0.64 µm)
-cannot be split into fingers of 0.42 µm or more; they are mirror images about the column axis, with a substrate
-tap between them and an inverter nFET outside each, so both see the same edges.
+The sense amplifier's pFETs are two diffusion columns of fingers turned a quarter. Each device of the input pair
+(W 0.75 µm fingers) and of the cross-coupled pair (W 0.5 µm fingers) has one finger in each column, placed
+point-symmetrically about one centre, so each pair has a common centroid. Every finger has one shared diffusion
+region and one end facing a 0.27 µm gap, and each column has its gate pads on its outer side, so the fingers of
+both devices of a pair see the same edges and no dummy is needed. The cross-coupled nFETs (W 0.64 µm) cannot be
+split into fingers of 0.42 µm or more. They are mirror images about the column axis, with a substrate tap between
+them and an inverter nFET outside each, so both see the same edges.
 
 BL and BLB are drawn as mirror images from the cells to the drivers, and in the cell Q and QB are routed
 point-symmetrically. The extracted wiring capacitance of the bitlines is given below.
