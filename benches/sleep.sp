@@ -308,8 +308,9 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 +     i(vrst_n_s)
 
 * Hold trtol at 1, as the digital sources did, and bypass no device, because
-* the figure is a nanoampere average.
-.option trtol=1
+* the figure is a nanoampere average. Solve with Sparse 1.3: with the supply
+* meters and the input buffers KLU took over 30 minutes (failure notes, 10.2).
+.option trtol=1 sparse
 
 .control
 * Start from the held values (uic). An operating point with 512 held nodes did

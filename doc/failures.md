@@ -366,3 +366,10 @@ an input buffer (`inbuf`, two inverters on VVDD) first, so it drives gates only.
 in the same bench, and VVDD stays at VSS. Run: a transient of the timer, write clock and header at ff_hot with
 CEN and WEN at 1.98 V through 100 ohm, before and after. The sleep bench now holds half of the address and data
 pins high with CEN and WEN, and the project's `pin_leak` row bounds the sum of every pin's current there.
+
+**10.2 With the input buffers, the sleep bench ran into the sign-off time-out.** Under KLU the full macro took
+more than 30 minutes at ff_hot, where it had taken 9.4. The first 30 ns alone took over 12 minutes with the
+block supply meters and 3.3 minutes without them, so KLU's trouble with the zero-volt meters (7.4) came back
+with the new nodes. Fix: the sleep bench solves with Sparse 1.3, as the power bench does (11.1 minutes for the
+whole run at ff_hot on a loaded machine). Run: the bench's deck cut at 30 ns under KLU with and without the
+meters and under Sparse, then the whole deck under Sparse.
