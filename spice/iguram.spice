@@ -9,8 +9,7 @@
 * Zero-volt sources split each rail by block, so that a bench can read a
 * block's own current (i(v.xdut.vtimer) and so on). On the critical netlist
 * they slowed KLU to 18 Newton iterations a time point (4.4 under Sparse 1.3).
-* The power bench therefore solves with Sparse, while the power-down bench
-* keeps KLU, which needs about 2 there.
+* The power and power-down benches therefore solve with Sparse.
 vseq     VDD  VDD_SEQ     0
 vheader  VDD  VDD_HEADER  0
 viso     VDD  VDD_ISO     0
