@@ -371,5 +371,5 @@ pins high with CEN and WEN, and the project's `pin_leak` row bounds the sum of e
 more than 30 minutes at ff_hot, where it had taken 9.4. The first 30 ns alone took over 12 minutes with the
 block supply meters and 3.3 minutes without them, so KLU's trouble with the zero-volt meters (7.4) came back
 with the new nodes. Fix: the sleep bench solves with Sparse 1.3, as the power bench does (11.1 minutes for the
-whole run at ff_hot on a loaded machine). Run: the bench's deck cut at 30 ns under KLU with and without the
+whole run at ff_hot on a loaded machine). The power-down current came out at 6.87 nA against 3.8 nA before the buffers under KLU, the same with the address and data pins all low or half high; the difference was not traced further, being under 0.5% of the limit. Run: the bench's deck cut at 30 ns under KLU with and without the
 meters and under Sparse, then the whole deck under Sparse.
