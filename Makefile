@@ -12,7 +12,7 @@ STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematic-match seq stimuli layout generated unit test blocks crossings area clean
+.PHONY: all netlists schematic-match seq stimuli layout generated unit test blocks crossings area curves setup-hold clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -140,6 +140,64 @@ area: generated
 	python3 tools/area.py --report build/signoff/column/report.json \
 	  --lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  netlist/*.spice spice/column.spice spice/wclk.spice spice/iguram_seq.spice
+
+# ----------------------------------------------------------------------------
+# datasheet curves: doc/plots/*.png and their tables in build/curves/
+# ----------------------------------------------------------------------------
+# Each sweep leaves a stamp, so that a finished sweep is not run again. The
+# sleep sweep is the long one: 15 runs of about 9 minutes, two at a time.
+# signoff sim also judges the rows at the corners asked for, and exits 1 where
+# one reads as unmeasured outside its own corners (array_leakage when cold).
+# Its status is only printed, and tools/curves.py requires every run's figure.
+# MC is the --out folder of a mismatch run at ss_cold and ff_hot;
+# MC_UNFINISHED=1 plots the finished samples of one still going.
+CURVE_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_cold
+CURVE_TEMPS   := 0,27,70
+MC            ?= build/mc300
+MC_UNFINISHED ?=
+
+curves: build/curves/access.done build/curves/sleep.done build/curves/hold.done
+	@python3 -c 'import matplotlib' 2> /dev/null || python3 -m pip install --quiet matplotlib==3.11.2
+	python3 tools/curves.py --runs build/curves --mismatch $(MC) $(if $(MC_UNFINISHED),--unfinished) \
+	  --plots doc/plots --tables build/curves
+
+build/curves/access.done: benches/access.sp tests/cases/access.pins.spice | generated
+	@mkdir -p build/curves
+	signoff sim signoff/iguram.toml access --corner $(CURVE_CORNERS) --at temp=$(CURVE_TEMPS) \
+	  --samples 0 -j 2 --out build/curves/access | tee build/curves/access.log; \
+	  echo "signoff sim access: exit status $${PIPESTATUS[0]}"
+	touch $@
+
+build/curves/sleep.done: benches/sleep.sp tests/cases/sleep.pins.spice | generated
+	@mkdir -p build/curves
+	signoff sim signoff/iguram.toml sleep --corner $(CURVE_CORNERS) --at temp=$(CURVE_TEMPS) \
+	  --samples 0 -j 2 --out build/curves/sleep | tee build/curves/sleep.log; \
+	  echo "signoff sim sleep: exit status $${PIPESTATUS[0]}"
+	touch $@
+
+build/curves/hold.done: benches/hold.sp benches/post/hold.py | generated
+	@mkdir -p build/curves
+	signoff sim signoff/iguram.toml hold --corner fs_cold,ss_cold --samples 20 \
+	  -j 2 --out build/curves/hold | tee build/curves/hold.log; \
+	  echo "signoff sim hold: exit status $${PIPESTATUS[0]}"
+	touch $@
+
+# ----------------------------------------------------------------------------
+# input setup and hold times: build/setuphold/table.txt
+# ----------------------------------------------------------------------------
+# Four runs a corner, one an input group, each two searches of at most seven
+# transients.
+TIMING_CORNERS := ss_cold,ff_hot
+
+tests/cases/setuphold.vec tests/cases/setuphold.reads tests/cases/setuphold.pins.spice &: tools/setuphold.py tools/stimulus.py
+	python3 tools/setuphold.py stimulus
+
+setup-hold: tests/cases/setuphold.pins.spice | generated
+	@mkdir -p build/setuphold
+	set -o pipefail; signoff sim benches/timing/timing.toml setuphold --corner $(TIMING_CORNERS) \
+	  --at moved_input=1,2,3,4 -j 2 --out build/setuphold/runs | tee build/setuphold/sim.log
+	python3 tools/setuphold.py table build/setuphold/runs/spec/setuphold --corners $(TIMING_CORNERS) \
+	  --output build/setuphold/table.txt
 
 clean:
 	rm -rf build
