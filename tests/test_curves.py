@@ -151,3 +151,11 @@ def test_limits_come_from_the_configuration():
         curves.spec_limit("t_access", "min", config, limits)
     with pytest.raises(curves.CurveError):
         curves.spec_limit("no_such_row", "max", config, limits)
+
+
+# resolution of the power-down current
+
+def test_resolution_band_from_the_most_negative_reading():
+    values = {"tt": {0.0: -4.8e-3, 27.0: 3.0e-4}, "ss_cold": {0.0: 3.2e-3, 27.0: -1.0e-3}}
+    assert curves.resolution_band(values) == pytest.approx(4.8e-3)
+    assert curves.resolution_band({"tt": {0.0: 3.0e-4, 27.0: 1.1e-3}}) is None

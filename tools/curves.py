@@ -164,6 +164,7 @@ def statistics(values):
 
 
 def sweep_table(values, header, title, unit, limit_text, highest=True, digits=4):
+    """Corners by temperatures, and the worst value."""
     temps = list(next(iter(values.values())))
     lines = [f"# {header}", f"# {title} ({unit}); {limit_text}",
              f"{'corner':<10}" + "".join(f"{f'{temp:g} C':>12}" for temp in temps)]
@@ -218,26 +219,40 @@ def save(fig, path, source):
     plt.close(fig)
 
 
-def plot_sweep(values, path, title, ylabel, source, limit=None, limit_label=None, log=False):
+def resolution_band(values):
+    """Half-width of the band about zero that a reading below zero shows the
+    bench cannot resolve: the largest such reading's size, or None."""
+    negative = [value for row in values.values() for value in row.values() if value < 0]
+    return -min(negative) if negative else None
+
+
+def plot_sweep(values, path, title, ylabel, source, limit=None, limit_label=None, scale=1.0, band=None):
+    """Each corner's values against temperature, times scale. A limit beyond
+    three times the largest value is written at the top instead of drawn."""
     fig, ax = figure(title)
     for corner, row in values.items():
         color, marker = STYLE.get(corner, ("0.4", "o"))
-        ax.plot(list(row), list(row.values()), color=color, marker=marker, markersize=4,
-                linewidth=1.2, label=corner)
-    everything = [value for row in values.values() for value in row.values()] + ([limit] if limit else [])
-    if log:
-        ax.set_yscale("log")
-        ax.set_ylim(min(everything) / 4, max(everything) * 4)
-    else:
-        ax.set_ylim(0, max(everything) * 1.15)
-    if limit is not None:
-        ax.axhline(limit, color="0.2", linestyle="--", linewidth=0.9)
-        ax.annotate(limit_label, (0.01, limit), xycoords=("axes fraction", "data"),
+        ax.plot(list(row), [value * scale for value in row.values()], color=color, marker=marker,
+                markersize=4, linewidth=1.2, label=corner)
+    shown = [value * scale for row in values.values() for value in row.values()]
+    drawn = limit is not None and limit * scale <= 3 * max(shown)
+    top = max(shown + ([limit * scale] if drawn else []))
+    bottom = min(shown + [0.0])
+    ax.set_ylim(bottom - 0.1 * (top - bottom) if bottom < 0 else 0, top + 0.2 * (top - bottom))
+    if band is not None:
+        ax.axhspan(-band * scale, band * scale, color="0.9", zorder=0)
+        ax.annotate("below the bench's resolution", (0.99, -band * scale), xycoords=("axes fraction", "data"),
+                    xytext=(0, 3), textcoords="offset points", ha="right", fontsize=7, color="0.35")
+    if drawn:
+        ax.axhline(limit * scale, color="0.2", linestyle="--", linewidth=0.9)
+        ax.annotate(limit_label, (0.01, limit * scale), xycoords=("axes fraction", "data"),
                     xytext=(0, 3), textcoords="offset points", fontsize=7)
+    elif limit is not None:
+        ax.annotate(f"{limit_label}, off scale", (0.01, 0.97), xycoords="axes fraction", va="top", fontsize=7)
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel(ylabel)
     ax.set_xticks(list(next(iter(values.values()))))
-    ax.legend(loc="lower center", ncol=3, frameon=False)
+    ax.legend(loc="center left", bbox_to_anchor=(1.0, 0.5), frameon=False)
     save(fig, path, source)
 
 
@@ -301,11 +316,14 @@ def main(argv=None):
     # power-down current
     sleep = temperature_sweep(runs / "sleep/spec/sleep", "run.log", "i_sleep_ua")
     sleep_max = spec_limit("i_sleep", "max")
+    band = resolution_band(sleep)
+    note = "" if band is None else (f"; readings below zero put the bench's resolution at about "
+                                    f"{band * 1e3:.1f} nA")
     write(tables / "sleep.txt", sweep_table(
         sleep, header.format(runs / "sleep"), "power-down supply current", "uA",
-        f"the specification's limit is {sleep_max:g} uA at ff_hot, 70 C"))
-    plot_sweep(sleep, plots / "sleep_current.png", "Power-down supply current", "i_sleep (uA)",
-               "bench sleep", sleep_max, f"limit {sleep_max:g} uA (ff_hot)", log=True)
+        f"the specification's limit is {sleep_max:g} uA at ff_hot, 70 C{note}"))
+    plot_sweep(sleep, plots / "sleep_current.png", "Power-down supply current", "i_sleep (nA)",
+               "bench sleep", sleep_max, f"limit {sleep_max:g} uA (ff_hot, 70 C)", scale=1e3, band=band)
 
     # hold margin under mismatch
     hold, _ = samples(runs / "hold/spec/hold", ["hold_snm_mv"], HOLD_CORNERS, MIN_HOLD_SAMPLES)

@@ -13,9 +13,9 @@
 
 * The macro with column 15 alone, as iguram_col, plus the gate and wiring
 * loads of the other 15 columns from the rig; their register clock load goes
-* on WCLK, which clocks the data registers in the macro. Against the critical
-* netlist at ss_cold, WCLK rose within 4 ps and Q15 within 10 ps, and a step
-* took 54 s against 134 s.
+* on WCLK, which clocks the data registers in the macro. In a nominal run of an
+* earlier 138 ns version of the scenario at ss_cold, WCLK rose within 4 ps and
+* Q15 within 10 ps of the critical netlist's, in 54 s against 134 s.
 
 * macro
 .include $ROOT/spice/column.spice

@@ -300,3 +300,20 @@ line drivers (WDEN 5.3, WLEN 3.1, SAE 2.9), the figure stays above 100 uW even i
 and header figure went to zero. Meeting the row needs the column's periphery redrawn with short inner nets
 (the data register's clock, the sense amplifier's latch and the write driver's local nets: about 23 uW over
 16 columns), which is layout work for a later issue. The row is listed in `signoff/pending` with this figure.
+
+## 8. Datasheet curves and input timing
+
+**8.1 The first sweep of `make curves` stopped after the hold samples.** `signoff sim` judges every row at the
+corners it is given, and at fs_cold and ss_cold it read array_leakage (0.0024 nA against at most 300 nA) as a
+figure without its unit prefix and exited 1, although every run had printed its figures. Fix: the sweeps print
+signoff's exit status and go on, and tools/curves.py requires the figure of every run instead. Run: `signoff sim
+signoff/iguram.toml hold --corner fs_cold,ss_cold --samples 20`.
+
+**8.2 The timing search judged no step.** In ngspice's control language `<` and `>` in a `let` line are taken as
+redirections, so the pass flag was never made and every step was an error. Fix: the comparisons use `lt` and
+`gt`. Run: the setup and hold deck with one bisection step, at ss_cold and ff_hot, CEN moved.
+
+**8.3 The setup figures of the timing search were lost.** A vector made by `let` after a transient belongs to
+that transient's plot, and the hold search's transients left it out of sight, so the setup figures came out
+empty while the hold figures were printed. Fix: every result vector is made before the first transient and
+only assigned later. Run: as in 8.2.
