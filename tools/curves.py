@@ -256,13 +256,14 @@ def plot_sweep(values, path, title, ylabel, source, limit=None, limit_label=None
     save(fig, path, source)
 
 
-def plot_samples(values, name, path, title, xlabel, source, limit, limit_label, bins=20, note=None):
+def plot_samples(values, name, path, title, xlabel, source, limit, limit_label, bins=12, note=None):
+    """Histogram of each corner's samples, bins a twelfth of the samples' spread."""
     fig, ax = figure(title)
     everything = [run[name] for runs in values.values() for run in runs]
-    low = min(everything + [limit])
-    high = max(everything + [limit])
-    span = high - low
-    edges = [low - 0.05 * span + i * 1.1 * span / bins for i in range(bins + 1)]
+    width = (max(everything) - min(everything)) / bins or 1.0
+    low = min(everything + [limit]) - width
+    count = int((max(everything + [limit]) - low) / width) + 2
+    edges = [low + i * width for i in range(count + 1)]
     for corner, runs in values.items():
         color, _ = STYLE.get(corner, ("0.4", "o"))
         ax.hist([run[name] for run in runs], bins=edges, color=color, alpha=0.55,

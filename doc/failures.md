@@ -317,3 +317,12 @@ redirections, so the pass flag was never made and every step was an error. Fix: 
 that transient's plot, and the hold search's transients left it out of sight, so the setup figures came out
 empty while the hold figures were printed. Fix: every result vector is made before the first transient and
 only assigned later. Run: as in 8.2.
+
+**8.4 The power-down bench does not resolve currents of a few nanoamperes.** Over 0, 27 and 70 C at the five
+corners it read -4.80 nA at tt, 0 C and -3.58 nA at sf_cold, 0 C, which no leakage can give, and 3.19 nA at
+ss_cold, 0 C against 0.26 nA at ss_cold, 27 C. The same integration error of the clock's charge pulses at the pin
+gate as in 4.3 is left, smaller, in the averaging window. Every reading, 3.82 nA at ff_hot, 70 C included, lies
+within that band, so the curve shows the bench's resolution rather than the cells' leakage. It leaves the
+i_sleep row (at most 1.5 uA) with a margin of several hundred times. Not fixed: the curve draws the band, and
+a resolved figure needs a longer averaging window or a stopped clock in the power-down bench. Run: `make
+curves` (sleep sweep).
