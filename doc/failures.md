@@ -371,5 +371,34 @@ pins high with CEN and WEN, and the project's `pin_leak` row bounds the sum of e
 more than 30 minutes at ff_hot, where it had taken 9.4. The first 30 ns alone took over 12 minutes with the
 block supply meters and 3.3 minutes without them, so KLU's trouble with the zero-volt meters (7.4) came back
 with the new nodes. Fix: the sleep bench solves with Sparse 1.3, as the power bench does (11.1 minutes for the
-whole run at ff_hot on a loaded machine). The power-down current came out at 6.87 nA against 3.8 nA before the buffers under KLU, the same with the address and data pins all low or half high; the difference was not traced further, being under 0.5% of the limit. Run: the bench's deck cut at 30 ns under KLU with and without the
+whole run at ff_hot on a loaded machine). The power-down current came out at 6.87 nA against 3.8 nA before the
+buffers under KLU, the same with the address and data pins all low or half high; both lie within the bench's
+resolution of a few nanoamperes (11.4), under 0.5% of the limit. Run: the bench's deck cut at 30 ns under KLU
+with and without the
 meters and under Sparse, then the whole deck under Sparse.
+
+## 11. Datasheet curves and input timing
+
+**11.1 The first sweep of `make curves` stopped after the hold samples.** `signoff sim` judges every row at the
+corners it is given, and at fs_cold and ss_cold it read array_leakage (0.0024 nA against at most 300 nA) as a
+figure without its unit prefix and exited 1, although every run had printed its figures. Fix: the sweeps print
+signoff's exit status and go on, and tools/curves.py requires the figure of every run instead. Run: `signoff sim
+signoff/iguram.toml hold --corner fs_cold,ss_cold --samples 20`.
+
+**11.2 The timing search judged no step.** In ngspice's control language `<` and `>` in a `let` line are taken as
+redirections, so the pass flag was never made and every step was an error. Fix: the comparisons use `lt` and
+`gt`. Run: the setup and hold deck with one bisection step, at ss_cold and ff_hot, CEN moved.
+
+**11.3 The setup figures of the timing search were lost.** A vector made by `let` after a transient belongs to
+that transient's plot, and the hold search's transients left it out of sight, so the setup figures came out
+empty while the hold figures were printed. Fix: every result vector is made before the first transient and
+only assigned later. Run: as in 11.2.
+
+**11.4 The power-down bench does not resolve currents of a few nanoamperes.** Over 0, 27 and 70 C at the five
+corners it read -4.80 nA at tt, 0 C and -3.58 nA at sf_cold, 0 C, which no leakage can give, and 3.19 nA at
+ss_cold, 0 C against 0.26 nA at ss_cold, 27 C. The same integration error of the clock's charge pulses at the pin
+gate as in 4.3 is left, smaller, in the averaging window. Every reading, 3.82 nA at ff_hot, 70 C included, lies
+within that band, so the curve shows the bench's resolution rather than the cells' leakage. It leaves the
+i_sleep row (at most 1.5 uA) with a margin of several hundred times. Not fixed: the curve draws the band, and
+a resolved figure needs a longer averaging window or a stopped clock in the power-down bench. Run: `make
+curves` (sleep sweep).
