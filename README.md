@@ -30,8 +30,10 @@ extracted, and every bench that places a column simulates the extracted one.
 ```
 
 The always-on rail (VDD) carries the cells, the predischarge devices, the wordline clamps, the isolation gates
-and the sequencer; the timer, decoder, write drivers and sense amplifiers sit on VVDD. The isolation gates take
-each column's sense-amplifier output and the timer's ACC and BUSY.
+and the sequencer. The timer, decoder, write drivers and sense amplifiers sit on VVDD, and so do the input
+buffers through which A, D, CEN and WEN enter, so that a pin held high in power-down drives gates only. The
+isolation gates take each column's sense-amplifier output and the timer's ACC and BUSY. The datasheet is
+doc/datasheet.md.
 
 ## 2. Results
 
