@@ -25,8 +25,8 @@ module iguram #(
 
   // timing contract, ns
   parameter real T_PD_CLK   = 20.0,   // PD release to the first accepted CLK edge
-  parameter real T_SETUP    = 0.50,   // A, D, CEN, WEN setup to CLK
-  parameter real T_HOLD     = 0.50    // A, D, CEN, WEN hold after CLK
+  parameter real T_SETUP    = 0.50,   // A, D, CEN, WEN setup to CLK, datasheet
+  parameter real T_HOLD     = 1.00    // A, D, CEN, WEN hold after CLK, datasheet
 ) (
   input  logic        CLK,
   input  logic        CEN,

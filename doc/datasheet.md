@@ -57,7 +57,7 @@ cells releases GRST, then the isolation and clamps, then RDY. The first CLK edge
 t_pd_clk after PD falls. RST_N low takes the macro to power-down at once.
 
 The timing contract is given in the next table. Setup and hold were measured by `make setup-hold`, which moves
-each input's edge towards CLK until a read or a write fails (section 6).
+each input's edge towards CLK until a read or a write fails.
 
 | Parameter | Min | Max | Unit | Notes |
 |---|---|---|---|---|
@@ -67,20 +67,34 @@ each input's edge towards CLK until a read or a write fails (section 6).
 | CEN high at every CLK edge from PD falling until t_pd_clk | | | | edges before t_pd_clk must not start accesses |
 | RDY falling after the CLK edge that takes PD | | | | at the next CLK falling edge |
 | t_wake, PD falling to Q valid of a read clocked at t_pd_clk | | 40 | ns | every corner |
-@@SETUPHOLD@@
+| t_su, A, D, CEN, WEN to CLK rising | 0.5 | | ns | measured worst -0.125 ns (A, CEN, WEN at ff_hot) |
+| t_h, A, D, CEN, WEN after CLK rising | 1.0 | | ns | measured worst 0.875 ns (D at ss_cold) |
 
-The waveform below shows a write, a read and a power-down with its wake-up.
+The setup and hold limits above carry margin over the search, whose figures are given in the next table (`make
+setup-hold` on commit a744db5, a bisection step of 0.125 ns between 3 and -1 ns from the edge). A negative setup
+means that the input may still change after the edge. The search drives the column's D directly, without its
+input buffer, so D's setup is optimistic and its hold pessimistic by one buffer delay, which was not measured.
+
+| Input | Setup ss_cold (ns) | Setup ff_hot (ns) | Hold ss_cold (ns) | Hold ff_hot (ns) |
+|---|---|---|---|---|
+| A | -0.500 | -0.125 | 0.625 | 0.250 |
+| D | -0.875 | -0.375 | 0.875 | 0.500 |
+| CEN | -0.250 | -0.125 | 0.625 | 0.375 |
+| WEN | -0.250 | -0.125 | 0.625 | 0.375 |
+
+The waveform below shows a write, a read, a power-down taken at an edge with CEN high, and the wake-up with its
+first read clocked t_pd_clk after PD falls. CLK may keep running in power-down; its edges are blocked at the
+pin.
 
 ```
-CLK   __/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\______________________/‾‾\__/‾‾\__
-CEN   ‾‾\_____/‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾
-WEN   ‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-A, D  ==X=W===X========R==X=================================X===R=X===
-PD    ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________
-RDY   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________/‾‾‾‾‾‾‾‾‾‾‾‾
-Q     ==================X=data=====X__0____________________________X=d=
-                        |<-t_access                        |<-t_pd_clk->|
-                                  edge with CEN high takes PD   PD falls
+CLK   __/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\________________________/‾‾\__/‾‾\______
+CEN   _____/‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾
+WEN   _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+A, D  =X=w=X=======X=r=X===================================X=r=X============
+PD    _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________
+RDY   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+Q     =================X=word=\________________________________X=word=======
+       write       read  PD taken     PD falls            first accepted edge
 ```
 
 ## 4. Characteristics
