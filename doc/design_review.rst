@@ -117,17 +117,19 @@ Runs named "CI run of commit dc4b671" are the clean-clone sign-off run of the fi
      - the data registers take a write-only clock (wclk); the timer's SAE chain runs on reads only and its write
        chain on writes only; power runs on the full macro, all 16 columns extracted, with supply meters by block
        under Sparse 1.3 (the meters had stalled KLU, which made the full macro miss its time-out)
-     - open, listed in signoff/pending: 125.14 uW at tt on the full macro (the same CI run, and `signoff sim ...
-       power --corner tt`, 12 min), over the 100 uW limit; the drawn column's inner wiring adds about 23 uW, and
-       the columns and array alone take 77.6 uW; three attempts and the breakdown are in the failure notes,
-       section 7
+     - open, listed in signoff/pending: 125.14 uW at tt on the full macro in the CI run of commit 1072d8c, and
+       127.79 uW with the input buffers in the CI run of commit e9c93da, over the 100 uW limit; the drawn
+       column's inner wiring adds about 23 uW; three attempts and the breakdown are in the failure notes,
+       sections 7 and 10
    * - F3. CI time was over its aim (147.7 to 164.4 core-minutes) before the extracted column arrived
      - medium: CI near its time limit on a 2-core machine
      - pin vectors as PWL sources at trtol 1 (the tolerance that XSPICE sources had set) with device bypass;
        retention steps of up to 1 us asleep; no supply meters in the critical netlist (they stalled KLU), the
        power bench under Sparse 1.3; ngspice's default trtol in the benches that judge bits only
-     - `.ci/run` on a clean clone of commit 1072d8c took 24 min 23 s on 8 cores, within the 30-minute aim; its
-       simulation took 183.7 core-minutes, still over the 150 aimed at (CI time document)
+     - `.ci/run` on a clean clone of commit 1072d8c took 24 min 23 s on 8 cores (183.7 core-minutes). With the
+       model bench, the flow and the input buffers, the run of commit e9c93da took 39 min 39 s (250.9
+       core-minutes), over the 30-minute aim: the power-down bench under Sparse 1.3 takes about 21 minutes a run
+       (CI time document). Open
    * - F4. The wordline's falling edge kicks a cell's low node below VSS (-0.35 V at ss_cold, -0.41 V at ff_hot)
      - low: no read fails, but the drain junction nears forward bias
      - none needed: the access device conducts in reverse from its bitline at VSS (8.3 nA at ss_cold, 107 nA at

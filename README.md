@@ -37,64 +37,58 @@ doc/datasheet.md.
 
 ## 2. Results
 
-The table gives every row of the specification and of the project. Only SIGNOFF PASS on the last line of
-`signoff run` is signed off. Every figure below comes from one run of `.ci/run` on a clean clone of commit
-1072d8c with an empty HOME (8 cores, 24 min 23 s), whose sign-off of the macro ended SIGNOFF OPEN: p_active
-and the rows not yet built stand in `signoff/pending`; the column's configuration ended SIGNOFF PASS. Every
-bench that places a column simulates the extracted one; the other blocks are schematics.
+The table gives every row of the specification and of the project, from one run of `.ci/run` on a clean clone
+of commit e9c93da with an empty HOME (8 cores, 39 min 39 s). Its sign-off of the macro ended SIGNOFF OPEN, with
+p_active, listed in `signoff/pending`, as the only failing row; the column's configuration ended SIGNOFF PASS.
+Only SIGNOFF PASS on the last line of `signoff run` is signed off. Every bench that places a column simulates the
+extracted one; the other blocks are schematics. The datasheet (doc/datasheet.md) gives the same figures with
+their margins, the model's parameters at each corner and the curves.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | t_access, read access time | at most 6 ns at ss_cold, 0 and 70 C | 4.98 ns (4.71 at 70 C) | ss_cold 0 C | extracted column | met |
 | retention, 50 us power-down, each value | 0 bits | 0 bits | 5 corners, 0 and 70 C | extracted column | met |
-| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0038 uA | ff_hot | 16 extracted columns | met |
-| t_wake, release to the first correct read | at most 40 ns | 26.5 ns | ss_cold | extracted column | met |
-| mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits; least split 299.0 mV (ss_cold), 296.6 mV (ff_hot) | | extracted column on the rig | met |
-| p_active, 20 MHz alternating write and read | at most 100 uW at tt | 125.14 uW | tt | 16 extracted columns | missed, pending |
+| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0067 uA | ff_hot | 16 extracted columns | met |
+| t_wake, release to the first correct read | at most 40 ns | 26.7 ns | ss_cold | extracted column | met |
+| mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits; least split 295.7 mV (ss_cold), 295.4 mV (ff_hot) | | extracted column on the rig | met |
+| p_active, 20 MHz alternating write and read | at most 100 uW at tt | 127.79 uW | tt | 16 extracted columns | missed, pending |
+| model_access, model against transistors | at most 15% | 6.66% | sf_cold | model and extracted column | met |
 | func_tt and func, march | 0 bits | 0 bits; VVDD at least 95.7% | 5 corners | extracted column | met |
-| model_access, logic_bench, logic_reset, five flow rows | | | | | not built (pending) |
-| i_sleep_tt (stretch) | at most 0.5 uA at tt | 0.0003 uA | tt | 16 extracted columns | met |
-| high_node (stretch), read_high_node (project) | at least 60% and 50% | 91.4% at ff_hot; 87.4% | sf_cold | extracted column | met |
+| logic_bench, logic_reset | 0 checks, 0 outputs | 0, 0 | | RTL and model in Icarus | met |
+| flow_violations | 0 | 0 | | routed sequencer | met |
+| flow setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 0.795 and 3.419 ns, hold 0.728 and 0.194 ns | | routed sequencer | met |
+| i_sleep_tt (stretch) | at most 0.5 uA at tt | 0.0023 uA | tt | 16 extracted columns | met |
+| high_node (stretch), read_high_node (project) | at least 60% and 50% | 91.3% at ff_hot; 87.5% | sf_cold | extracted column | met |
 | decoder (project) | at most 10% | 0.045% | ff_hot | schematic | met |
 | hold, hold_mismatch (project) | at least 500 mV | 954 mV; 922 mV under mismatch | | bit cell schematic | met |
-| holdread, holdread_mismatch (project) | 0 bits | 0 bits; least split 210.9 mV (fs_cold), 236.9 mV under mismatch (ss_cold) | | extracted column on the rig | met |
+| holdread, holdread_mismatch (project) | 0 bits | 0 bits; least split 221.9 mV (fs_cold), 244.2 mV under mismatch (ss_cold) | | extracted column on the rig | met |
 | short_powerdown (project) | 0 bits | 0 bits | 5 corners | extracted column | met |
 | array_leakage (project) | at most 300 nA at ff_hot | 1.11 nA | ff_hot | bit cell schematic | met |
+| pin_leak (project) | at most 15 nA at ff_hot | 0.13 nA | ff_hot | 16 extracted columns | met |
 | column (column configuration) | 0 bits | 0 bits | 5 corners | extracted | met |
 | balance (project, column configuration) | at most 2% | 0.91% | | extracted | met |
 
-Active power at tt, by block (power bench, same run): columns 70.0 uW, timer 27.2, isolation 7.9, array 7.7,
-decoder 7.5, sequencer 3.4, header 1.4; 104.7 uW of the 125.1 flow through the header into the gated domain.
-The row is missed because the drawn column's inner nets (the data register's clock, the sense amplifier's
-latch, the write driver's local nets) add about 23 uW over the 16 columns; the three attempts and the analysis
-are in the failure notes, section 7. The column's periphery has to be redrawn with short
-inner nets to meet it.
+The power-down figures lie within the power-down bench's resolution of a few nanoamperes (datasheet, section
+6); the model's sum of leakage paths gives 3.1 nA at ff_hot. Active power at tt by block (power bench, same
+run): columns 72.3 uW, timer 27.5, isolation 8.0, array 7.7, decoder 7.5, sequencer 3.4, header 1.4. The row is
+missed because the drawn column's inner nets add about 23 uW over the 16 columns; the three attempts and the
+analysis are in the failure notes, section 7. The column's periphery has to be redrawn with short inner nets to
+meet it. The planted faults (a short latch pfet, a jogged bitline in the layout, a slow sense-enable chain and
+a sequencer that takes power-down with CEN low) each fail their row in the same run.
 
 ## 3. Area
 
-The drawn column is 5.2 um wide (the macro's column pitch) and 90.8 um tall; sign-off gives 508.9 um2 with the
-n-well overhang. The bit cell is 5.2 by 2.4 um. `make area` (tools/area.py) estimates the macro from 16 drawn
-columns plus the decoder, timer, header, isolation and wordline clamps at the drawn column's device density
-(0.22 of the area is gate and diffusion), and the sequencer's kit cells at 70% utilisation. The flop store is
-256 sky130_fd_sc_hd__dfxtp_1 with a clock gate and word select for each word, a 16-to-1 read multiplexer of
-mux4_1 cells and a Q register, from the kit's LEF sizes.
+`make area` estimates the macro from 16 drawn columns (508.9 um2 each), the periphery's devices at the drawn
+column's device density and the sequencer's cells as placed by its flow, beside 256 kit flops with their clock
+gates and read multiplexer (datasheet, section 9; `make area` in the clone of the same CI run).
 
 | Block | Area (um2) |
 |---|---|
 | 16 columns, drawn | 8142 |
-| decoder, estimated | 781 |
-| timer, estimated | 645 |
-| header, estimated | 1416 |
-| isolation, estimated | 333 |
-| 16 wordline clamps, estimated | 212 |
-| sequencer, kit cells at 70% | 449 |
-| IGURAM | 11978 |
-| flop store, cells before routing | 8004 |
+| periphery, estimated (decoder, timer, write clock, input buffers, header, isolation, clamps) | 3629 |
+| sequencer, placed cells at 70% | 708 |
+| IGURAM | 12478 |
 | flop store at 70% utilisation | 11434 |
-
-At 256 bits IGURAM is as large as the flop store placed at the same utilisation: the column's periphery (write
-driver with its register, sense amplifier) takes more than half of the column, and the header's area is an estimate at the
-column's density, high for one regular device.
 
 ## 4. Getting started
 

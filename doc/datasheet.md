@@ -100,12 +100,48 @@ Q     =================X=word=\________________________________X=word=======
 ## 4. Characteristics
 
 Every row of the specification and of the project is listed below with its limit, its figure at the worst
-corner, the margin and the netlist that produced it. Every figure is from @@RUN@@. Only SIGNOFF PASS on the
+corner, the margin and the netlist that produced it. Every figure is from one run of `.ci/run` on a clean clone of commit e9c93da with an empty HOME (8 cores, 39 min 39 s), whose sign-off of the macro ended SIGNOFF OPEN with p_active, listed in `signoff/pending`, as the only failing row, and whose sign-off of the column ended SIGNOFF PASS. Only SIGNOFF PASS on the
 last line of `signoff run` is signed off; a row listed in `signoff/pending` is open. "Extracted" means that the
 drawn column (all 16 cells with predischarge, write driver and sense amplifier) is simulated as extracted from
 its layout by Magic, with the other blocks as schematics.
 
-@@ROWS@@
+| Row | Limit | Figure | Worst at | Margin | Source |
+|---|---|---|---|---|---|
+| t_access | at most 6 ns | 4.985 ns | ss_cold temp=0 | 16.9% | extracted column |
+| retention | at most 0 bits | 0 bits | every run | met | extracted column |
+| i_sleep | at most 1.5 uA | 0.006736 uA | ff_hot | 99.6% | 16 extracted columns |
+| t_wake | at most 40 ns | 26.73 ns | ss_cold | 33.2% | extracted column |
+| mismatch | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
+| p_active | at most 100 uW | 127.8 uW | tt | missed by 28% | 16 extracted columns |
+| model_access | at most 15 % | 6.659 % | sf_cold | 55.6% | model against extracted column |
+| func_tt | at most 0 bits | 0 bits | every run | met | extracted column |
+| func | at most 0 bits | 0 bits | every run | met | extracted column |
+| logic_bench | at most 0 checks | 0 checks | every run | met | RTL and model (Icarus) |
+| logic_reset | at most 0 outputs | 0 outputs | every run | met | RTL and model (Icarus) |
+| flow_violations | at most 0 violations | 0 violations | every run | met | routed sequencer |
+| flow_setup_slow | at least 0 ns | 0.7951 ns | slow Liberty | 0.7951 ns | routed sequencer |
+| flow_hold_slow | at least 0 ns | 0.7284 ns | slow Liberty | 0.7284 ns | routed sequencer |
+| flow_setup_fast | at least 0 ns | 3.419 ns | fast Liberty | 3.4193 ns | routed sequencer |
+| flow_hold_fast | at least 0 ns | 0.1935 ns | fast Liberty | 0.1935 ns | routed sequencer |
+| i_sleep_tt (stretch) | at most 0.5 uA | 0.002268 uA | tt | 99.5% | 16 extracted columns |
+| high_node (stretch) | at least 60 % | 91.33 % | ff_hot | 52.2% | extracted column |
+| decoder | at most 10 % | 0.04535 % | ff_hot | 99.5% | schematic |
+| hold | at least 500 mV | 954.2 mV | sf_cold | 90.8% | bit cell schematic |
+| hold_mismatch | at least 500 mV | 922.1 mV | ss_cold sample 18 | 84.4% | bit cell schematic |
+| holdread | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
+| holdread_mismatch | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
+| short_powerdown | at most 0 bits | 0 bits | every run | met | extracted column |
+| read_high_node | at least 50 % | 87.45 % | sf_cold | 74.9% | extracted column |
+| array_leakage | at most 300 nA | 1.112 nA | ff_hot | 99.6% | bit cell schematic |
+| pin_leak | at most 15 nA | 0.1295 nA | ff_hot | 99.1% | 16 extracted columns |
+| column (column configuration) | at most 0 bits | 0 bits | every run | met | extracted |
+| balance (column configuration) | at most 2 % | 0.91 % | | 54.5% | extracted |
+
+The access time at ss_cold and 70 C is 4.71 ns. The least bitline split at SAE is 295.4 mV in the 20 mismatch
+samples at ff_hot and 295.7 mV at ss_cold, and 221.9 mV (fs_cold) in the reads after one second at rest
+(244.2 mV under mismatch at ss_cold). VVDD stays above 95.7% of the supply in 16-bit writes. The flow's figures
+are those of the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate; the signoff
+report files them under tt. p_active is missed and open after three recorded attempts (section 7).
 
 ## 5. Real-number model
 
@@ -137,7 +173,32 @@ the read; the model drives X on Q when T_WL + T_SPLIT exceeds T_WLEN_SAE. The sa
 transistors' read access on the critical netlist with the access sequence and compares it with the model's,
 run in Icarus on the same sequence. The table gives the parameters and both access times at each corner.
 
-@@MODEL@@
+| Parameter | tt | ss_cold | ff_hot | fs_cold | sf_cold |
+|---|---|---|---|---|---|
+| T_CLK_WLEN (ns) | 1.040 | 1.594 | 0.781 | 0.905 | 1.300 |
+| T_WLEN_SAE (ns) | 0.890 | 1.359 | 0.665 | 0.694 | 1.283 |
+| T_WL (ns) | 0.281 | 0.391 | 0.227 | 0.231 | 0.375 |
+| T_SPLIT (ns) | 0.241 | 0.363 | 0.175 | 0.194 | 0.296 |
+| T_DECIDE (ns) | 1.123 | 2.052 | 0.736 | 0.860 | 2.006 |
+| T_OUT (ns) | 0.133 | 0.204 | 0.101 | 0.111 | 0.177 |
+| I_CELL (pA) | 0.21 | 0.018 | 4.63 | 0.12 | 0.11 |
+| I_HEADER (pA) | 14.7 | 3.6 | 92.9 | 50.9 | 3.4 |
+| I_SEQ (pA) | 257 | 183 | 1550 | 420 | 180 |
+| I_ISO (pA) | 24.8 | 5.0 | 291 | 72.3 | 6.9 |
+| T_VVDD (ns) | 3.06 | 4.32 | 2.44 | 2.62 | 3.78 |
+| T_GRST (ns) | 4.83 | 7.43 | 3.33 | 3.84 | 6.65 |
+| T_RDY (ns) | 6.87 | 10.98 | 4.64 | 5.25 | 9.88 |
+| model i_sleep (nA) | 0.35 | 0.20 | 3.12 | 0.57 | 0.22 |
+| model t_wake (ns) | 23.19 | 25.21 | 22.28 | 22.57 | 24.77 |
+| model t_access (ns) | 3.187 | 5.208 | 2.283 | 2.570 | 4.766 |
+| transistors' t_access (ns) | 3.120 | 4.985 | 2.263 | 2.523 | 4.469 |
+| difference (%) | 2.14 | 4.48 | 0.86 | 1.85 | 6.66 |
+
+The model's access time lies within 6.7% of the transistors' at every corner, against the 15% allowed. Its wake
+time is t_pd_clk plus its access time. The wake bench's figure is 0.7 to 1.5 ns longer at every corner (26.73
+ns against 25.21 ns at ss_cold); the cause was not traced. Its power-down current, a sum of leakage paths with no clock pulse in
+the average, is resolved where the full-macro bench is not (section 6): 3.12 nA at ff_hot against the bench's
+6.74 nA, inside the bench's band of about 5 nA.
 
 The kit's functional cell models give the sequencer's delay line no delay in Icarus, so the model raises RDY
 T_RDY after the RTL's own RDY and accepts no edge before it. The line's timing is judged by the SPICE benches
@@ -200,13 +261,23 @@ The layout of the drawn column, with two details enlarged, is generated by `make
 ## 7. Power
 
 Active power at 20 MHz with alternating writes and reads, tt, 1.8 V, 27 C, is given by block in the next table
-(power bench on the full macro with all 16 columns extracted, @@POWERRUN@@).
+(power bench on the full macro with all 16 columns extracted, the CI run of commit e9c93da).
 
-@@POWER@@
+| Block | Supply | Power (uW) |
+|---|---|---|
+| 16 columns with their data buffers | VVDD | 72.34 |
+| timer, write clock and control buffers | VVDD | 27.51 |
+| isolation (Q outputs and the predischarge line) | VDD | 7.95 |
+| array | VDD | 7.71 |
+| decoder and wordlines | VVDD | 7.50 |
+| sequencer | VDD | 3.40 |
+| header | VDD | 1.37 |
+| total | | 127.79 |
 
 The row's limit of 100 uW is missed. The drawn column's inner nets (the data register's clock, the sense
 amplifier's latch, the write driver's local nets) add about 23 uW over the 16 columns against the schematic,
-and the columns and the array alone take 77.6 uW. The three attempts and the analysis are in the failure notes,
+and the columns and the array alone take 80 uW. The input buffers of section 2 add 2.6 uW (failure notes,
+10.3). The three attempts and the analysis are in the failure notes,
 section 7; the column's periphery must be redrawn with short inner nets to meet the row.
 
 The power-down current is taken from a transient of the full 16 x 16 macro with every latch in a known state
@@ -236,4 +307,29 @@ mV sigma in its block bench), so the read margin is set by the timer's fixed del
 
 ## 9. Area
 
-@@AREA@@
+The drawn column is 5.2 um wide (the macro's column pitch) and 90.8 um tall, 508.9 um2 with the n-well
+overhang; the bit cell is 5.2 by 2.4 um. `make area` (tools/area.py) estimates the macro from 16 drawn columns,
+the periphery's devices at the drawn column's device density (0.22 of the area is gate and diffusion), and the
+sequencer's cells as placed by its flow (495.5 um2 with taps) at 70% utilisation. The flop store it is compared
+with is 256 sky130_fd_sc_hd__dfxtp_1 with a clock gate and word select for each word, a 16-to-1 read multiplexer
+of mux4_1 cells and a Q register, from the kit's LEF sizes. The figures below are from `make area` in the clone
+of the CI run of commit e9c93da.
+
+| Block | Area (um2) |
+|---|---|
+| 16 columns, drawn | 8142 |
+| decoder, estimated | 781 |
+| timer, estimated | 651 |
+| write clock, estimated | 52 |
+| 22 input buffers, estimated | 184 |
+| header, estimated | 1416 |
+| isolation, estimated | 333 |
+| 16 wordline clamps, estimated | 212 |
+| sequencer, placed cells at 70% | 708 |
+| IGURAM | 12478 |
+| flop store, cells before routing | 8004 |
+| flop store at 70% utilisation | 11434 |
+
+At 256 bits IGURAM is about 9% larger than the flop store placed at the same utilisation. The column's
+periphery (write driver with its register, sense amplifier) takes more than half of the column, and the
+header's area is an estimate at the column's density, high for one regular device.

@@ -377,6 +377,12 @@ resolution of a few nanoamperes (11.4), under 0.5% of the limit. Run: the bench'
 with and without the
 meters and under Sparse, then the whole deck under Sparse.
 
+**10.3 The input buffers cost 2.6 uW of active power.** In the power bench at tt the sixteen data buffers
+switch with D on every write, and the six control buffers with A, CEN and WEN: the columns' share rose from 70.0
+to 72.3 uW and the timer's from 27.2 to 27.5 uW, and p_active from 125.14 to 127.79 uW. The row was already open
+after three attempts (section 7); the buffers stay, since without them the pins power the gated domain in every
+sleep. Run: `.ci/run` on a clean clone of commit e9c93da.
+
 ## 11. Datasheet curves and input timing
 
 **11.1 The first sweep of `make curves` stopped after the hold samples.** `signoff sim` judges every row at the
