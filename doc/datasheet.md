@@ -29,7 +29,7 @@ of the gated domain (VVDD), which is unpowered in power-down.
 |---|---|---|---|
 | VDD, VSS | supply | | 1.62 to 1.98 V; the only supply |
 | CLK | input | always-on | rising edge starts an access while RDY is high; blocked at the pin in power-down |
-| CEN | input | gated | active-low enable, sampled at CLK rising |
+| CEN | input | gated, and the sequencer | active-low enable, sampled at CLK rising; high at an edge lets PD be taken |
 | WEN | input | gated | active-low write enable, sampled at CLK rising |
 | A[3:0] | input | gated | word address, sampled at CLK rising |
 | D[15:0] | input | gated | write data, sampled at CLK rising |
@@ -50,7 +50,7 @@ no access.
 Power-down is requested by PD high and is taken at the first CLK edge with CEN high. RDY falls at the CLK
 falling edge that follows, half a clock after the taking edge, and the sequencer then clamps the wordlines and
 bitlines, resets the gated registers, isolates Q to 0 and turns the header off. CLK is blocked at the pin, so a
-clock that keeps running costs no dynamic current. The array keeps its data.
+clock that keeps running charges only the pin gate's input. The array keeps its data.
 
 Wake-up starts when PD falls, with no clock. The header turns on, VVDD ramps, and a delay line of kit delay
 cells releases GRST, then the isolation and clamps, then RDY. The first CLK edge that the macro accepts is
@@ -100,7 +100,10 @@ Q     =================X=word=\________________________________X=word=======
 ## 4. Characteristics
 
 Every row of the specification and of the project is listed below with its limit, its figure at the worst
-corner, the margin and the netlist that produced it. Every figure is from one run of `.ci/run` on a clean clone of commit e9c93da with an empty HOME (8 cores, 39 min 39 s), whose sign-off of the macro ended SIGNOFF OPEN with p_active, listed in `signoff/pending`, as the only failing row, and whose sign-off of the column ended SIGNOFF PASS. Only SIGNOFF PASS on the
+corner, the margin and the netlist that produced it. Every figure is from one run of `.ci/run` on a clean clone
+of commit e9c93da with an empty HOME (8 cores, 39 min 39 s), whose sign-off of the macro ended SIGNOFF OPEN with
+p_active, listed in `signoff/pending`, as the only failing row, and whose sign-off of the column ended SIGNOFF
+PASS. Only SIGNOFF PASS on the
 last line of `signoff run` is signed off; a row listed in `signoff/pending` is open. "Extracted" means that the
 drawn column (all 16 cells with predischarge, write driver and sense amplifier) is simulated as extracted from
 its layout by Magic, with the other blocks as schematics.
@@ -196,7 +199,8 @@ run in Icarus on the same sequence. The table gives the parameters and both acce
 
 The model's access time lies within 6.7% of the transistors' at every corner, against the 15% allowed. Its wake
 time is t_pd_clk plus its access time. The wake bench's figure is 0.7 to 1.5 ns longer at every corner (26.73
-ns against 25.21 ns at ss_cold); the cause was not traced. Its power-down current, a sum of leakage paths with no clock pulse in
+ns against 25.21 ns at ss_cold); the cause was not traced. Its power-down current, a sum of leakage paths with
+no clock pulse in
 the average, is resolved where the full-macro bench is not (section 6): 3.12 nA at ff_hot against the bench's
 6.74 nA, inside the bench's band of about 5 nA.
 
@@ -333,3 +337,4 @@ of the CI run of commit e9c93da.
 At 256 bits IGURAM is about 9% larger than the flop store placed at the same utilisation. The column's
 periphery (write driver with its register, sense amplifier) takes more than half of the column, and the
 header's area is an estimate at the column's density, high for one regular device.
+
