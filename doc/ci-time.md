@@ -8,19 +8,22 @@ planted faults another 134 s. Runs of a bench at several corners, temperatures o
 the first table. The model bench and the sequencer's testbench and flow are command benches, timed from their
 command line to their log's last write.
 
-The simulation took 250.9 core-minutes, against 183.7 in the run of commit 1072d8c (24 min 23 s). The model bench
-added 19.5 core-minutes and the flow 1.4. The wake bench, now at ngspice's default trtol, fell from 25.0 to 12.9.
-The sleep bench rose from 18.7 to 41.8 core-minutes, its longest run from 9.4 to 21.5 minutes: with the input
-buffers in the macro, KLU stalled on it, and under Sparse 1.3 each run takes about twice as long as before
-(failure notes, 10.2). One sleep run at ff_hot, started 2 minutes into the sign-off, and the other at tt, started
-17 minutes in, set the step's length. The other benches took 17 to 39% more core time than in the run of commit
-1072d8c (the decoder alike), the machine being fully loaded throughout.
+The simulation took 250.9 core-minutes, against 183.7 in the run of commit 1072d8c (24 min 23 s). The model
+bench added 19.5 core-minutes and the flow 1.4. The wake bench, now at ngspice's default trtol, fell from 25.0
+to 12.9. The sleep bench rose from 18.7 to 41.8 core-minutes, its longest run from 9.4 to 21.5 minutes: with the
+input buffers in the macro, KLU stalled on it, so it now solves under Sparse 1.3 (failure notes, 10.2). One
+sleep run at ff_hot, started 2 minutes into the sign-off, and the other at tt, started 17 minutes in, set the
+step's length. The other benches took 17 to 39% more core time than in the run of commit 1072d8c (the decoder
+alike), the machine being fully loaded throughout.
 
 The aim of 30 minutes on 8 cores and 150 core-minutes is missed. On a machine of 2 cores the sign-off step would
-take about 130 minutes, over CI's limit of 120 (an estimate from the loaded core time, not run). The sleep bench
-is the first place to recover time: the first 30 ns of its run took 3.3 minutes under KLU with the supply meters
-taken out of the macro against over 12 with them, so a macro netlist without meters for the power-down bench is
-the next step. The mismatch (52.6 core-minutes) and holdread (42.0) rows follow.
+take about 130 minutes, over CI's limit of 120 (an estimate from the loaded core time, not run). Outside CI, the
+power-down bench's whole run at ff_hot took 11.1 minutes under Sparse 1.3 with six other simulations on the
+machine, and 10.1 minutes under KLU with the supply meters taken out of the macro and at most two other jobs, so
+the load explains most of the 21.5 minutes here. Its two runs and the power run (15.2 minutes) set the step's
+length, with the mismatch (52.6 core-minutes) and holdread (42.0) rows filling the other cores. Shortening the
+power-down bench's 800 ns of settling before its averaging window, and fewer runs of the rows that repeat a
+corner, are the next places to look.
 
 | Bench | Runs | Core minutes | Longest run (min) |
 |---|---|---|---|
