@@ -7,23 +7,23 @@
 IGURAM stores 16 words of 16 bits in loadless P-latch N-access 4T cells: two cross-coupled pfet_01v8 hold the
 data and two nfet_01v8_lvt access devices tie the storage nodes to bitlines that rest at VSS. The access
 devices' off-current holds the low node down, so the cell needs no load devices and keeps its data on the
-always-on supply while the periphery is switched off. The cell follows "A 4-kB 500-MHz 4-T CMOS SRAM Using
-Low-VTHN Bitline Drivers and High-VTHP Latches" (IEEE Transactions on VLSI Systems, 2004, sections II.B and
-II.C), drawn under SKY130's ordinary logic rules with the bitlines predischarged to VSS.
+always-on supply while the periphery is switched off. The cell follows "A 4-kB 500-MHz 4-T CMOS SRAM Using Low-
+VTHN Bitline Drivers and High-VTHP Latches" (IEEE Transactions on VLSI Systems, 2004, sections II.B and II.C),
+drawn under SKY130's ordinary logic rules with the bitlines predischarged to VSS.
 
 The decoder, timer, write drivers and sense amplifiers sit on a gated rail (VVDD) behind a pMOS header. A
-sequencer of sky130_fd_sc_hd cells on the always-on rail turns the header off in power-down and back on at
-wake-up, clamps the wordlines and bitlines to VSS, isolates Q and holds the gated registers in reset until
-VVDD has settled. Accesses are synchronous to CLK; the read is self-timed, with the sense amplifier enabled a
-fixed delay after the wordline by a chain in the timer.
+sequencer of sky130_fd_sc_hd cells on the always-on rail turns the header off in power-down and back on at wake-
+up, clamps the wordlines and bitlines to VSS, isolates Q and holds the gated registers in reset until VVDD has
+settled. Accesses are synchronous to CLK; the read is self-timed, with the sense amplifier enabled a fixed delay
+after the wordline by a chain in the timer.
 
-The design has no feedback amplifier and no self-biased block, so no stability or start-up figure applies.
-The sense amplifier is a clocked StrongARM latch with no trim; its offset is covered by the mismatch rows.
+The design has no feedback amplifier and no self-biased block, so no stability or start-up figure applies. The
+sense amplifier is a clocked StrongARM latch with no trim; its offset is covered by the mismatch rows.
 
 ## 2. Pins
 
-The macro has one supply pin pair. Each signal pin belongs to the always-on domain (VDD) or feeds a register
-of the gated domain (VVDD), which is unpowered in power-down.
+The macro has one supply pin pair. Each signal pin belongs to the always-on domain (VDD) or feeds a register of
+the gated domain (VVDD), which is unpowered in power-down.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
@@ -44,8 +44,8 @@ gates only and may be held at either level; their current is the `pin_leak` row 
 ## 3. Operation
 
 A read or write is started by a CLK rising edge with CEN low while RDY is high. WEN low selects a write of D to
-word A; WEN high a read of word A onto Q. Q holds its value until the next read. An edge with CEN high starts
-no access.
+word A; WEN high a read of word A onto Q. Q holds its value until the next read. An edge with CEN high starts no
+access.
 
 Power-down is requested by PD high and is taken at the first CLK edge with CEN high. RDY falls at the CLK
 falling edge that follows, half a clock after the taking edge, and the sequencer then clamps the wordlines and
@@ -103,10 +103,9 @@ Every row of the specification and of the project is listed below with its limit
 corner, the margin and the netlist that produced it. Every figure is from one run of `.ci/run` on a clean clone
 of commit e9c93da with an empty HOME (8 cores, 39 min 39 s), whose sign-off of the macro ended SIGNOFF OPEN with
 p_active, listed in `signoff/pending`, as the only failing row, and whose sign-off of the column ended SIGNOFF
-PASS. Only SIGNOFF PASS on the
-last line of `signoff run` is signed off; a row listed in `signoff/pending` is open. "Extracted" means that the
-drawn column (all 16 cells with predischarge, write driver and sense amplifier) is simulated as extracted from
-its layout by Magic, with the other blocks as schematics.
+PASS. Only SIGNOFF PASS on the last line of `signoff run` is signed off; a row listed in `signoff/pending` is
+open. "Extracted" means that the drawn column (all 16 cells with predischarge, write driver and sense amplifier)
+is simulated as extracted from its layout by Magic, with the other blocks as schematics.
 
 | Row | Limit | Figure | Worst at | Margin | Source |
 |---|---|---|---|---|---|
@@ -141,10 +140,10 @@ its layout by Magic, with the other blocks as schematics.
 | balance (column configuration) | at most 2 % | 0.91 % | | 54.5% | extracted |
 
 The access time at ss_cold and 70 C is 4.71 ns. The least bitline split at SAE is 295.4 mV in the 20 mismatch
-samples at ff_hot and 295.7 mV at ss_cold, and 221.9 mV (fs_cold) in the reads after one second at rest
-(244.2 mV under mismatch at ss_cold). VVDD stays above 95.7% of the supply in 16-bit writes. The flow's figures
-are those of the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate; the signoff
-report files them under tt. p_active is missed and open after three recorded attempts (section 7).
+samples at ff_hot and 295.7 mV at ss_cold, and 221.9 mV (fs_cold) in the reads after one second at rest (244.2
+mV under mismatch at ss_cold). VVDD stays above 95.7% of the supply in 16-bit writes. The flow's figures are
+those of the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate; the signoff report
+files them under tt. p_active is missed and open after three recorded attempts (section 7).
 
 ## 5. Real-number model
 
@@ -173,8 +172,8 @@ The model's equations are these:
 
 SAE is self-timed from WLEN, so a bitline slower than the timer does not delay the circuit's output but breaks
 the read; the model drives X on Q when T_WL + T_SPLIT exceeds T_WLEN_SAE. The same bench simulates the
-transistors' read access on the critical netlist with the access sequence and compares it with the model's,
-run in Icarus on the same sequence. The table gives the parameters and both access times at each corner.
+transistors' read access on the critical netlist with the access sequence and compares it with the model's, run
+in Icarus on the same sequence. The table gives the parameters and both access times at each corner.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -198,27 +197,27 @@ run in Icarus on the same sequence. The table gives the parameters and both acce
 | difference (%) | 2.14 | 4.48 | 0.86 | 1.85 | 6.66 |
 
 The model's access time lies within 6.7% of the transistors' at every corner, against the 15% allowed. Its wake
-time is t_pd_clk plus its access time. The wake bench's figure is 0.7 to 1.5 ns longer at every corner (26.73
-ns against 25.21 ns at ss_cold); the cause was not traced. Its power-down current, a sum of leakage paths with
-no clock pulse in
-the average, is resolved where the full-macro bench is not (section 6): 3.12 nA at ff_hot against the bench's
-6.74 nA, inside the bench's band of about 5 nA.
+time is t_pd_clk plus its access time. The wake bench's figure is 0.7 to 1.5 ns longer at every corner (26.73 ns
+against 25.21 ns at ss_cold); the cause was not traced. Its power-down current, a sum of leakage paths with no
+clock pulse in the average, is resolved where the full-macro bench is not (section 6): 3.12 nA at ff_hot against
+the bench's 6.74 nA, inside the bench's band of about 5 nA.
 
 The kit's functional cell models give the sequencer's delay line no delay in Icarus, so the model raises RDY
 T_RDY after the RTL's own RDY and accepts no edge before it. The line's timing is judged by the SPICE benches
 (`wake`, `shortpd`).
 
 The planted circuit fault `timer_slow_sense_chain` draws the three inverters of the sense-enable chain at L 1.5
-instead of 0.5. At ss_cold the model's T_WLEN_SAE moves from 1.36 to 5.82 ns, its access time to 9.74 ns
-against 9.43 ns on transistors, and the access-time row fails (`signoff sim signoff/iguram.toml model --corner
-ss_cold` on a copy with the patch applied, commit 1a06fa3).
+instead of 0.5. At ss_cold the model's T_WLEN_SAE moves from 1.36 to 5.82 ns, its access time to 9.74 ns against
+9.43 ns on transistors, and the access-time row fails. The model figures are from `signoff sim
+signoff/iguram.toml model --corner ss_cold` on a copy of commit 1a06fa3 with the patch applied; the failing row
+is the sign-off's fault check in the CI run of commit e9c93da.
 
 ## 6. Curves
 
-The curves below are generated by `make curves` (tools/curves.py), which runs the benches through `signoff
-sim` and writes the plots and their tables. They were run on the circuits of commit 5ed73d8, before the input
-buffers (section 2) were added. The buffers sit outside the clock-to-Q path: the access bench at tt gave 3.121 ns
-before and 3.120 ns after them.
+The curves below are generated by `make curves` (tools/curves.py), which runs the benches through `signoff sim`
+and writes the plots and their tables. They were run on the circuits of commit 5ed73d8, before the input buffers
+(section 2) were added. The buffers sit outside the clock-to-Q path: the access bench at tt gave 3.121 ns before
+and 3.120 ns after them.
 
 Read access time against temperature at each corner (bench `access`, extracted column):
 
@@ -232,8 +231,7 @@ Read access time against temperature at each corner (bench `access`, extracted c
 | fs_cold | 2.519 | 2.557 | 2.610 |
 | sf_cold | 4.477 | 4.295 | 4.054 |
 
-Power-down supply current against temperature at each corner (bench `sleep`, the full macro with CLK at
-20 MHz):
+Power-down supply current against temperature at each corner (bench `sleep`, the full macro with CLK at 20 MHz):
 
 ![Power-down current against temperature](plots/sleep_current.png)
 
@@ -279,18 +277,19 @@ Active power at 20 MHz with alternating writes and reads, tt, 1.8 V, 27 C, is gi
 | total | | 127.79 |
 
 The row's limit of 100 uW is missed. The drawn column's inner nets (the data register's clock, the sense
-amplifier's latch, the write driver's local nets) add about 23 uW over the 16 columns against the schematic,
-and the columns and the array alone take 80 uW. The input buffers of section 2 add 2.6 uW (failure notes,
-10.3). The three attempts and the analysis are in the failure notes,
-section 7; the column's periphery must be redrawn with short inner nets to meet the row.
+amplifier's latch, the write driver's local nets) add about 23 uW over the 16 columns against the schematic, and
+the columns and the array alone take 80 uW. The input buffers of section 2 add 2.6 uW (failure notes, 10.3). The
+three attempts and the analysis are in the failure notes, section 7; the column's periphery must be redrawn with
+short inner nets to meet the row.
 
-The power-down current is taken from a transient of the full 16 x 16 macro with every latch in a known state
-and CLK running at 20 MHz. It leaves out the drain junctions of the sequencer's kit cells, whose netlists carry
-no junction areas. The block bench `seqjunction` (`make blocks`) gives 0.123 pA for 1 um of nfet width and
-0.094 pA for 1 um of pfet width at ff_hot with the supply across the drain. The sequencer holds 68.6 um of nfet
+The power-down current is taken from a transient of the full 16 x 16 macro with every latch in a known state and
+CLK running at 20 MHz. It leaves out the drain junctions of the sequencer's kit cells, whose netlists carry no
+junction areas. The block bench `seqjunction` (`signoff sim benches/blocks/blocks.toml seqjunction --corner
+ff_hot`, part of `make blocks`) gives 0.123 pA for 1 um of nfet width and 0.094 pA for 1 um of pfet width at
+ff_hot with the supply across the drain. The kit cells that spice/iguram_seq.spice places hold 68.6 um of nfet
 and 67.3 um of pfet width (293 devices); with about half of the drains reverse-biased the missing current is
-about 7 pA, and 15 pA at most, under 0.5% of the figure at ff_hot. The inputs of the gated domain are left out
-too: the sleep row counts VDD only, and the pins are held low (section 2).
+about 7 pA, and 15 pA at most, under 0.5% of the figure at ff_hot. The pins' own current is the pin_leak row:
+0.13 nA summed over all 25 pins at ff_hot, with half of the address and data pins, CEN and WEN high.
 
 ## 8. Mismatch
 
@@ -311,9 +310,9 @@ mV sigma in its block bench), so the read margin is set by the timer's fixed del
 
 ## 9. Area
 
-The drawn column is 5.2 um wide (the macro's column pitch) and 90.8 um tall, 508.9 um2 with the n-well
-overhang; the bit cell is 5.2 by 2.4 um. `make area` (tools/area.py) estimates the macro from 16 drawn columns,
-the periphery's devices at the drawn column's device density (0.22 of the area is gate and diffusion), and the
+The drawn column is 5.2 um wide (the macro's column pitch) and 90.8 um tall, 508.9 um2 with the n-well overhang;
+the bit cell is 5.2 by 2.4 um. `make area` (tools/area.py) estimates the macro from 16 drawn columns, the
+periphery's devices at the drawn column's device density (0.22 of the area is gate and diffusion), and the
 sequencer's cells as placed by its flow (495.5 um2 with taps) at 70% utilisation. The flop store it is compared
 with is 256 sky130_fd_sc_hd__dfxtp_1 with a clock gate and word select for each word, a 16-to-1 read multiplexer
 of mux4_1 cells and a Q register, from the kit's LEF sizes. The figures below are from `make area` in the clone
@@ -334,7 +333,7 @@ of the CI run of commit e9c93da.
 | flop store, cells before routing | 8004 |
 | flop store at 70% utilisation | 11434 |
 
-At 256 bits IGURAM is about 9% larger than the flop store placed at the same utilisation. The column's
-periphery (write driver with its register, sense amplifier) takes more than half of the column, and the
-header's area is an estimate at the column's density, high for one regular device.
+At 256 bits IGURAM is about 9% larger than the flop store placed at the same utilisation. The column's periphery
+(write driver with its register, sense amplifier) takes more than half of the column, and the header's area is
+an estimate at the column's density, high for one regular device.
 
