@@ -106,14 +106,14 @@ def kit_cells_used(text, library):
 def levels(netlist_text, pdk_root):
     """The project's levels above the leaves, less what the sign-off netlist defines."""
     defined, _ = subcircuits(netlist_text)
-    parts, kept = [], []
+    parts, kept = [], {}
     for path in LEVELS:
         found, outside = subcircuits((ROOT / path).read_text())
         parts.extend(line for line in outside if line.lower().startswith(".param"))
         for name, text in found.items():
-            if name not in defined and name not in {k for k, _ in kept}:
-                kept.append((name, text))
-    body = "\n".join(text for _, text in kept)
+            if name not in defined:
+                kept.setdefault(name, text)
+    body = "\n".join(kept.values())
     library = Path(pdk_root, KIT_CELLS).read_text()
     kit = kit_cells_used(body, library)
     return "\n".join(["* levels above the leaves, and the kit cells they place"] + parts + [body] + kit) + "\n"
@@ -122,9 +122,19 @@ def levels(netlist_text, pdk_root):
 # ----------------------------------------------------------------------------
 # one stage
 # ----------------------------------------------------------------------------
-def run_stage(work, deck, params, shared):
+def printed_figures(text):
+    """Every 'name = number' line of a log, by name."""
+    figures = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def run_stage(work, deck, params, shared, name=None):
     """Run one stage deck in its own folder; its printed figures."""
-    folder = work / deck.replace(".sp", "") if "name" not in params else work / params.pop("name")
+    folder = work / (name or deck.replace(".sp", ""))
     folder.mkdir(parents=True, exist_ok=True)
     for name, path in shared.items():
         target = folder / name
@@ -141,12 +151,7 @@ def run_stage(work, deck, params, shared):
     bad = [line for line in log.splitlines() if ERROR.search(line)]
     if result.returncode != 0 or bad:
         raise StageError(f"{folder.name}: ngspice failed: {bad[:3] or result.returncode}")
-    figures = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return folder, figures
+    return folder, printed_figures(log)
 
 
 def need(figures, stage, *names):
@@ -175,13 +180,13 @@ def characterise(work, vdd, shared):
     splits, decides, edges = [], [], []
     for data in (1, 0):
         _, bit = run_stage(work, "bitline.sp", {
-            "name": f"bitline_{data}", "data": data, "t_pdis_lead": pdis_lead, "wl_rise": wl_rise,
-            "t_wl": stage["t_wl"], "t_wlen_sae": stage["t_wlen_sae"], "v_sa_need": V_SA_NEED}, shared)
+            "data": data, "t_pdis_lead": pdis_lead, "wl_rise": wl_rise, "t_wl": stage["t_wl"],
+            "t_wlen_sae": stage["t_wlen_sae"], "v_sa_need": V_SA_NEED}, shared, name=f"bitline_{data}")
         split, bl, blb = need(bit, f"bitline {data}", "t_split", "v_bl_sae", "v_blb_sae")
         splits.append(split)
         _, sense = run_stage(work, "sense.sp", {
-            "name": f"sense_{data}", "data": data, "v_bl_sae": bl, "v_blb_sae": blb,
-            "sae_rise": sae_rise}, shared)
+            "data": data, "v_bl_sae": bl, "v_blb_sae": blb, "sae_rise": sae_rise}, shared,
+            name=f"sense_{data}")
         decide, edge, level = need(sense, f"sense {data}", "t_decide", "out_edge", "out_level")
         if abs(level - data) > 0.1:
             raise StageError(f"sense {data}: the output settled at {level:.2f} of VDD")
@@ -302,11 +307,7 @@ def model_access(work, stage, vdd, reads, pdk_root):
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise StageError(f"model: vvp failed: {run.stderr.strip()[:400]}")
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = VALUE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = printed_figures(run.stdout)
     model_waves(run.stdout, vdd, folder / "waves.txt")
     errors, access = readback_access(reads, folder / "waves.txt", vdd)
     return errors, access, figures

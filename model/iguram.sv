@@ -75,22 +75,15 @@ module iguram #(
 
   // The kit's cell models give the wake delay line no delay, so RDY rises at
   // the pins T_RDY after the line itself, and the model accepts no edge before.
-  logic rdy_line;
-  int   rises;
-
-  assign rdy_line = rdy_seq;
-  initial rises = 0;
-
-  always @(rdy_line) begin
-    rises = rises + 1;
-    if (!rdy_line) RDY = 1'b0;
+  // A fall of the line cancels a rise still waiting out T_RDY.
+  always @(posedge rdy_seq) begin : raise
+    #(T_RDY);
+    RDY = 1'b1;
   end
 
-  always @(posedge rdy_line) begin : raise
-    int mine;
-    mine = rises;
-    #(T_RDY);
-    if (rdy_line && rises == mine) RDY = 1'b1;
+  always @(negedge rdy_seq) begin
+    disable raise;
+    RDY = 1'b0;
   end
 
   // A wake path that releases GRST before VVDD settles, or raises RDY after
@@ -103,9 +96,9 @@ module iguram #(
   // ==========================================================================
   realtime last_input_change;
   realtime last_edge;
-  logic    [25:0] inputs;
+  logic    [21:0] inputs;
 
-  assign inputs = {CEN, WEN, A, D, 4'b0};
+  assign inputs = {CEN, WEN, A, D};
   initial last_input_change = -1.0e9;
   initial last_edge = -1.0e9;
 

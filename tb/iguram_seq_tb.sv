@@ -129,7 +129,6 @@ module iguram_seq_tb;
   // ==========================================================================
   logic [15:0] pattern;
   int word;
-  int offset_quarters [4] = '{0, 1, 2, 3};
 
   initial begin
     // reset: every output known and in power-down
@@ -159,10 +158,10 @@ module iguram_seq_tb;
     CEN = 1'b1;
 
     // PD taken, CLK running and blocked, wake at four phases of CLK
-    foreach (offset_quarters[phase]) begin
+    for (int phase = 0; phase < 4; phase++) begin
       power_down();
       idle(3);
-      wake(offset_quarters[phase] * PERIOD / 4.0 + 1.0);
+      wake(phase * PERIOD / 4.0 + 1.0);
       pattern = 16'h0f0f ^ (16'h1111 << phase);
       write_word(4'(phase), pattern);
       read_word(4'(phase));
