@@ -6,9 +6,11 @@ SHELL     := /bin/bash
 LEAVES    := bitcell pdis wlclamp wdrv sa dec timer header iso iso_and2 iso_nand2 dffr inbuf
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCENARIOS := march access retention shortpd wake sleep power mismatch holdread column
+PRESETS   := retention shortpd holdread
 
 NETLISTS := $(foreach c,$(LEAVES),netlist/$(c).spice)
-STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.spice)
+STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.spice) \
+            $(foreach s,$(PRESETS),tests/cases/$(s).ic.spice)
 
 export TMPDIR := /tmp
 
@@ -69,6 +71,9 @@ tests/cases/%.vec: tools/stimulus.py
 
 tests/cases/%.pins.spice: tests/cases/%.vec tools/pwl.py
 	python3 tools/pwl.py $< $@
+
+# preset cells, written by stimulus.py with the vectors
+tests/cases/%.ic.spice: tests/cases/%.vec ;
 
 # ----------------------------------------------------------------------------
 # the drawn column: GDS for sign-off, and a picture with two details enlarged

@@ -17,11 +17,13 @@ xcol15  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pd
 cq15    q15 0 10f
 
 * pins and sequencer outputs, the only vectors
-* Every cell is written with each value and rests for one second with the
+* Every cell holds each value in turn and rests for one second with the
 * sequencer's outputs at their power-down levels (wordlines clamped, bitlines
 * predischarged, gated registers in reset, VVDD up), so that its low node
-* settles at its hold level. It is then read.
+* settles at its hold level. It is then read. The first values are preset and
+* the second written.
 .include $ROOT/tests/cases/holdread.pins.spice
+.include $ROOT/tests/cases/holdread.ic.spice
 rs_clk    clk_s    clk    100
 rs_cen    cen_s    cen    100
 rs_wen    wen_s    wen    100
@@ -46,9 +48,9 @@ rs_iso_n  iso_n_s  iso_n  100
 
 .control
 * steps of up to 10 ms in the rests
-tran 1n 2000000800n 0 10m
+tran 1n 2000000608n 0 10m
 * low node of cell 0 (holding a 1) at the end of its first rest
-meas tran vlow find v(xcol15.xcell0.qb) at=1000000206.0n
+meas tran vlow find v(xcol15.xcell0.qb) at=1000000014.0n
 let vlow_mv = vlow * 1e3
 print vlow_mv
 let bl = v(xcol15.bl)

@@ -31,11 +31,12 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 .option trtol=1 bypass=1 sparse
 
 .control
-tran 1n 649n
+tran 1n 449n
 
-* mean supply power over four write-read pairs at 20 MHz
-meas tran i_mean avg i(vdd) from=224n to=624n
-meas tran vsup avg v(vdd) from=224n to=624n
+* mean supply power over two write-read pairs at 20 MHz, one of each word,
+* after two pairs that settle the supplies
+meas tran i_mean avg i(vdd) from=224n to=424n
+meas tran vsup avg v(vdd) from=224n to=424n
 let p_active_uw = -i_mean * vsup * 1e6
 print p_active_uw
 
@@ -44,18 +45,18 @@ let p_seq = i(v.xdut.vseq) * v(vdd)
 let p_iso = i(v.xdut.viso) * v(vdd)
 let p_array = i(v.xdut.varray) * v(vdd)
 let p_gated = i(v.xdut.vheader) * v(vdd)
-meas tran e_seq avg p_seq from=224n to=624n
-meas tran e_iso avg p_iso from=224n to=624n
-meas tran e_array avg p_array from=224n to=624n
-meas tran e_gated avg p_gated from=224n to=624n
+meas tran e_seq avg p_seq from=224n to=424n
+meas tran e_iso avg p_iso from=224n to=424n
+meas tran e_array avg p_array from=224n to=424n
+meas tran e_gated avg p_gated from=224n to=424n
 
 * gated blocks, on VVDD
 let p_timer = i(v.xdut.vtimer) * v(xdut.vvdd)
 let p_dec = i(v.xdut.vdec) * v(xdut.vvdd)
 let p_columns = i(v.xdut.vcolumns) * v(xdut.vvdd)
-meas tran e_timer avg p_timer from=224n to=624n
-meas tran e_dec avg p_dec from=224n to=624n
-meas tran e_columns avg p_columns from=224n to=624n
+meas tran e_timer avg p_timer from=224n to=424n
+meas tran e_dec avg p_dec from=224n to=424n
+meas tran e_columns avg p_columns from=224n to=424n
 
 * The header's share is what enters it from VDD less what leaves on VVDD.
 let p_seq_uw = e_seq * 1e6

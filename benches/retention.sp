@@ -15,6 +15,11 @@
 .include $ROOT/tests/cases/retention.pins.spice
 .include $ROOT/benches/fixture.spice
 
+* cells
+* The first values start preset in the critical column's cells, so the first
+* cycle after the wake-up is the power-down. The second values are written.
+.include $ROOT/tests/cases/retention.ic.spice
+
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram_col
 
@@ -28,7 +33,7 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 
 .control
 * steps of up to 1 us while asleep
-tran 20n 101032n 0 1u
+tran 20n 100792n 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -15,11 +15,17 @@
 .include $ROOT/tests/cases/sleep.pins.spice
 .include $ROOT/benches/fixture.spice
 
-* Time points every 20 ps in the averaging window: with coarser steps the
-* clock's charge pulses at the pin gate integrate to a current of the wrong
-* sign, a few nanoamperes. The source drives only its own resistor.
-vtick   tick 0 pwl(0 0 20p 1 40p 0 r=0 td=800n)
-rtick   tick 0 1meg
+* Time points every 20 ps over the clock edges of the averaging window (804,
+* 829 and 854 ns), where the pin gate draws its charge pulses. Each source
+* drives only its own resistor. At ff_hot, ticks over the whole window and the
+* trapezoidal rule read 6.74 nA in 14151 time points, and these ticks and
+* Gear's method 6.59 nA in 2579 (failure notes, section 12).
+vtick1  tick1 0 pulse(0 1 803.5n 20p 20p 20p 80p 32)
+vtick2  tick2 0 pulse(0 1 828.5n 20p 20p 20p 80p 32)
+vtick3  tick3 0 pulse(0 1 853.5n 20p 20p 20p 80p 32)
+rtick1  tick1 0 1meg
+rtick2  tick2 0 1meg
+rtick3  tick3 0 1meg
 
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram
@@ -307,10 +313,12 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 +     i(vd9_s) i(vd10_s) i(vd11_s) i(vd12_s) i(vd13_s) i(vd14_s) i(vd15_s) i(vpd_s)
 +     i(vrst_n_s)
 
-* Hold trtol at 1, as the digital sources did, and bypass no device, because
-* the figure is a nanoampere average. Solve with Sparse 1.3: with the supply
-* meters and the input buffers KLU took over 30 minutes (failure notes, 10.2).
-.option trtol=1 sparse
+* Integrate by Gear's method, whose currents do not ring from point to point
+* as the trapezoidal rule's do, and bypass no device, because the figure is a
+* nanoampere average. Without the ticks the trapezoidal rule read 7.54 nA at
+* ff_hot and Gear's 6.83. Solve with Sparse 1.3: with the supply meters and
+* the input buffers KLU took over 30 minutes (failure notes, 10.2).
+.option method=gear sparse
 
 .control
 * Start from the held values (uic). An operating point with 512 held nodes did

@@ -408,3 +408,42 @@ within that band, so the curve shows the bench's resolution rather than the cell
 i_sleep row (at most 1.5 uA) with a margin of several hundred times. Not fixed: the curve draws the band, and
 a resolved figure needs a longer averaging window or a stopped clock in the power-down bench. Run: `make
 curves` (sleep sweep).
+
+## 12. CI time
+
+**12.1 The power-down bench spent nine tenths of its time in its tick window.** With time points every 20 ps
+over the whole averaging window (800 to 860 ns) the run at ff_hot took 14151 time points, 18 minutes in CI;
+without the ticks it took 867 points and 107 s, but read 7.54 nA against 6.74 nA, under the trapezoidal rule at
+trtol 7 and at trtol 1 alike, and the CLK pin's mean current 1.2 nA against 0.13 nA: the rule's point-to-point
+ringing around the clock's charge pulses (4.3). Ticks over the clock edges alone read 6.87 nA in 2517 points;
+ticks every 50 ps over the whole window 7.53 nA; Gear's method without ticks 6.83 nA in 126 s; Gear's method with
+ticks over the edges 6.74 nA. Fix: Gear's method, and ticks every 20 ps for 2.56 ns from 0.5 ns before each clock
+edge of the window. Result: 6.59 nA at ff_hot and 2.17 nA at tt, the pins' current 0.006 and 0.009 nA, in 2579
+points and about 5 minutes a run. An operating point with the cells held by .ic, tried again instead of uic, was
+still in dynamic gmin stepping after 9 minutes (4.4). Runs: copies of the bench's ff_hot deck from the CI run of
+commit 0cbfc81 with signoff's start-up file, then `signoff sim signoff/iguram.toml sleep --corner ff_hot` and
+`--corner tt`.
+
+**12.2 No simulator option made the mismatch rig faster.** Sample 1 at ss_cold took 83 s, with 5.3 Newton
+iterations a time point and 70% of the time in device evaluation. Gear's method (116 s), gmin 1e-12 (90 s), xmu
+0.4 (91 s), vntol 1e-5 (92 s), abstol 1e-11 (90 s) and no bypass (104 s) each gave nothing. Not fixed: the rig's
+time is its 690 devices', and more than half of them are the timer's registers and decoder. Runs: copies of the
+sample's deck, with three to five other runs on the machine.
+
+**12.3 ngspice's default trtol moved the timing benches' figures.** `access` at ss_cold, 0 C read t_access 5.30
+ns against 4.98 ns at trtol 1, in 55 s against 123 s; `power` at tt read 130.84 uW against 127.79 uW, in 308 s
+against 749 s in CI. Not taken: both stay at trtol 1. Runs: copies of the decks from the CI run of commit 0cbfc81.
+
+**12.4 The retention benches wrote every word before their first rest or power-down.** holdread, retention and
+shortpd spent a quarter to a third of their accesses writing values that only set the cells up. Fix: the first
+values are preset by initial conditions in the critical column's cells (tools/stimulus.py writes
+tests/cases/NAME.ic.spice beside the vectors); the second values of holdread and retention are still written.
+holdread at ss_cold read the same low node (212.54 mV) and least split (273.18 against 273.16 mV), with 0 wrong
+bits in all 21 runs; retention at tt, 0 and 70 C, and shortpd at tt, 0 wrong bits. Newton iterations fell from
+33516 to 25049 (holdread, sample 1 at ss_cold), 39835 to 30252 (retention, tt, 0 C) and 28269 to 18676
+(shortpd, tt, 86 s against 115 s side by side). Runs: `signoff sim signoff/iguram.toml holdread --corner
+ss_cold`, `retention --corner tt`, `shortpd --corner tt`, and copies of their decks.
+
+**12.5 The power bench averaged four write-read pairs where one of each word gives the same mean.** Fix: two
+pairs, one writing 0xAAAA and one 0x5555, after the same two settling pairs: 127.25 uW against 127.79 uW in 2241
+time points against 3225. Run: `signoff sim signoff/iguram.toml power --corner tt`.
