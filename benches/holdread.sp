@@ -17,11 +17,12 @@ xcol15  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pd
 cq15    q15 0 10f
 
 * pins and sequencer outputs, the only vectors
-* Every cell holds each value in turn and rests for one second with the
-* sequencer's outputs at their power-down levels (wordlines clamped, bitlines
+* Every cell starts preset and rests for one second with the sequencer's
+* outputs at their power-down levels (wordlines clamped, bitlines
 * predischarged, gated registers in reset, VVDD up), so that its low node
-* settles at its hold level. It is then read. The first values are preset and
-* the second written.
+* settles at its hold level. It is then read. Neighbouring rows hold opposite
+* values; the run sets held to 1 or to 0, and at 0 every cell holds the
+* complement, so the two runs give every cell each value.
 .include $ROOT/tests/cases/holdread.pins.spice
 .include $ROOT/tests/cases/holdread.ic.spice
 rs_clk    clk_s    clk    100
@@ -43,15 +44,16 @@ rs_iso_n  iso_n_s  iso_n  100
 * against 0.936.
 .option bypass=1
 
-.save v(clk) v(q15) v(sae) v(xcol15.bl) v(xcol15.blb) v(xcol15.xcell0.qb)
+.save v(clk) v(q15) v(sae) v(xcol15.bl) v(xcol15.blb) v(xcol15.xcell0.q) v(xcol15.xcell0.qb)
 +     v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 
 .control
 * steps of up to 10 ms in the rests
-tran 1n 2000000608n 0 10m
-* low node of cell 0 (holding a 1) at the end of its first rest
-meas tran vlow find v(xcol15.xcell0.qb) at=1000000014.0n
-let vlow_mv = vlow * 1e3
+tran 1n 1000000224n 0 10m
+* low node of cell 0 at the end of the rest
+meas tran vq find v(xcol15.xcell0.q) at=1000000014.0n
+meas tran vqb find v(xcol15.xcell0.qb) at=1000000014.0n
+let vlow_mv = 1e3 * (vq + vqb - abs(vq - vqb)) / 2
 print vlow_mv
 let bl = v(xcol15.bl)
 let blb = v(xcol15.blb)

@@ -26,7 +26,8 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 .option bypass=1
 
 .control
-tran 1n 674n
+* steps of up to 10 ns where nothing moves
+tran 1n 674n 0 10n
 * lowest VVDD after wake-up, over the 16-bit writes
 let vvdd = v(xdut.vvdd)
 set wr_singlescale

@@ -32,7 +32,8 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 .option bypass=1
 
 .control
-tran 1n 794n
+* steps of up to 10 ns where nothing moves
+tran 1n 794n 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -101,6 +101,21 @@ def test_file_round_trip(tmp_path):
     assert readback.judge(READS, loaded, VDD, "column15")[0] == 0
 
 
+def test_held_zero_expects_the_complements(tmp_path, capsys):
+    reads = tmp_path / "reads.txt"
+    reads.write_text("# header\n10.0 29.8 15 8000\n30.0 49.8 0 0000\n")
+    # Q15 high in the first read only: what the reads file expects
+    path = write(tmp_path, make_waves({15: [14e-9, 35e-9]}, CLOCK))
+    readback.main(["--reads", str(reads), "--waves", str(path), "--live", "column15", "--vdd", "1.8"])
+    assert "errors = 0" in capsys.readouterr().out
+    readback.main(["--reads", str(reads), "--waves", str(path), "--live", "column15", "--vdd", "1.8", "--held", "0"])
+    assert "errors = 2" in capsys.readouterr().out
+    # Q15 high in the second read only: the complements
+    path = write(tmp_path, make_waves({15: [34e-9]}, CLOCK), "complement.txt")
+    readback.main(["--reads", str(reads), "--waves", str(path), "--live", "column15", "--vdd", "1.8", "--held", "0"])
+    assert "errors = 0" in capsys.readouterr().out
+
+
 def test_garbled_inputs_fail(tmp_path):
     bad = tmp_path / "bad.txt"
     bad.write_text("time v(clk)\n0 0\n1e-9 x\n")

@@ -38,6 +38,7 @@ class Stimulus:
     pins = PINS
     start = dict(CEN=1, WEN=1, PD=1, RST_N=0)
     column = "xdut.xcol15"        # the live column's instance, for presets
+    held = None                   # deck parameter that complements the presets
 
     def __init__(self, period_ns):
         self.period = period_ns
@@ -157,13 +158,16 @@ class Stimulus:
             last = row
         return "\n".join(lines) + "\n"
 
-    def initial_conditions(self, header, column, bit=15):
+    def initial_conditions(self, header, column, bit=15, held=None):
         """Storage nodes of the preset cells of one column (tests/cases/NAME.ic.spice),
-        named as in the extracted column."""
+        named as in the extracted column. With held, the name of a deck
+        parameter, the cells hold the preset values where it is 1 and their
+        complements where it is 0."""
+        high, low = ("{vdd}", "{0}") if held is None else (f"{{vdd*{held}}}", f"{{vdd*(1-{held})}}")
         lines = [f"* {header}"]
         for address in sorted(self.presets):
             value = self.presets[address] >> bit & 1
-            q, qb = ("{vdd}", "{0}") if value else ("{0}", "{vdd}")
+            q, qb = (high, low) if value else (low, high)
             lines.append(f".ic v({column}.xcell{address}_q)={q} v({column}.xcell{address}_qb)={qb}")
         return "\n".join(lines) + "\n"
 
@@ -327,20 +331,19 @@ class RigStimulus(Stimulus):
 
 
 def holdread():
-    """Each value written to every cell, a one-second rest, then read once.
+    """Every cell preset, a one-second rest, then read once.
 
     The rest lets every low node settle at its hold level before the read.
-    The first values are preset in the cells and the second written."""
+    Neighbouring rows hold opposite values. The run with the deck parameter
+    held at 0 presets and reads the complements, so the two runs give every
+    cell each value."""
     s = RigStimulus(12.0)
-    for value in (1, 0):
-        for row in range(16):
-            if value:
-                s.preset(row, (value ^ (row & 1)) << 15)
-            else:
-                s.write(row, (value ^ (row & 1)) << 15)
-        s.rest(1e9)
-        for row in range(16):
-            s.read(row)
+    s.held = "held"
+    for row in range(16):
+        s.preset(row, (1 ^ (row & 1)) << 15)
+    s.rest(1e9)
+    for row in range(16):
+        s.read(row)
     s.finish()
     return s
 
@@ -443,7 +446,7 @@ def main(argv=None):
         (out / f"{name}.vec").write_text(s.vectors(header))
         (out / f"{name}.reads").write_text(s.read_table(header))
         if s.presets:
-            (out / f"{name}.ic.spice").write_text(s.initial_conditions(header, s.column))
+            (out / f"{name}.ic.spice").write_text(s.initial_conditions(header, s.column, held=s.held))
         print(f"{name}: {len(s.reads)} reads, {s.end:.1f} ns")
 
 

@@ -201,6 +201,8 @@ def main(argv=None):
     parser.add_argument("--vvdd", action="store_true", help="print vvdd_min_pct after the first edge")
     parser.add_argument("--split", action="store_true", help="print split_min_mv, the least bitline split at SAE")
     parser.add_argument("--wl-sae", action="store_true", help="print wl_sae_ns, the least delay from WL to SAE")
+    parser.add_argument("--held", choices=["0", "1"], default="1",
+                        help="0: the run held the complements of the words that the reads file expects")
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -210,6 +212,8 @@ def main(argv=None):
     if not os.path.isabs(waves_path) and "SIGNOFF_DIR" in os.environ:
         waves_path = os.path.join(os.environ["SIGNOFF_DIR"], waves_path)
     reads = load_reads(args.reads)
+    if args.held == "0":
+        reads = [(edge, strobe, address, expected ^ 0xFFFF) for edge, strobe, address, expected in reads]
     waves = load_waves(waves_path)
 
     errors, access = judge(reads, waves, vdd, args.live)

@@ -437,7 +437,8 @@ against 749 s in CI. Not taken: both stay at trtol 1. Runs: copies of the decks 
 **12.4 The retention benches wrote every word before their first rest or power-down.** holdread, retention and
 shortpd spent a quarter to a third of their accesses writing values that only set the cells up. Fix: the first
 values are preset by initial conditions in the critical column's cells (tools/stimulus.py writes
-tests/cases/NAME.ic.spice beside the vectors); the second values of holdread and retention are still written.
+tests/cases/NAME.ic.spice beside the vectors); the second values of retention are still written, and holdread's
+come from a second run (12.6).
 holdread at ss_cold read the same low node (212.54 mV) and least split (273.18 against 273.16 mV), with 0 wrong
 bits in all 21 runs; retention at tt, 0 and 70 C, and shortpd at tt, 0 wrong bits. Newton iterations fell from
 33516 to 25049 (holdread, sample 1 at ss_cold), 39835 to 30252 (retention, tt, 0 C) and 28269 to 18676
@@ -447,3 +448,24 @@ ss_cold`, `retention --corner tt`, `shortpd --corner tt`, and copies of their de
 **12.5 The power bench averaged four write-read pairs where one of each word gives the same mean.** Fix: two
 pairs, one writing 0xAAAA and one 0x5555, after the same two settling pairs: 127.25 uW against 127.79 uW in 2241
 time points against 3225. Run: `signoff sim signoff/iguram.toml power --corner tt`.
+
+**12.6 The CI run of commit c9c8b9c still took 30 min 15 s.** Its sign-off of the macro took 1632 s and 207.1
+core-minutes against 2053 s and 230.6 in the run of commit 0cbfc81: the power-down bench fell from 37.0 to 9.2
+core-minutes, holdread from 42.4 to 33.5 and power from 12.5 to 9.7, but the benches left alone ran 15 to 30% longer
+a run than in that run (march 242 s against 201 s, mismatch 83 s against 71 s), the machine being slower that
+day. Fixes: holdread presets every cell and rests and reads once, and its rows run it twice, with the deck
+parameter held at 1 and at 0 (the complements; readback.py --held), so each cell still holds each value: 16
+reads and about 1460 time points a run against 48 accesses and 4100 points (`signoff sim signoff/iguram.toml
+holdread --corner tt --samples 0`: 0 wrong bits, least split 286.0 and 289.1 mV). wake, shortpd and march take
+steps of up to 10 ns where nothing moves, where they had 1 ns: wake at ss_cold read 26.7256 ns against 26.7292
+in 1786 time points against 2431, march at tt the same bits and lowest VVDD (96.039%) in 2678 points against
+2807, shortpd at tt the same bits. Runs: copies of the decks from the CI run of commit c9c8b9c, then `signoff
+sim` of holdread, wake and shortpd.
+
+**12.7 Other ways to shorten CI that were tried and not taken.** trtol 15 and 30 on the mismatch rig (sample 1
+at ss_cold) gave the same bits but a least split of 318.8 and 260.1 mV against 305.4 mV, and only trtol 30 ran
+faster (36 s against 64 s); itl4 20 and 40 changed no iteration count (the rejected points are the truncation
+error's, not Newton's). Lumping the critical netlist's 225 wordline loads of rows 0 to 14 into 15 devices saved 7
+s of parsing a run and no simulation time, and moved t_access at tt from 3.1203 to 3.1170 ns. A 50 ps maximum
+step in the decoder bench ran 3.4 times faster but moved its clock-to-wordline delay from 0.758 to 0.789 ns.
+Runs: copies of the decks from the CI run of commit c9c8b9c.
