@@ -21,9 +21,11 @@ cq15    q15 0 10f
 * outputs at their power-down levels (wordlines clamped, bitlines
 * predischarged, gated registers in reset, VVDD up), so that its low node
 * settles at its hold level. It is then read. Neighbouring rows hold opposite
-* values; the run sets held to 1 or to 0, and at 0 every cell holds the
-* complement, so the two runs give every cell each value.
+* values. The control block runs the transient twice: with held at 1 the cells
+* hold the words of the reads file, and with held at 0 their complements, so
+* every cell holds each value in turn.
 .include $ROOT/tests/cases/holdread.pins.spice
+.param held = 1
 .include $ROOT/tests/cases/holdread.ic.spice
 rs_clk    clk_s    clk    100
 rs_cen    cen_s    cen    100
@@ -48,17 +50,26 @@ rs_iso_n  iso_n_s  iso_n  100
 +     v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 
 .control
-* steps of up to 10 ms in the rests
+set wr_singlescale
+set wr_vecnames
+* steps of up to 10 ms in the rest
 tran 1n 1000000224n 0 10m
-* low node of cell 0 at the end of the rest
-meas tran vq find v(xcol15.xcell0.q) at=1000000014.0n
-meas tran vqb find v(xcol15.xcell0.qb) at=1000000014.0n
-let vlow_mv = 1e3 * (vq + vqb - abs(vq - vqb)) / 2
+* low node of cell 0, which holds a 1, at the end of the rest
+meas tran vlow find v(xcol15.xcell0.qb) at=1000000014.0n
+let vlow_mv = vlow * 1e3
 print vlow_mv
 let bl = v(xcol15.bl)
 let blb = v(xcol15.blb)
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt v(clk) v(q15) v(sae) bl blb v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+wrdata waves1.txt v(clk) v(q15) v(sae) bl blb v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+* the complements: cell 0 holds a 0
+alterparam held = 0
+reset
+tran 1n 1000000224n 0 10m
+meas tran vlow find v(xcol15.xcell0.q) at=1000000014.0n
+let vlow_mv = vlow * 1e3
+print vlow_mv
+let bl = v(xcol15.bl)
+let blb = v(xcol15.blb)
+wrdata waves0.txt v(clk) v(q15) v(sae) bl blb v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .endc
 .end

@@ -16,8 +16,11 @@
 .include $ROOT/benches/fixture.spice
 
 * cells
-* The first values start preset in the critical column's cells, so the first
-* cycle after the wake-up is the power-down. The second values are written.
+* Every word starts preset in the critical column's cells, so the first cycle
+* after the wake-up is the power-down. The control block runs the transient
+* twice: with held at 1 the cells hold the words of the reads file, and with
+* held at 0 their complements, so every cell holds each value in turn.
+.param held = 1
 .include $ROOT/tests/cases/retention.ic.spice
 
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -32,10 +35,15 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 .option bypass=1
 
 .control
-* steps of up to 1 us while asleep
-tran 20n 100792n 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* steps of up to 1 us while asleep
+tran 20n 50292n 0 1u
+wrdata waves1.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* the complements
+alterparam held = 0
+reset
+tran 20n 50292n 0 1u
+wrdata waves0.txt v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

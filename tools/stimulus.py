@@ -214,21 +214,20 @@ def access():
 
 
 def retention():
-    """Each value in turn through 50 us of power-down, then read back.
+    """Every word preset in the critical column's cells, 50 us of power-down,
+    then read back.
 
-    The first values are preset in the critical column's cells and the
-    second written."""
+    The deck runs it twice, the second time with the parameter held at 0,
+    which presets and reads the complements, so every cell holds each value
+    through a power-down."""
     s = Stimulus(15.0)
+    s.held = "held"
     s.reset_and_wake()
-    for invert in (False, True):
-        for word in range(16):
-            if invert:
-                s.write(word, pattern(word, invert))
-            else:
-                s.preset(word, pattern(word, invert))
-        s.sleep(50000.0)
-        for word in range(16):
-            s.read(word)
+    for word in range(16):
+        s.preset(word, pattern(word))
+    s.sleep(50000.0)
+    for word in range(16):
+        s.read(word)
     s.finish()
     return s
 
@@ -334,9 +333,9 @@ def holdread():
     """Every cell preset, a one-second rest, then read once.
 
     The rest lets every low node settle at its hold level before the read.
-    Neighbouring rows hold opposite values. The run with the deck parameter
-    held at 0 presets and reads the complements, so the two runs give every
-    cell each value."""
+    Neighbouring rows hold opposite values. The deck runs it twice, the second
+    time with the parameter held at 0, which presets and reads the
+    complements, so every cell holds each value."""
     s = RigStimulus(12.0)
     s.held = "held"
     for row in range(16):

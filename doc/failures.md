@@ -437,8 +437,8 @@ against 749 s in CI. Not taken: both stay at trtol 1. Runs: copies of the decks 
 **12.4 The retention benches wrote every word before their first rest or power-down.** holdread, retention and
 shortpd spent a quarter to a third of their accesses writing values that only set the cells up. Fix: the first
 values are preset by initial conditions in the critical column's cells (tools/stimulus.py writes
-tests/cases/NAME.ic.spice beside the vectors); the second values of retention are still written, and holdread's
-come from a second run (12.6).
+tests/cases/NAME.ic.spice beside the vectors); the second values were still written (holdread's and retention's
+come from a second transient since 12.6).
 holdread at ss_cold read the same low node (212.54 mV) and least split (273.18 against 273.16 mV), with 0 wrong
 bits in all 21 runs; retention at tt, 0 and 70 C, and shortpd at tt, 0 wrong bits. Newton iterations fell from
 33516 to 25049 (holdread, sample 1 at ss_cold), 39835 to 30252 (retention, tt, 0 C) and 28269 to 18676
@@ -453,14 +453,17 @@ time points against 3225. Run: `signoff sim signoff/iguram.toml power --corner t
 core-minutes against 2053 s and 230.6 in the run of commit 0cbfc81: the power-down bench fell from 37.0 to 9.2
 core-minutes, holdread from 42.4 to 33.5 and power from 12.5 to 9.7, but the benches left alone ran 15 to 30% longer
 a run than in that run (march 242 s against 201 s, mismatch 83 s against 71 s), the machine being slower that
-day. Fixes: holdread presets every cell and rests and reads once, and its rows run it twice, with the deck
-parameter held at 1 and at 0 (the complements; readback.py --held), so each cell still holds each value: 16
-reads and about 1460 time points a run against 48 accesses and 4100 points (`signoff sim signoff/iguram.toml
-holdread --corner tt --samples 0`: 0 wrong bits, least split 286.0 and 289.1 mV). wake, shortpd and march take
-steps of up to 10 ns where nothing moves, where they had 1 ns: wake at ss_cold read 26.7256 ns against 26.7292
-in 1786 time points against 2431, march at tt the same bits and lowest VVDD (96.039%) in 2678 points against
-2807, shortpd at tt the same bits. Runs: copies of the decks from the CI run of commit c9c8b9c, then `signoff
-sim` of holdread, wake and shortpd.
+day. Fixes: holdread and retention preset every cell and run their transient twice in one run, the second time
+with the deck parameter held at 0 (alterparam and reset), which presets the complements, and readback.py judges
+each half (--held 0 for the second), so each cell still holds each value in turn without a write. holdread at
+tt: 0 wrong bits, least split 286.0 and 289.1 mV, 2926 time points for both halves against 4103 for the 48
+accesses; retention at tt, 0 and 70 C: 0 wrong bits, 2995 points at 0 C against 4162. wake, shortpd and march take steps of up to 10 ns where nothing moves, where
+they had 1 ns: wake at ss_cold read 26.7256 ns against 26.7292 in 1786 time points against 2431, march at tt the
+same bits and lowest VVDD (96.039%) in 2678 points against 2807, shortpd at tt the same bits. The CI run of
+commit 5134df4, with holdread as two runs a corner (the deck parameter as a row condition) and the steps above,
+took 26 min 45 s and 185.6 core-minutes. Runs: copies of the decks from the CI run of commit c9c8b9c, then
+`signoff sim signoff/iguram.toml holdread --corner tt --samples 0`, `retention --corner tt`, `wake --corner
+ss_cold`, `shortpd --corner tt` and `march --corner tt`.
 
 **12.7 Other ways to shorten CI that were tried and not taken.** trtol 15 and 30 on the mismatch rig (sample 1
 at ss_cold) gave the same bits but a least split of 318.8 and 260.1 mV against 305.4 mV, and only trtol 30 ran
