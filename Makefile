@@ -177,7 +177,7 @@ mismatch300: generated
 # datasheet curves: doc/plots/*.png and their tables in build/curves/
 # ----------------------------------------------------------------------------
 # Each sweep leaves a stamp, so that a finished sweep is not run again. The
-# sleep sweep is the long one: 15 runs of about 9 minutes, two at a time.
+# sleep sweep is the long one: 15 runs of a few minutes each, two at a time.
 # signoff sim also judges the rows at the corners asked for, and exits 1 where
 # one reads as unmeasured outside its own corners (array_leakage when cold).
 # Its status is only printed, and tools/curves.py requires every run's figure.

@@ -88,9 +88,10 @@ Runs named "CI run of commit dc4b671" are the clean-clone sign-off run of the fi
      - medium: the low node's hold level (up to 0.57 V at fs_cold) cuts the read drive and shares charge onto the
        bitline
      - none needed so far: the read split from the hold level stays above 350 mV
-     - the holdread and holdread_mismatch rows: every cell of the column is written, rests one second with its
-       wordline and bitlines at VSS so that its low node settles at its own hold level (563 mV at fs_cold, 213 mV
-       at ss_cold for one cell), and is read; every corner, and 20 samples at ss_cold and sf_cold
+     - the holdread and holdread_mismatch rows: every cell of the column holds each value in turn (written until
+       commit 0cbfc81, preset since, failure notes 12.4 and 12.6), rests one second with its wordline and
+       bitlines at VSS so that its low node settles at its own hold level (563 mV at fs_cold, 213 mV at ss_cold
+       for one cell), and is read; every corner, and 20 samples at ss_cold and sf_cold
    * - R12. RDY rising inside the clock gate's setup window can pass a runt clock, and a user who holds CEN low
        for a queued access gets a partial address
      - medium
@@ -118,18 +119,23 @@ Runs named "CI run of commit dc4b671" are the clean-clone sign-off run of the fi
        chain on writes only; power runs on the full macro, all 16 columns extracted, with supply meters by block
        under Sparse 1.3 (the meters had stalled KLU, which made the full macro miss its time-out)
      - open, listed in signoff/pending: 125.14 uW at tt on the full macro in the CI run of commit 1072d8c, and
-       127.79 uW with the input buffers in the CI run of commit e9c93da, over the 100 uW limit; the drawn
+       127.79 uW with the input buffers in the CI run of commit e9c93da, and 127.25 uW averaged over one
+       write-read pair of each word in the run of commit e323e95, over the 100 uW limit; the drawn
        column's inner wiring adds about 23 uW; three attempts and the breakdown are in the failure notes,
        sections 7 and 10
    * - F3. CI time was over its aim (147.7 to 164.4 core-minutes) before the extracted column arrived
      - medium: CI near its time limit on a 2-core machine
      - pin vectors as PWL sources at trtol 1 (the tolerance that XSPICE sources had set) with device bypass;
        retention steps of up to 1 us asleep; no supply meters in the critical netlist (they stalled KLU), the
-       power bench under Sparse 1.3; ngspice's default trtol in the benches that judge bits only
+       power bench under Sparse 1.3; ngspice's default trtol in the benches that judge bits only; the
+       power-down bench under Gear's method with time points every 20 ps over its window's clock edges only;
+       preset cells in holdread, retention and shortpd, and holdread and retention run twice in one run, the
+       second time on the complements (failure notes, section 12)
      - `.ci/run` on a clean clone of commit 1072d8c took 24 min 23 s on 8 cores (183.7 core-minutes). With the
        model bench, the flow and the input buffers, the run of commit e9c93da took 39 min 39 s (250.9
-       core-minutes), over the 30-minute aim: the power-down bench under Sparse 1.3 takes about 21 minutes a run
-       (CI time document). Open
+       core-minutes), over the 30-minute aim. After the changes of the failure notes, section 12, the run of
+       commit e323e95 took 20 min 18 s (136.9 core-minutes), on a day when the machine ran the same mismatch
+       sample in 59 s against 71 to 83 s in the runs before (CI time document)
    * - F4. The wordline's falling edge kicks a cell's low node below VSS (-0.35 V at ss_cold, -0.41 V at ff_hot)
      - low: no read fails, but the drain junction nears forward bias
      - none needed: the access device conducts in reverse from its bitline at VSS (8.3 nA at ss_cold, 107 nA at

@@ -101,7 +101,7 @@ Q     =================X=word=\________________________________X=word=======
 
 Every row of the specification and of the project is listed below with its limit, its figure at the worst
 corner, the margin and the netlist that produced it. Every figure is from one run of `.ci/run` on a clean clone
-of commit e9c93da with an empty HOME (8 cores, 39 min 39 s), whose sign-off of the macro ended SIGNOFF OPEN with
+of commit e323e95 with an empty HOME (8 cores, 20 min 18 s), whose sign-off of the macro ended SIGNOFF OPEN with
 p_active, listed in `signoff/pending`, as the only failing row, and whose sign-off of the column ended SIGNOFF
 PASS. Only SIGNOFF PASS on the last line of `signoff run` is signed off; a row listed in `signoff/pending` is
 open. "Extracted" means that the drawn column (all 16 cells with predischarge, write driver and sense amplifier)
@@ -111,10 +111,10 @@ is simulated as extracted from its layout by Magic, with the other blocks as sch
 |---|---|---|---|---|---|
 | t_access | at most 6 ns | 4.985 ns | ss_cold temp=0 | 16.9% | extracted column |
 | retention | at most 0 bits | 0 bits | every run | met | extracted column |
-| i_sleep | at most 1.5 uA | 0.006736 uA | ff_hot | 99.6% | 16 extracted columns |
+| i_sleep | at most 1.5 uA | 0.006595 uA | ff_hot | 99.6% | 16 extracted columns |
 | t_wake | at most 40 ns | 26.73 ns | ss_cold | 33.2% | extracted column |
 | mismatch | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
-| p_active | at most 100 uW | 127.8 uW | tt | missed by 28% | 16 extracted columns |
+| p_active | at most 100 uW | 127.2 uW | tt | missed by 27% | 16 extracted columns |
 | model_access | at most 15 % | 6.659 % | sf_cold | 55.6% | model against extracted column |
 | func_tt | at most 0 bits | 0 bits | every run | met | extracted column |
 | func | at most 0 bits | 0 bits | every run | met | extracted column |
@@ -125,7 +125,7 @@ is simulated as extracted from its layout by Magic, with the other blocks as sch
 | flow_hold_slow | at least 0 ns | 0.7284 ns | slow Liberty | 0.7284 ns | routed sequencer |
 | flow_setup_fast | at least 0 ns | 3.419 ns | fast Liberty | 3.4193 ns | routed sequencer |
 | flow_hold_fast | at least 0 ns | 0.1935 ns | fast Liberty | 0.1935 ns | routed sequencer |
-| i_sleep_tt (stretch) | at most 0.5 uA | 0.002268 uA | tt | 99.5% | 16 extracted columns |
+| i_sleep_tt (stretch) | at most 0.5 uA | 0.002171 uA | tt | 99.6% | 16 extracted columns |
 | high_node (stretch) | at least 60 % | 91.33 % | ff_hot | 52.2% | extracted column |
 | decoder | at most 10 % | 0.04535 % | ff_hot | 99.5% | schematic |
 | hold | at least 500 mV | 954.2 mV | sf_cold | 90.8% | bit cell schematic |
@@ -135,12 +135,12 @@ is simulated as extracted from its layout by Magic, with the other blocks as sch
 | short_powerdown | at most 0 bits | 0 bits | every run | met | extracted column |
 | read_high_node | at least 50 % | 87.45 % | sf_cold | 74.9% | extracted column |
 | array_leakage | at most 300 nA | 1.112 nA | ff_hot | 99.6% | bit cell schematic |
-| pin_leak | at most 15 nA | 0.1295 nA | ff_hot | 99.1% | 16 extracted columns |
+| pin_leak | at most 15 nA | 0.006233 nA | ff_hot | 99.96% | 16 extracted columns |
 | column (column configuration) | at most 0 bits | 0 bits | every run | met | extracted |
 | balance (column configuration) | at most 2 % | 0.91 % | | 54.5% | extracted |
 
 The access time at ss_cold and 70 C is 4.71 ns. The least bitline split at SAE is 295.4 mV in the 20 mismatch
-samples at ff_hot and 295.7 mV at ss_cold, and 221.9 mV (fs_cold) in the reads after one second at rest (244.2
+samples at ff_hot and 295.7 mV at ss_cold, and 225.5 mV (fs_cold) in the reads after one second at rest (239.8
 mV under mismatch at ss_cold). VVDD stays above 95.7% of the supply in 16-bit writes. The flow's figures are
 those of the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate; the signoff report
 files them under tt. p_active is missed and open after three recorded attempts (section 7).
@@ -173,7 +173,8 @@ The model's equations are these:
 SAE is self-timed from WLEN, so a bitline slower than the timer does not delay the circuit's output but breaks
 the read; the model drives X on Q when T_WL + T_SPLIT exceeds T_WLEN_SAE. The same bench simulates the
 transistors' read access on the critical netlist with the access sequence and compares it with the model's, run
-in Icarus on the same sequence. The table gives the parameters and both access times at each corner.
+in Icarus on the same sequence. The table gives the parameters and both access times at each corner, from the
+model bench in the CI run of section 4.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -200,7 +201,7 @@ The model's access time lies within 6.7% of the transistors' at every corner, ag
 time is t_pd_clk plus its access time. The wake bench's figure is 0.7 to 1.5 ns longer at every corner (26.73 ns
 against 25.21 ns at ss_cold); the cause was not traced. Its power-down current, a sum of leakage paths with no
 clock pulse in the average, is resolved where the full-macro bench is not (section 6): 3.12 nA at ff_hot against
-the bench's 6.74 nA, inside the bench's band of about 5 nA.
+the bench's 6.59 nA, inside the band of about 5 nA that the bench's sweep over temperature showed.
 
 The kit's functional cell models give the sequencer's delay line no delay in Icarus, so the model raises RDY
 T_RDY after the RTL's own RDY and accepts no edge before it. The line's timing is judged by the SPICE benches
@@ -210,7 +211,7 @@ The planted circuit fault `timer_slow_sense_chain` draws the three inverters of 
 instead of 0.5. At ss_cold the model's T_WLEN_SAE moves from 1.36 to 5.82 ns, its access time to 9.74 ns against
 9.43 ns on transistors, and the access-time row fails. The model figures are from `signoff sim
 signoff/iguram.toml model --corner ss_cold` on a copy of commit 1a06fa3 with the patch applied; the failing row
-is the sign-off's fault check in the CI run of commit e9c93da.
+is the sign-off's fault check in the CI run of section 4.
 
 ## 6. Curves
 
@@ -245,7 +246,9 @@ Power-down supply current against temperature at each corner (bench `sleep`, the
 
 Note that the bench does not resolve a few nanoamperes. Readings below zero, which no leakage can give, show
 that the averaging of the clock's charge pulses at the pin gate leaves an error of about 5 nA, and every reading
-lies within that band (failure notes, 11.4). The figures bound the current at a few nanoamperes, some 300 times
+lies within that band (failure notes, 11.4). The sweep ran under the trapezoidal rule; the bench has since
+taken Gear's method with time points every 20 ps over the clock edges only (failure notes, 12.1), and the sweep
+has not been run again. The figures bound the current at a few nanoamperes, some 300 times
 below the limit of 1.5 uA. The model's sum of leakage paths (section 5), which has no clock pulse in its
 average, gives the resolved estimate.
 
@@ -263,18 +266,19 @@ The layout of the drawn column, with two details enlarged, is generated by `make
 ## 7. Power
 
 Active power at 20 MHz with alternating writes and reads, tt, 1.8 V, 27 C, is given by block in the next table
-(power bench on the full macro with all 16 columns extracted, the CI run of commit e9c93da).
+(power bench on the full macro with all 16 columns extracted, averaged over one write-read pair of each word, the
+CI run of section 4).
 
 | Block | Supply | Power (uW) |
 |---|---|---|
-| 16 columns with their data buffers | VVDD | 72.34 |
-| timer, write clock and control buffers | VVDD | 27.51 |
-| isolation (Q outputs and the predischarge line) | VDD | 7.95 |
-| array | VDD | 7.71 |
-| decoder and wordlines | VVDD | 7.50 |
+| 16 columns with their data buffers | VVDD | 71.86 |
+| timer, write clock and control buffers | VVDD | 27.42 |
+| isolation (Q outputs and the predischarge line) | VDD | 7.96 |
+| array | VDD | 7.73 |
+| decoder and wordlines | VVDD | 7.51 |
 | sequencer | VDD | 3.40 |
 | header | VDD | 1.37 |
-| total | | 127.79 |
+| total | | 127.25 |
 
 The row's limit of 100 uW is missed. The drawn column's inner nets (the data register's clock, the sense
 amplifier's latch, the write driver's local nets) add about 23 uW over the 16 columns against the schematic, and
@@ -283,13 +287,13 @@ three attempts and the analysis are in the failure notes, section 7; the column'
 short inner nets to meet the row.
 
 The power-down current is taken from a transient of the full 16 x 16 macro with every latch in a known state and
-CLK running at 20 MHz. It leaves out the drain junctions of the sequencer's kit cells, whose netlists carry no
-junction areas. The block bench `seqjunction` (`signoff sim benches/blocks/blocks.toml seqjunction --corner
+CLK running at 20 MHz, averaged over one clock period by Gear's method (failure notes, 12.1). It leaves out the
+drain junctions of the sequencer's kit cells, whose netlists carry no junction areas. The block bench `seqjunction` (`signoff sim benches/blocks/blocks.toml seqjunction --corner
 ff_hot`, part of `make blocks`) gives 0.123 pA for 1 um of nfet width and 0.094 pA for 1 um of pfet width at
 ff_hot with the supply across the drain. The kit cells that spice/iguram_seq.spice places hold 68.6 um of nfet
 and 67.3 um of pfet width (293 devices); with about half of the drains reverse-biased the missing current is
 about 7 pA, and 15 pA at most, under 0.5% of the figure at ff_hot. The pins' own current is the pin_leak row:
-0.13 nA summed over all 25 pins at ff_hot, with half of the address and data pins, CEN and WEN high.
+0.0062 nA summed over all 25 pins at ff_hot, with half of the address and data pins, CEN and WEN high.
 
 ## 8. Mismatch
 
@@ -316,7 +320,7 @@ periphery's devices at the drawn column's device density (0.22 of the area is ga
 sequencer's cells as placed by its flow (495.5 um2 with taps) at 70% utilisation. The flop store it is compared
 with is 256 sky130_fd_sc_hd__dfxtp_1 with a clock gate and word select for each word, a 16-to-1 read multiplexer
 of mux4_1 cells and a Q register, from the kit's LEF sizes. The figures below are from `make area` in the clone
-of the CI run of commit e9c93da.
+of the CI run of section 4.
 
 | Block | Area (um2) |
 |---|---|

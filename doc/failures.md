@@ -463,7 +463,9 @@ same bits and lowest VVDD (96.039%) in 2678 points against 2807, shortpd at tt t
 commit 5134df4, with holdread as two runs a corner (the deck parameter as a row condition) and the steps above,
 took 26 min 45 s and 185.6 core-minutes. Runs: copies of the decks from the CI run of commit c9c8b9c, then
 `signoff sim signoff/iguram.toml holdread --corner tt --samples 0`, `retention --corner tt`, `wake --corner
-ss_cold`, `shortpd --corner tt` and `march --corner tt`.
+ss_cold`, `shortpd --corner tt` and `march --corner tt`. With holdread and retention as one run each, `.ci/run`
+on a clean clone of commit e323e95 took 20 min 18 s and 136.9 core-minutes (CI time document), on a day when
+the same mismatch sample ran in 59 s.
 
 **12.7 Other ways to shorten CI that were tried and not taken.** trtol 15 and 30 on the mismatch rig (sample 1
 at ss_cold) gave the same bits but a least split of 318.8 and 260.1 mV against 305.4 mV, and only trtol 30 ran
