@@ -22,7 +22,9 @@ The machine's speed varied from run to run. A mismatch sample, a bench that none
 and 59 s here, and the other benches followed. At the slowest of those speeds this run's simulations would have
 taken about 190 core-minutes and `.ci/run` about 29 minutes; on a machine of 2 cores the sign-off step would
 take about 70 minutes at this run's speed and about 100 at the slowest, within CI's limit of 120. These three
-figures are estimates from the core time and the mismatch runs' ratio, not runs.
+figures are estimates from the core time and the mismatch runs' ratio, not runs. A second `.ci/run`, on a clean
+clone of commit 9ee86e5, which changes only documents and the wording of the pending row, took 20 min 5 s and
+137.0 core-minutes, with the same figures in every row.
 
 | Bench | Runs | Core minutes | Longest run (min) |
 |---|---|---|---|
