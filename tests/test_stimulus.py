@@ -39,7 +39,7 @@ def test_committed_stimulus_is_current(name):
     preset = ROOT / f"tests/cases/{name}.ic.spice"
     assert preset.exists() == bool(s.presets)
     if s.presets:
-        assert preset.read_text() == s.initial_conditions(header, s.column, held=s.held)
+        assert preset.read_text() == s.initial_conditions(header)
         assert any(f"{name}.ic.spice" in d.read_text() for d in (ROOT / "benches").glob("*.sp"))
 
 
@@ -52,10 +52,11 @@ def test_a_preset_word_is_read_back_and_sets_both_nodes():
     s.read(4)
     s.finish()
     assert [r[3] for r in s.reads] == [0x8000, 0x7FFF]
-    lines = s.initial_conditions("x", "xdut.xcol15").splitlines()[1:]
+    lines = s.initial_conditions("x").splitlines()[1:]
     assert lines == [".ic v(xdut.xcol15.xcell3_q)={vdd} v(xdut.xcol15.xcell3_qb)={0}",
                      ".ic v(xdut.xcol15.xcell4_q)={0} v(xdut.xcol15.xcell4_qb)={vdd}"]
-    held = s.initial_conditions("x", "xcol15", held="held").splitlines()[1:]
+    s.column, s.held = "xcol15", "held"
+    held = s.initial_conditions("x").splitlines()[1:]
     assert held == [".ic v(xcol15.xcell3_q)={vdd*held} v(xcol15.xcell3_qb)={vdd*(1-held)}",
                     ".ic v(xcol15.xcell4_q)={vdd*(1-held)} v(xcol15.xcell4_qb)={vdd*held}"]
 

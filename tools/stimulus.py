@@ -158,17 +158,18 @@ class Stimulus:
             last = row
         return "\n".join(lines) + "\n"
 
-    def initial_conditions(self, header, column, bit=15, held=None):
-        """Storage nodes of the preset cells of one column (tests/cases/NAME.ic.spice),
+    def initial_conditions(self, header, bit=15):
+        """Storage nodes of the preset cells of the live column (tests/cases/NAME.ic.spice),
         named as in the extracted column. With held, the name of a deck
         parameter, the cells hold the preset values where it is 1 and their
         complements where it is 0."""
+        held = self.held
         high, low = ("{vdd}", "{0}") if held is None else (f"{{vdd*{held}}}", f"{{vdd*(1-{held})}}")
         lines = [f"* {header}"]
         for address in sorted(self.presets):
             value = self.presets[address] >> bit & 1
             q, qb = (high, low) if value else (low, high)
-            lines.append(f".ic v({column}.xcell{address}_q)={q} v({column}.xcell{address}_qb)={qb}")
+            lines.append(f".ic v({self.column}.xcell{address}_q)={q} v({self.column}.xcell{address}_qb)={qb}")
         return "\n".join(lines) + "\n"
 
     def read_table(self, header):
@@ -445,7 +446,7 @@ def main(argv=None):
         (out / f"{name}.vec").write_text(s.vectors(header))
         (out / f"{name}.reads").write_text(s.read_table(header))
         if s.presets:
-            (out / f"{name}.ic.spice").write_text(s.initial_conditions(header, s.column, held=s.held))
+            (out / f"{name}.ic.spice").write_text(s.initial_conditions(header))
         print(f"{name}: {len(s.reads)} reads, {s.end:.1f} ns")
 
 
