@@ -24,7 +24,9 @@ taken about 190 core-minutes and `.ci/run` about 29 minutes; on a machine of 2 c
 take about 70 minutes at this run's speed and about 100 at the slowest, within CI's limit of 120. These three
 figures are estimates from the core time and the mismatch runs' ratio, not runs. A second `.ci/run`, on a clean
 clone of commit 9ee86e5, which changes only documents and the wording of the pending row, took 20 min 5 s and
-137.0 core-minutes, with the same figures in every row.
+137.0 core-minutes, with the same figures in every row. A third, on commit 9c5095a (a change to the stimulus
+generator that leaves every generated file as it was), took 25 min 25 s and 174.0 core-minutes, over the 150
+aimed at, with the same figures; the mismatch sample took 68 s on average that day.
 
 | Bench | Runs | Core minutes | Longest run (min) |
 |---|---|---|---|
