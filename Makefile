@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 SHELL     := /bin/bash
-LEAVES    := bitcell pdis wlclamp wdrv sa dec timer header iso iso_and2 iso_nand2 dffr inbuf
+LEAVES    := bitcell pdis wlclamp wdrv sa dec timer header iso iso_and2 iso_nand2 dffr latch inbuf
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCENARIOS := march access retention shortpd wake sleep power mismatch holdread column
 PRESETS   := retention shortpd holdread

@@ -5,6 +5,7 @@
 
 * macro
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/wclk.spice
 .include $ROOT/spice/iguram_rig.spice
 
 * The rig's timer, decoder, clamps and isolation drive the column at the run's
@@ -12,8 +13,8 @@
 * still reach it once it is extracted.
 vdd     vdd  0  {vdd}
 xrig    clk grst clamp iso_n cen wen a0 a1 a2 a3
-+       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pdis wden sae sa q15 vdd 0 iguram_rig
-xcol15  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pdis d15 clk wden grst sae sa vdd vdd 0 column
++       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pdis wclk wden sae sa q15 vdd 0 iguram_rig
+xcol15  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pdis d15 wclk wden grst sae sa vdd vdd 0 column
 cq15    q15 0 10f
 
 * pins and sequencer outputs, the only vectors

@@ -120,7 +120,7 @@ set tap_h   1.0
 # VSS for the taps, VDD down the middle
 set x_bl    0.55
 set x_blb   [expr {$pitch - $x_bl}]
-set x_vss   1.0
+set x_vss   1.25
 set x_vss2  [expr {$pitch - $x_vss}]
 
 # ----------------------------------------------------------------------------
@@ -258,15 +258,13 @@ set colx {0.52 1.56 2.6 3.64 4.68}
 set strips {
     sa_enable        4.175 1
     sa_core          6.1   1
-    sa_latch         3.595 1
-    sa_output_latch  3.795 0
+    sa_latch         2.8   1
+    sa_holder        4.35  0
     sa_output        4.015 1
     write_drivers    5.115 0
     write_nor        4.255 1
     write_nand       3.595 0
-    dff_inverters    4.475 1
-    dff_slave        4.795 0
-    dff_master       5.055 1
+    data_latch       5.055 1
 }
 foreach {name height down} $strips { set strip_h($name) $height }
 
@@ -505,150 +503,161 @@ proc sa_core {} {
 }
 
 # ----------------------------------------------------------------------------
-# sense amplifier: cross-coupled nFETs and the inverters on oa and ob
+# sense amplifier: cross-coupled nFETs and the holder's set and reset
 # ----------------------------------------------------------------------------
 # Mxnl and Mxnr are mirror images about the centre, with a substrate tap
-# between them and the two inverters' nFETs outside.
-set x_obn 1.1
-set x_oan 4.1
+# between them and the holder's two input nFETs outside: ob pulls qlb low on
+# the left, oa pulls ql low on the right, so oa and ob see equal loads. The
+# strip has no pFET, and oa and ob pass through it to the holder.
+set x_qlbin 1.1
+set x_qlin  4.1
 
 proc sa_latch {} {
-    global pitch x_oa x_ob x_obn x_oan strip_h
+    global pitch x_oa x_ob x_qlbin x_qlin strip_h
     set h $strip_h(sa_latch)
     set t_oa 1.215
     set t_ob 1.675
     set t_out 2.135
     rails $h
-    rect nwell -0.2 2.1 [expr {$pitch + 0.2}] [expr {$h + 0.2}]
 
-    nmos iob_n [col 0] 0.42
+    nmos mrb [col 0] 0.64
     nmos mxnl [col 1] 0.64
     nmos mxnr [col 3] 0.64
-    nmos ioa_n [col 4] 0.42
-    pmos iob_p [col 1] 0.84 $h
-    pmos ioa_p [col 3] 0.84 $h
+    nmos mra [col 4] 0.64
 
-    to_vss [term [col 0] L] 0.42
+    to_vss [term [col 0] L] 0.64
     to_vss [term [col 1] R] 0.64
     to_vss [term [col 3] L] 0.64
-    to_vss [term [col 4] R] 0.42
-    to_vdd [term [col 1] L] 0.84 $h
-    to_vdd [term [col 3] R] 0.84 $h
+    to_vss [term [col 4] R] 0.64
     ptap [col 2] 0.51
     to_vss [col 2] 0.42
-    ntap [col 0] 2.875
-    mcon [col 0] 2.875
-    rect m1 [expr {[col 0] - 0.115}] 2.875 [expr {[col 0] + 0.115}] $h
 
     # gates: ob on columns 0 and 1, oa on columns 3 and 4
-    gate [col 0] 0.72 [expr {$t_ob + 0.135}]
+    gate [col 0] 0.94 [expr {$t_ob + 0.135}]
     gpad [col 0] $t_ob -0.2
-    gate [col 1] 0.94 [expr {$h - 1.14}]
+    gate [col 1] 0.94 [expr {$t_ob + 0.135}]
     gpad [col 1] $t_ob
-    gate [col 3] 0.94 [expr {$h - 1.14}]
+    gate [col 3] 0.94 [expr {$t_oa + 0.135}]
     gpad [col 3] $t_oa -0.2
-    gate [col 4] 0.72 [expr {$t_oa + 0.135}]
+    gate [col 4] 0.94 [expr {$t_oa + 0.135}]
     gpad [col 4] $t_oa 0.2
 
     # drains
     stub [term [col 0] R] 0.5 $t_out
     stub [term [col 1] L] 0.5 $t_oa
-    stub [term [col 1] R] $t_out [expr {$h - 0.7}]
     stub [term [col 3] R] 0.5 $t_ob
-    stub [term [col 3] L] $t_out [expr {$h - 0.7}]
     stub [term [col 4] L] 0.5 $t_out
 
     track $t_oa $x_oa [expr {[col 4] + 0.2}] [term [col 1] L] [expr {[col 3] - 0.2}] [expr {[col 4] + 0.2}]
     via1 $x_oa $t_oa x
     track $t_ob [expr {[col 0] - 0.2}] $x_ob [expr {[col 0] - 0.2}] [col 1] [term [col 3] R]
     via1 $x_ob $t_ob x
-    track $t_out [term [col 0] R] [term [col 1] R] [term [col 0] R] [term [col 1] R]
-    track $t_out [term [col 3] L] [term [col 4] L] [term [col 3] L] [term [col 4] L]
-    via1 $x_obn $t_out x
-    via1 $x_oan $t_out x
+    track $t_out [term [col 0] R] $x_qlbin [term [col 0] R]
+    track $t_out $x_qlin [term [col 4] L] [term [col 4] L]
+    via1 $x_qlbin $t_out
+    via1 $x_qlin $t_out
 
-    # metal2: oa and ob arrive from above, obn and oan leave below
-    rect m2 [expr {$x_oa - 0.07}] -1.8 [expr {$x_oa + 0.07}] $t_oa
-    rect m2 [expr {$x_ob - 0.07}] -1.8 [expr {$x_ob + 0.07}] $t_ob
+    # metal2: oa and ob pass through from above, qlb and ql leave below
+    rect m2 [expr {$x_oa - 0.07}] -1.8 [expr {$x_oa + 0.07}] $h
+    rect m2 [expr {$x_ob - 0.07}] -1.8 [expr {$x_ob + 0.07}] $h
 }
 
 # ----------------------------------------------------------------------------
-# sense amplifier: output latch (ql = NAND(obn, qlb), qlb = NAND(oan, ql, grstb))
+# sense amplifier: holder and its reset
 # ----------------------------------------------------------------------------
-set x_qlb  3.2
+# Inverter qlb to ql: nFET in column 0, pull-up pFETs in columns 0 (gate oa)
+# and 1 (gate qlb) in series. Inverter ql to qlb: nFET in column 4, pull-up
+# pFETs in columns 4 (gate ob) and 3 (gate ql). oa and ob come down in
+# metal2 to their pads on t3.
+set x_qlb   3.2
 set x_grstb 4.9
 
 # bridge between facing terminals of neighbouring devices, in li
 proc bridge {x1 x2 y} { rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}] }
 
-proc sa_output_latch {} {
-    global pitch x_obn x_oan x_qlb x_grstb strip_h
-    set h $strip_h(sa_output_latch)
+proc sa_holder {} {
+    global pitch x_oa x_ob x_qlbin x_qlin x_qlb x_grstb strip_h
+    set h $strip_h(sa_holder)
     set t0 1.415
     set t1 1.875
     set t2 2.335
-    set yn 0.72
-    set yp [expr {$h - 0.72}]
+    set t3 2.855
+    set wp 0.84
+    set yp [expr {$h - 0.3 - $wp / 2.0}]
+    set ypb [expr {$h - 0.3 - $wp}]
     rails $h
     rect nwell -0.2 2.3 [expr {$pitch + 0.2}] [expr {$h + 0.2}]
 
-    nmos gq_na [col 0] 0.64
-    nmos gq_nb [col 1] 0.64
-    nmos gqb_na [col 2] 0.84
-    nmos gqb_nb [col 3] 0.84
-    nmos gqb_nc [col 4] 0.84
-    foreach {n i} {gq_pa 0 gq_pb 1 gqb_pa 2 gqb_pb 3 gqb_pc 4} { pmos $n [col $i] 0.84 $h }
+    nmos kql_n [col 0] 0.42
+    nmos mrg [col 2] 0.64
+    nmos kqlb_n [col 4] 0.42
+    foreach {n i} {kql_pa 0 kql_pb 1 kqlb_pb 3 kqlb_pa 4} { pmos $n [col $i] $wp $h }
 
-    to_vss [term [col 1] R] 0.64
-    to_vss [term [col 4] R] 0.84
-    foreach {i s} {0 L 1 R 2 L 3 R 4 R} { to_vdd [term [col $i] $s] 0.84 $h }
-
-    # series and parallel nodes
+    to_vss [term [col 0] L] 0.42
+    to_vss [term [col 2] R] 0.64
+    to_vss [term [col 4] R] 0.42
+    to_vdd [term [col 0] L] $wp $h
+    to_vdd [term [col 4] R] $wp $h
     bridge [term [col 0] R] [term [col 1] L] $yp
-    bridge [term [col 0] R] [term [col 1] L] 0.62
-    bridge [term [col 2] R] [term [col 3] L] $yp
-    bridge [term [col 2] R] [term [col 3] L] $yn
-    bridge [term [col 3] R] [term [col 4] L] $yn
+    bridge [term [col 3] R] [term [col 4] L] $yp
+    ptap [col 1] 0.51
+    to_vss [col 1] 0.42
+    ntap [col 2] [expr {$h - 0.8}]
+    mcon [col 2] [expr {$h - 0.8}]
+    rect m1 [expr {[col 2] - 0.115}] [expr {$h - 0.8}] [expr {[col 2] + 0.115}] $h
 
-    # gates: obn, qlb, oan, ql, grstb
-    foreach i {0 1 2 3 4} { gate [col $i] 0.94 [expr {$h - 1.14}] }
-    gpad [col 0] $t0 0.2
-    gpad [col 1] $t2
+    # gates: qlb on columns 0 (nFET) and 1, ql on columns 3 and 4 (nFET),
+    # oa and ob on the cut-off pFETs of columns 0 and 4, GRST on column 2
+    gate [col 0] 0.72 [expr {$t2 + 0.135}]
+    gpad [col 0] $t2
+    gate [col 0] [expr {$t3 - 0.135}] $ypb
+    gpad [col 0] $t3
+    gate [col 1] [expr {$t2 - 0.135}] $ypb
+    gpad [col 1] $t2 -0.2
+    gate [col 3] [expr {$t1 - 0.135}] $ypb
+    gpad [col 3] $t1 0.2
+    gate [col 4] 0.72 [expr {$t1 + 0.135}]
+    gpad [col 4] $t1 0.2
+    gate [col 4] [expr {$t3 - 0.135}] $ypb
+    gpad [col 4] $t3
+    gate [col 2] 0.94 [expr {$t0 + 0.135}]
     gpad [col 2] $t0 0.2
-    gpad [col 3] $t1
-    gpad [col 4] $t0
 
-    # ql on t1, qlb on t2
-    stub [term [col 0] L] 0.5 $t1
-    stub [term [col 0] R] $t1 $yp
-    track $t1 [term [col 0] L] [col 3] [term [col 0] L] [term [col 0] R] [col 3]
-    bridge [term [col 0] L] [term [col 0] R] $t1
-    stub [term [col 2] L] 0.5 $t2
-    stub [term [col 2] R] $t2 $yp
-    stub [term [col 4] L] $t2 $yp
-    track $t2 [col 1] [term [col 4] L] [col 1] [term [col 2] L] [term [col 2] R] [term [col 4] L]
-    bridge [term [col 2] L] [term [col 2] R] $t2
+    # ql: nFET drain, series pFET drain, reset drain, gates of columns 3 and 4
+    stub [term [col 0] R] 0.5 $t1
+    stub [term [col 1] R] $t1 [expr {$yp + 0.1}]
+    stub [term [col 2] L] 0.5 $t1
+    track $t1 [term [col 0] R] [expr {[col 4] + 0.2}] [term [col 0] R] [term [col 1] R] [term [col 2] L] [expr {[col 3] + 0.2}] [expr {[col 4] + 0.2}]
+    via1 $x_qlin $t1
+
+    # qlb: series pFET drain, nFET drain, gates of columns 0 and 1
+    stub [term [col 3] L] $t2 [expr {$yp + 0.1}]
+    stub [term [col 4] L] 0.5 $t2
+    track $t2 [col 0] [term [col 4] L] [col 0] [expr {[col 1] - 0.2}] [term [col 3] L] [term [col 4] L]
+    via1 $x_qlbin $t2
     via1 $x_qlb $t2 x
 
-    # inputs on t0
-    track $t0 [expr {[col 0] + 0.2}] $x_obn [expr {[col 0] + 0.2}]
-    via1 $x_obn $t0 x
-    track $t0 [expr {[col 2] + 0.2}] $x_oan [expr {[col 2] + 0.2}]
-    via1 $x_oan $t0 x
-    track $t0 [col 4] $x_grstb [col 4]
+    # oa and ob from above
+    track $t3 [col 0] $x_oa [col 0]
+    via1 $x_oa $t3
+    track $t3 $x_ob [col 4] [col 4]
+    via1 $x_ob $t3
+
+    # GRST from the rail below
+    track $t0 [expr {[col 2] + 0.2}] $x_grstb [expr {[col 2] + 0.2}]
     via1 $x_grstb $t0 x
 
-    rect m2 [expr {$x_obn - 0.07}] $t0 [expr {$x_obn + 0.07}] [expr {$h + 1.6}]
-    rect m2 [expr {$x_oan - 0.07}] $t0 [expr {$x_oan + 0.07}] [expr {$h + 1.6}]
+    rect m2 [expr {$x_qlbin - 0.07}] $t2 [expr {$x_qlbin + 0.07}] [expr {$h + 0.8}]
+    rect m2 [expr {$x_qlin - 0.07}] $t1 [expr {$x_qlin + 0.07}] [expr {$h + 0.8}]
+    rect m2 [expr {$x_oa - 0.07}] $t3 [expr {$x_oa + 0.07}] [expr {$h + 0.2}]
+    rect m2 [expr {$x_ob - 0.07}] $t3 [expr {$x_ob + 0.07}] [expr {$h + 0.2}]
 }
 
 # ----------------------------------------------------------------------------
-# sense amplifier: reset inverter and output driver
+# sense amplifier: output driver and the GRST rail
 # ----------------------------------------------------------------------------
-set x_grst 2.6
-
 proc sa_output {} {
-    global pitch x_qlb x_grstb x_grst strip_h
+    global pitch x_qlb x_grstb strip_h
     set h $strip_h(sa_output)
     set t0 1.215
     set t1 1.675
@@ -658,12 +667,8 @@ proc sa_output {} {
 
     nmos iout_n [col 3] 0.64
     pmos iout_p [col 3] 1.26 $h
-    nmos irst_n [col 4] 0.42
-    pmos irst_p [col 4] 0.84 $h
     to_vss [term [col 3] L] 0.64
     to_vdd [term [col 3] L] 1.26 $h
-    to_vss [term [col 4] L] 0.42
-    to_vdd [term [col 4] L] 0.84 $h
     ptap [col 1] 0.51
     to_vss [col 1] 0.42
     ntap [col 1] [expr {$h - 0.8}]
@@ -680,17 +685,10 @@ proc sa_output {} {
     track $t2 [term [col 3] R] [expr {[term [col 3] R] + 0.3}] [term [col 3] R]
     pin OUT m1 [expr {[term [col 3] R] + 0.3}] $t2
 
-    # grstb = not GRST, up to the latch
-    gate [col 4] 0.72 [expr {$h - 1.14}]
-    gpad [col 4] $t1 -0.2
-    stub [term [col 4] R] 0.5 [expr {$h - 0.7}]
-    stack12 [term [col 4] R] 0.51
-    rect m2 [expr {$x_grstb - 0.07}] -2.5 [expr {$x_grstb + 0.07}] 0.51
-
-    # GRST rail, and down to the data register
+    # GRST rail, up to the holder's reset
     rect m1 0 [expr {$t1 - 0.115}] $pitch [expr {$t1 + 0.115}]
-    mcon [expr {[col 4] - 0.2}] $t1 x
-    via1 $x_grst $t1 x
+    via1 $x_grstb $t1 x
+    rect m2 [expr {$x_grstb - 0.07}] -1.55 [expr {$x_grstb + 0.07}] $t1
     pin GRST m1 0.1 $t1
 }
 
@@ -899,168 +897,34 @@ proc write_nand {} {
 
     # metal2 up to the drivers and the NOR strip, down to the register
     foreach x [list $x_put $x_puc] { rect m2 [expr {$x - 0.07}] $t2 [expr {$x + 0.07}] [expr {$h + 6.8}] }
-    foreach x [list $x_dq $x_dqb] { rect m2 [expr {$x - 0.07}] -1.5 [expr {$x + 0.07}] [expr {$h + 3.0}] }
+    foreach x [list $x_dq $x_dqb] { rect m2 [expr {$x - 0.07}] -3.1 [expr {$x + 0.07}] [expr {$h + 3.0}] }
 }
 
 # ----------------------------------------------------------------------------
-# data register (dffr): clock, reset and output inverters
+# data latch: D through a transmission gate while GCLK is low, held by a
+# clocked inverter while it is high; the stored node is dq, its inverse dqb
 # ----------------------------------------------------------------------------
-set x_ctlb 2.0
-set x_ckb  3.2
-set x_ck   3.6
-set x_qi   4.48
-set x_mstb 4.0
-
-proc dff_inverters {} {
-    global pitch x_dq x_dqb x_grst x_ctlb x_ckb x_ck x_qi strip_h
-    set h $strip_h(dff_inverters)
-    set t0 1.215
-    set t1 1.675
-    set t2 2.135
-    set t3 2.595
-    rails $h
-    rect nwell -0.2 2.6 [expr {$pitch + 0.2}] [expr {$h + 0.2}]
-
-    # Iq, ctl, ck1, ck2, Iqb: source left, output right
-    foreach {n i wn wp} {iq 0 0.64 1.26 ctl 1 0.42 0.64 ck1 2 0.42 0.64 ck2 3 0.42 0.64 iqb 4 0.64 1.26} {
-        nmos ${n}_n [col $i] $wn
-        pmos ${n}_p [col $i] $wp $h
-        to_vss [term [col $i] L] $wn
-        to_vdd [term [col $i] L] $wp $h
-        gate [col $i] [expr {0.3 + $wn}] [expr {$h - 0.3 - $wp}]
-        stub [term [col $i] R] 0.5 [expr {$h - 0.7}]
-    }
-    gpad [col 0] $t1 -0.2
-    gpad [col 1] $t3 -0.2
-    gpad [col 2] $t2 -0.2
-    gpad [col 3] $t0 -0.2
-    gpad [col 4] $t0 -0.2
-
-    track $t0 [term [col 0] R] $x_dq [term [col 0] R]
-    via1 $x_dq $t0 x
-    track $t0 [term [col 1] R] $x_ctlb [term [col 1] R]
-    via1 $x_ctlb $t0 x
-    track $t0 [term [col 2] R] [expr {[col 3] - 0.2}] [term [col 2] R] [expr {[col 3] - 0.2}]
-    via1 $x_ckb $t0 x
-    mcon $x_qi $t0 x
-    via1 $x_qi $t0 x
-    track $t1 [expr {[col 0] - 0.2}] [term [col 4] R] [expr {[col 0] - 0.2}] [term [col 4] R]
-    via1 $x_dqb $t1 x
-    rect m1 0 [expr {$t2 - 0.115}] $pitch [expr {$t2 + 0.115}]
-    mcon [expr {[col 2] - 0.2}] $t2 x
-    pin GCLK m1 0.1 $t2
-    track $t3 [expr {[col 1] - 0.2}] $x_grst [expr {[col 1] - 0.2}]
-    via1 $x_grst $t3 x
-    track $t3 $x_ck [term [col 3] R] [term [col 3] R]
-    via1 $x_ck $t3 x
-
-    rect m2 [expr {$x_dq - 0.07}] -1.0 [expr {$x_dq + 0.07}] $t0
-    rect m2 [expr {$x_dqb - 0.07}] -1.0 [expr {$x_dqb + 0.07}] $t1
-    rect m2 [expr {$x_grst - 0.07}] -1.0 [expr {$x_grst + 0.07}] $t3
-}
-
-# ----------------------------------------------------------------------------
-# data register: slave latch (qi = NOR(slv, R), slv held by a clocked inverter)
-# ----------------------------------------------------------------------------
-proc dff_slave {} {
-    global pitch x_grst x_ckb x_ck x_qi x_mstb x_ctlb strip_h
-    set h $strip_h(dff_slave)
+proc data_latch {} {
+    global pitch x_dq x_dqb strip_h
+    set h $strip_h(data_latch)
     set t0 0.995
     set t1 1.455
     set t2 1.915
     set t3 2.375
     set t4 2.835
-    set ytop [expr {$h - 0.8}]
-    rails $h
-    rect nwell -0.2 2.95 [expr {$pitch + 0.2}] [expr {$h + 0.2}]
-    welltap $h
-
-    foreach {n i} {gs_nb 0 gs_na 1 ts_n 2 fs_na 3 fs_ne 4} { nmos $n [col $i] 0.42 }
-    foreach {n i w} {gs_pb 0 0.84 gs_pa 1 0.84 fs_pe 2 0.42 fs_pa 3 0.42 ts_p 4 0.42} {
-        fet $n pfet_01v8 $w 0.15 [col $i] [expr {$ytop - $w / 2.0}]
-    }
-    to_vss [term [col 0] L] 0.42
-    to_vss [term [col 1] R] 0.42
-    to_vss [term [col 3] L] 0.42
-    foreach {i w} {0 0.84 3 0.42} {
-        set x [term [col $i] [expr {$i == 0 ? "L" : "R"}]]
-        set y [expr {$ytop - $w / 2.0}]
-        mcon $x $y
-        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $h
-    }
-
-    # NOR nodes and the clocked inverter's inner nodes
-    bridge [term [col 0] R] [term [col 1] L] 0.51
-    bridge [term [col 0] R] [term [col 1] L] [expr {$ytop - 0.42}]
-    bridge [term [col 2] R] [term [col 3] L] [expr {$ytop - 0.21}]
-    bridge [term [col 3] R] [term [col 4] L] 0.51
-
-    foreach {i w} {0 0.84 1 0.84 2 0.42 3 0.42 4 0.42} { gate [col $i] 0.72 [expr {$ytop - $w}] }
-    gpad [col 0] $t0
-    gpad [col 1] $t4 -0.2
-    gpad [col 2] $t2 0.2
-    gpad [col 3] $t3
-    gpad [col 4] $t0 -0.2
-
-    # slv: both transmission ends and the NOR input
-    stub [term [col 2] L] 0.5 [expr {$ytop - 0.1}]
-    stub [term [col 4] R] 0.5 [expr {$ytop - 0.1}]
-    track $t4 [expr {[col 1] - 0.2}] [term [col 4] R] [expr {[col 1] - 0.2}] [term [col 2] L] [term [col 4] R]
-
-    # qi: NOR output to the clocked inverter and up to Iqb
-    stub [term [col 1] L] 0.5 $t3
-    stub [term [col 1] R] $t3 [expr {$ytop - 0.1}]
-    track $t3 [term [col 1] L] $x_qi [term [col 1] L] [term [col 1] R] [col 3]
-    bridge [term [col 1] L] [term [col 1] R] $t3
-    via1 $x_qi $t3 x
-
-    # mstb from the master, onto the transmission gate
-    stub [term [col 2] R] 0.5 $t1
-    stub [term [col 4] L] $t1 [expr {$ytop - 0.1}]
-    track $t1 [term [col 2] R] [term [col 4] L] [term [col 2] R] [term [col 4] L]
-    via1 $x_mstb $t1 x
-
-    # clocks and reset
-    track $t2 [expr {[col 2] + 0.2}] $x_ck [expr {[col 2] + 0.2}]
-    via1 $x_ck $t2 x
-    track $t0 [col 0] $x_grst [col 0]
-    via1 $x_grst $t0 x
-    track $t0 $x_ckb [expr {[col 4] - 0.2}] [expr {[col 4] - 0.2}]
-    via1 $x_ckb $t0 x
-
-    rect m2 [expr {$x_qi - 0.07}] $t3 [expr {$x_qi + 0.07}] [expr {$h + 3.4}]
-    rect m2 [expr {$x_mstb - 0.07}] -2.0 [expr {$x_mstb + 0.07}] $t1
-    rect m2 [expr {$x_grst - 0.07}] $t0 [expr {$x_grst + 0.07}] [expr {$h + 2.0}]
-    foreach x [list $x_ckb $x_ck $x_ctlb] {
-        rect m2 [expr {$x - 0.07}] -2.0 [expr {$x + 0.07}] [expr {$h + 3.4}]
-    }
-}
-
-# ----------------------------------------------------------------------------
-# data register: master latch (mstb = NAND(mst, ctlb), mst held by a clocked
-# inverter, D through a transmission gate)
-# ----------------------------------------------------------------------------
-proc dff_master {} {
-    global pitch x_ckb x_ck x_mstb x_ctlb strip_h
-    set h $strip_h(dff_master)
-    set t0 0.995
-    set t1 1.455
-    set t2 1.915
-    set t3 2.375
-    set t4 2.835
-    set t5 3.295
     set ytop [expr {$h - 0.8}]
     rails $h
     rect nwell -0.2 3.3 [expr {$pitch + 0.2}] [expr {$h + 0.2}]
     welltap $h
 
-    foreach {n i} {tm_n 0 fm_na 1 fm_ne 2 gm_na 3 gm_nb 4} { nmos $n [col $i] 0.42 }
-    foreach {n i w} {fm_pe 0 0.42 fm_pa 1 0.42 tm_p 2 0.42 gm_pa 3 0.64 gm_pb 4 0.64} {
+    foreach {n i} {tm_n 0 fm_na 1 fm_ne 2 inv_n 3 ick_n 4} { nmos $n [col $i] 0.42 }
+    foreach {n i w} {fm_pe 0 0.42 fm_pa 1 0.42 tm_p 2 0.42 inv_p 3 0.84 ick_p 4 0.42} {
         fet $n pfet_01v8 $w 0.15 [col $i] [expr {$ytop - $w / 2.0}]
     }
     to_vss [term [col 1] L] 0.42
+    to_vss [term [col 3] R] 0.42
     to_vss [term [col 4] R] 0.42
-    foreach {i s w} {1 R 0.42 3 L 0.64 4 R 0.64} {
+    foreach {i s w} {1 R 0.42 3 L 0.84 4 R 0.42} {
         set x [term [col $i] $s]
         set y [expr {$ytop - $w / 2.0}]
         mcon $x $y
@@ -1069,20 +933,19 @@ proc dff_master {} {
 
     bridge [term [col 0] R] [term [col 1] L] [expr {$ytop - 0.21}]
     bridge [term [col 1] R] [term [col 2] L] 0.51
-    bridge [term [col 3] R] [term [col 4] L] 0.51
-    bridge [term [col 3] R] [term [col 4] L] [expr {$ytop - 0.32}]
 
-    foreach {i w} {0 0.42 1 0.42 2 0.42 3 0.64 4 0.64} { gate [col $i] 0.72 [expr {$ytop - $w}] }
+    foreach {i w} {0 0.42 1 0.42 2 0.42 3 0.84 4 0.42} { gate [col $i] 0.72 [expr {$ytop - $w}] }
     gpad [col 0] $t2 0.2
     gpad [col 1] $t3
     gpad [col 2] $t0 -0.2
-    gpad [col 3] $t4
-    gpad [col 4] $t5 0.2
+    gpad [col 3] $t4 -0.2
+    gpad [col 4] $t0 0.2
 
-    # mst
+    # dq: both transmission ends, the feedback drains and the inverter's gate
     stub [term [col 0] L] 0.5 [expr {$ytop - 0.1}]
     stub [term [col 2] R] 0.5 [expr {$ytop - 0.1}]
-    track $t4 [term [col 0] L] [col 3] [term [col 0] L] [term [col 2] R] [col 3]
+    track $t4 [term [col 0] L] [expr {[col 3] - 0.2}] [term [col 0] L] [term [col 2] R] [expr {[col 3] - 0.2}]
+    via1 $x_dq $t4 x
 
     # D in through the transmission gate
     stub [term [col 0] R] 0.5 $t1
@@ -1090,24 +953,21 @@ proc dff_master {} {
     track $t1 [term [col 0] R] [term [col 2] L] [term [col 0] R] [term [col 2] L]
     pin D m1 [expr {[col 1]}] $t1
 
-    # mstb: NAND output, feedback gate and up to the slave
+    # dqb: inverter output to the feedback gates and up to the drivers
     stub [term [col 3] L] 0.5 $t3
-    stub [term [col 4] L] $t3 [expr {$ytop - 0.1}]
-    track $t3 [col 1] [term [col 4] L] [col 1] [term [col 3] L] [term [col 4] L]
-    via1 $x_mstb $t3 x
+    stub [term [col 3] R] $t3 [expr {$ytop - 0.1}]
+    track $t3 [col 1] $x_dqb [col 1]
+    mcon [term [col 3] L] $t3
+    mcon [term [col 3] R] $t3
+    via1 $x_dqb $t3 x
 
-    # clocks and ctlb
-    track $t0 [expr {[col 2] - 0.2}] $x_ck [expr {[col 2] - 0.2}]
-    via1 $x_ck $t0 x
-    track $t2 [expr {[col 0] + 0.2}] $x_ckb [expr {[col 0] + 0.2}]
-    via1 $x_ckb $t2 x
-    track $t5 $x_ctlb [expr {[col 4] + 0.2}] [expr {[col 4] + 0.2}]
-    via1 $x_ctlb $t5 x
-
-    rect m2 [expr {$x_mstb - 0.07}] -1.0 [expr {$x_mstb + 0.07}] $t3
-    rect m2 [expr {$x_ck - 0.07}] -1.0 [expr {$x_ck + 0.07}] $t0
-    rect m2 [expr {$x_ckb - 0.07}] -1.0 [expr {$x_ckb + 0.07}] $t2
-    rect m2 [expr {$x_ctlb - 0.07}] -1.0 [expr {$x_ctlb + 0.07}] $t5
+    # GCLK rail, and ckb from the local inverter to the gates of column 0
+    rect m1 0 [expr {$t0 - 0.115}] $pitch [expr {$t0 + 0.115}]
+    mcon [expr {[col 2] - 0.2}] $t0 x
+    mcon [expr {[col 4] + 0.2}] $t0 x
+    pin GCLK m1 0.1 $t0
+    stub [term [col 4] L] 0.5 [expr {$ytop - 0.1}]
+    track $t2 [expr {[col 0] + 0.2}] [term [col 4] L] [expr {[col 0] + 0.2}] [term [col 4] L]
 }
 
 # ----------------------------------------------------------------------------
@@ -1167,14 +1027,11 @@ foreach x [list $x_bl $x_blb] {
 pin BL m2 $x_bl 0.3 0.2 0.2
 pin BLB m2 $x_blb 0.3 0.2 0.2
 
-# GRST from the reset inverter's rail down to the register
-rect m2 [expr {$x_grst - 0.07}] [expr {$origin(sa_output) - 1.775}] [expr {$x_grst + 0.07}] [expr {$origin(dff_slave) + 0.995}]
-
 # supply straps, with each rail's stack placed clear of the metal2 lines
-foreach y $vss_rails x {3.5 3.9 3.9 3.9 3.2 4.6} {
+foreach y $vss_rails x {3.5 3.9 3.9 3.9 3.2} {
     rail_tap $x $x_vss4 $y
 }
-foreach y $vvdd_rails x {1.4 1.6 1.4 0.7 1.4 1.4} {
+foreach y $vvdd_rails x {1.4 1.6 1.4 0.7 1.4} {
     rail_tap $x $x_vvdd4 $y
 }
 rect m4 [expr {$x_vss4 - 0.165}] [lindex $vss_rails end] [expr {$x_vss4 + 0.165}] -0.25
@@ -1186,8 +1043,8 @@ pin VDD m2 $mid 0.3 0.28 0.28
 # sense amplifier nodes that benches probe
 set y [expr {$origin(sa_core) - 0.5}]
 foreach {name x} [list oa $x_oa ob $x_ob xa $x_xa xb $x_xb tail $x_tail] { pin xsa_$name m2 $x $y }
-pin xsa_qlb m2 $x_qlb [expr {$origin(sa_output_latch) + 0.5}]
-pin xsa_ql m1 2.0 [expr {$origin(sa_output_latch) + 1.875}]
+pin xsa_qlb m2 $x_qlb [expr {$origin(sa_holder) + 0.5}]
+pin xsa_ql m2 $x_qlin [expr {$origin(sa_holder) + 3.0}]
 
 # ----------------------------------------------------------------------------
 # output

@@ -29,7 +29,7 @@ xcell15 BL BLB WL15 VDD VSS bitcell
 
 * periphery
 xpdis  BL BLB PDIS VSS                  pdis
-xwdrv  D GCLK WDEN GRST BL BLB VVDD VSS wdrv
+xwdrv  D GCLK WDEN BL BLB VVDD VSS wdrv
 xsa    BL BLB SAE GRST OUT VVDD VSS     sa
 .ends column
 
@@ -71,15 +71,15 @@ xbllb  BLB VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W={15*wacc} L={lacc} nf=15 ad
 
 * periphery
 xpdis  BL BLB PDIS VSS                  pdis
-xwdrv  D GCLK WDEN GRST BL BLB VVDD VSS wdrv
+xwdrv  D GCLK WDEN BL BLB VVDD VSS wdrv
 xsa    BL BLB SAE GRST OUT VVDD VSS     sa
 
 * wiring from the extracted column (layout/column.tcl)
-cwbl   BL   VSS 14.1f
-cwblb  BLB  VSS 14.2f
+cwbl   BL   VSS 12.7f
+cwblb  BLB  VSS 12.9f
 cwpdis PDIS VSS 1.5f
 cwsae  SAE  VSS 1.4f
-cwgclk GCLK VSS 1.8f
+cwgclk GCLK VSS 2.3f
 cwwden WDEN VSS 4.2f
 cwwl0  WL0  VSS 1.73f
 cwwl1  WL1  VSS 1.73f

@@ -6,13 +6,14 @@
 * which the bench places beside the rig. The other 15 columns are represented
 * by their gate loads on the wordlines and the column control lines. The
 * header is left out, so VVDD is VDD. The sequencer is left out too, and
-* GCLK, GRST, CLAMP and ISO_N are ports.
+* GCLK, GRST, CLAMP and ISO_N are ports. WCLK, the write clock, is a port
+* so that the bench can clock its column's data latch with it.
 
 * access device of bitcell, for the wordline loads
 .param wacc = 0.42 lacc = 1.5
 
 .subckt iguram_rig GCLK GRST CLAMP ISO_N CEN WEN A0 A1 A2 A3
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS WDEN SAE SA Q VDD VSS
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PDIS WCLK WDEN SAE SA Q VDD VSS
 
 * input buffers
 * Every pin of the gated domain meets a gate first. With VVDD off, a pin held
@@ -28,6 +29,9 @@ xba3    A3   A3I   VDD VSS inbuf
 xtimer  GCLK CENI WENI A0I A1I A2I A3I GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
 +       WLEN SAE WDEN ACC BUSYG VDD VSS timer
 xdec    AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS dec
+
+* write clock, the data latches' only
+xwclk   GCLK CENI WENI WCLK VDD VSS wclk
 
 * wordline clamps
 xclamp0  WL0  CLAMP VSS wlclamp
@@ -70,7 +74,7 @@ xrow14 WL14 VSS rowload
 xrow15 WL15 VSS rowload
 
 * control loads of columns 0 to 14
-xcols  GCLK PDIS WDEN SAE VDD VSS columnload
+xcols  WCLK PDIS WDEN SAE VDD VSS columnload
 .ends iguram_rig
 
 * ----------------------------------------------------------------------------
@@ -84,7 +88,7 @@ xgate  VSS WL VSS VSS sky130_fd_pr__nfet_01v8_lvt W={30*wacc} L={lacc} nf=30 ad=
 cwire  WL VSS 26f
 .ends rowload
 
-.subckt columnload GCLK PDIS WDEN SAE VDD VSS
+.subckt columnload WCLK PDIS WDEN SAE VDD VSS
 * pdis: two nfet W 0.42 a column
 xpdis  VSS PDIS VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=1.827 pd=21.3 ps=21.3
 * sa: enable inverter, nfet W 0.84 and pfet W 1.68
@@ -94,11 +98,11 @@ xsaep  VDD SAE  VDD VDD sky130_fd_pr__pfet_01v8 W=25.2 L=0.15 nf=15 ad=3.654 as=
 xwden  VSS WDEN VSS VSS sky130_fd_pr__nfet_01v8 W=25.5 L=0.15 nf=45 ad=3.698 as=3.698 pd=38.55 ps=38.55
 xwdep  VDD WDEN VDD VDD sky130_fd_pr__pfet_01v8 W=37.8 L=0.15 nf=45 ad=5.481 as=5.481 pd=63.9 ps=63.9
 * wiring of 15 columns, from the extracted column
-cwgclk GCLK VSS 27f
+cwwclk WCLK VSS 34f
 cwpdis PDIS VSS 22.5f
 cwwden WDEN VSS 63f
 cwsae  SAE  VSS 21f
-* wdrv: data register's clock inverter, nfet W 0.42 and pfet W 0.64
-xckn   VSS GCLK VSS VSS sky130_fd_pr__nfet_01v8 W=6.3 L=0.15 nf=15 ad=0.9135 as=0.9135 pd=10.65 ps=10.65
-xckp   VDD GCLK VDD VDD sky130_fd_pr__pfet_01v8 W=9.6 L=0.15 nf=15 ad=1.392 as=1.392 pd=13.95 ps=13.95
+* wdrv: data latch's clock inverter and clocked gates, nfet W 0.84 and pfet W 0.84
+xckn   VSS WCLK VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xckp   VDD WCLK VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=1.827 pd=21.3 ps=21.3
 .ends columnload

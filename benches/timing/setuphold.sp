@@ -12,8 +12,9 @@
 * hold_bracket, 1 where both a pass and a failure were seen.
 
 * The macro with column 15 alone, as iguram_col, plus the gate and wiring
-* loads of the other 15 columns from the rig; their register clock load goes
-* on WCLK, which clocks the data registers in the macro. In a nominal run of an
+* loads of the other 15 columns from the rig; their latch clock load goes on
+* WCLK, which clocks the data latches in the macro. Every input, D15
+* included, enters through its input buffer as in the macro. In a nominal run of an
 * earlier 138 ns version of the scenario at ss_cold, WCLK rose within 4 ps and
 * Q15 within 10 ps of the critical netlist's, in 54 s against 134 s.
 
@@ -25,15 +26,22 @@
 
 xseq    clk pd cen rst_n busy sleep vdis clamp iso_n grst rdy gclk vdd 0 iguram_seq
 xheader vdd vvdd sleep vdis 0 header
-xtimer  gclk cen wen a0 a1 a2 a3 grst ar0 ar1 ar2 ar3 arb0 arb1 arb2 arb3
+xbcen   cen  ceni  vvdd 0 inbuf
+xbwen   wen  weni  vvdd 0 inbuf
+xba0    a0   a0i   vvdd 0 inbuf
+xba1    a1   a1i   vvdd 0 inbuf
+xba2    a2   a2i   vvdd 0 inbuf
+xba3    a3   a3i   vvdd 0 inbuf
+xbd15   d15  d15i  vvdd 0 inbuf
+xtimer  gclk ceni weni a0i a1i a2i a3i grst ar0 ar1 ar2 ar3 arb0 arb1 arb2 arb3
 +       wlen sae wden acc busyg vvdd 0 timer
 xdec    ar0 ar1 ar2 ar3 arb0 arb1 arb2 arb3 wlen
 +       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vvdd 0 dec
-xwclk   gclk cen wen wclk vvdd 0 wclk
+xwclk   gclk ceni weni wclk vvdd 0 wclk
 xiso    iso_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sa15 busyg acc
 +       q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 busy pdis vdd 0 iso
 xcol15  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+       pdis d15 wclk wden grst sae sa15 vdd vvdd 0 column
++       pdis d15i wclk wden grst sae sa15 vdd vvdd 0 column
 
 * wordline clamps
 xclamp0  wl0  clamp 0 wlclamp

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {wdrv.sch: bitline write driver with data register} -600 -460 0 0 0.4 0.4 {}
+T {wdrv.sch: bitline write driver with data latch} -600 -460 0 0 0.4 0.4 {}
 T {While WDEN is high BL goes to VVDD and BLB to VSS for a stored 1, the reverse for 0.
 All four drivers are off while WDEN is low, and the predischarge holds the bitlines.} -600 -400 0 0 0.22 0.22 {}
-T {data register,
-cleared by GRST} -240 235 0 0 0.2 0.2 {}
+T {data latch, open
+while GCLK is low} -240 235 0 0 0.2 0.2 {}
 T {one per column,
 small load on WDEN} -440 710 0 0 0.2 0.2 {}
 T {drives the 2 um
@@ -29,7 +29,6 @@ T {holds BLB low against
 the cell high node} 1010 530 0 0 0.2 0.2 {}
 N -560 120 -400 120 {}
 N -560 140 -400 140 {}
-N -560 160 -400 160 {}
 N -560 480 -420 480 {}
 N -420 420 -420 480 {}
 N -420 480 -420 540 {}
@@ -141,14 +140,13 @@ N 900 570 900 680 {}
 C {devices/ipin.sym} -560 120 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -560 140 0 0 {name=p2 lab=GCLK}
 C {devices/ipin.sym} -560 480 0 0 {name=p3 lab=WDEN}
-C {devices/ipin.sym} -560 160 0 0 {name=p4 lab=GRST}
 C {devices/iopin.sym} 1240 -40 0 0 {name=p5 lab=BL}
 C {devices/iopin.sym} 1240 480 0 0 {name=p6 lab=BLB}
 C {devices/iopin.sym} 0 -220 0 1 {name=p7 lab=VVDD}
 C {devices/iopin.sym} 0 680 0 1 {name=p8 lab=VSS}
 C {devices/lab_pin.sym} 0 160 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 0 300 0 0 {name=l2 sig_type=std_logic lab=VVDD}
-C {dffr/dffr.sym} -300 120 0 0 {name=Xdata}
+C {latch/latch.sym} -300 120 0 0 {name=Xdata}
 C {devices/lab_pin.sym} -200 160 0 1 {name=l3 sig_type=std_logic lab=VVDD}
 C {devices/lab_pin.sym} -200 180 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} -400 420 0 0 {name=MIen_p L=0.15 W=0.84 nf=1 mult=1

@@ -22,9 +22,6 @@ B 5 -102.5 17.5 -97.5 22.5 {name=GCLK dir=in}
 L 4 -100 40 -80 40 {}
 T {WDEN} -75 34 0 0 0.18 0.18 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=WDEN dir=in}
-L 4 -100 60 -80 60 {}
-T {GRST} -75 54 0 0 0.18 0.18 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=GRST dir=in}
 L 4 80 0 100 0 {}
 T {BL} 75 -6 0 1 0.18 0.18 {}
 B 5 97.5 -2.5 102.5 2.5 {name=BL dir=inout}
