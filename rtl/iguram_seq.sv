@@ -26,6 +26,7 @@ module iguram_seq #(
   logic clk_pin;
   logic release_n;
   logic take;
+  logic take_delayed;
   logic taken;
   logic gclk_latched;
   logic [LINE_STAGES:0] line;
@@ -39,9 +40,13 @@ module iguram_seq #(
   assign take      = PD & CEN & ~BUSY;
   assign release_n = PD | ~RST_N;
 
+  // The delay cell keeps the request past the pin gate's clock delay, so the
+  // register meets hold against CEN and BUSY changing at the edge itself.
+  sky130_fd_sc_hd__clkdlybuf4s25_1 u_take_delay (.A(take), .X(take_delayed));
+
   always_ff @(posedge clk_pin or negedge release_n) begin
     if (!release_n) taken <= 1'b0;
-    else            taken <= take;
+    else            taken <= take_delayed;
   end
 
   // Power-down state
@@ -64,10 +69,12 @@ module iguram_seq #(
   end
 
   // Release order: GRST, then ISO_N and CLAMP, then RDY
-  assign GRST  = ~line[GRST_STAGE];
   assign ISO_N = line[ISO_STAGE];
   assign CLAMP = ~line[ISO_STAGE];
   assign RDY   = line[LINE_STAGES];
+
+  // GRST drives the reset of every gated register (about 200 fF).
+  sky130_fd_sc_hd__inv_4 u_grst_driver (.A(line[GRST_STAGE]), .Y(GRST));
 
   // Header and VVDD discharge
   // On entry SLEEP waits for ISO_N to fall, and VDIS for SLEEP. On release
