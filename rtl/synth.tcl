@@ -5,8 +5,12 @@
 yosys -import
 
 # Run from the project's root (yosys -c rtl/synth.tcl) with TMPDIR=/tmp for abc.
+# The flow writes its own copy under its run folder through SYNTH_DIR.
 set lib    $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set outdir build/rtl
+if {[info exists ::env(SYNTH_DIR)]} {
+  set outdir $::env(SYNTH_DIR)
+}
 file mkdir $outdir
 
 # Kit cells stay as instantiated
