@@ -355,6 +355,47 @@ the floorplan. Fix: the patterns are `g_line*.u_delay` and `g_line*.u_clear`.
 names (violations, setup_slack_slow_ns and so on), which signoff reports as flow.violations and the like. Run:
 `signoff sim signoff/iguram.toml flow --corner tt`.
 
+**9.6 The routed sequencer was not the simulated one.** The flow synthesised the RTL with its own script and then
+placed, resized and buffered the result, while every SPICE bench places the netlist of `rtl/synth.tcl`. Its
+6_final held 20 cells that spice/iguram_seq.spice lacks (four input and three output buffers, four placement
+buffers, seven clock-tree cells, two hold buffers) and u_state as dfbbn_2, and only the delay line was compared.
+Fix: `flow/run.sh` runs `rtl/synth.tcl` into its run folder and gives that netlist to the flow
+(SYNTH_NETLIST_FILES). `flow/keep.tcl` keeps every cell and signal net, ports are not buffered, and the timing
+repairs after the tree and after global routing are skipped. `flow/cells.tcl` lists every cell by name and master
+and every signal pin with the pins and ports on its net, in 1_synth and in 6_final, and the two lists must be
+equal. Physical-only cells must have no device in the kit's SPICE, and 6_final.v, converted by
+`tools/v2spice.py`, must equal spice/iguram_seq.spice line for line below its first line. Run: `make flow` with
+PRE_FLOORPLAN_TCL emptied, in a scratch run folder, stopped on the cell comparison: the resizer had removed the
+twelve delay cells, the discharge and GCLK buffers and u_take_delay, and added five placement buffers.
+
+**9.7 The clock tree builder stopped on a kept register again.** With every cell kept, clock_tree_synthesis
+stopped with ODB-0370 on u_state's CLK_N, although the net clk_pin was kept too. Fix: CTS_ARGS names CLK as the
+only clock root. Its one sink is the pin gate, so the builder skips it (CTS-0041) and builds no tree, and the pin
+gate drives the three clock pins as synthesised. The clock delay is timed as routed.
+
+**9.8 Kept cells were left off the supply nets.** The grid's global_connect skips a dont_touch cell (ODB-0383), so
+in the flow of 9.2 the 27 kept cells had VPWR, VGND, VPB and VNB unconnected in the routed database (108
+warnings in 2_4_floorplan_pdn.log). Fix: `flow/keep.tcl` joins the kit's rails to VDD and VSS before it keeps any
+cell, and `flow/run.sh` fails unless every supply pin in 6_final is on a net of its own kind.
+
+**9.9 The synthesised netlist missed hold and GRST's slew.** Routed unchanged, the old netlist had three
+violations: hold at the request register of -0.067 ns at the fast corner and -0.048 ns at the slow one (CEN and
+BUSY through and3b_1 against 0.113 ns of clock delay through the pin gate), and GRST's clkinv_1 at 200 fF with a
+slew of 2.86 ns against 1.5 ns and 0.20 pF against its 0.10 pF limit. Fix: a clkdlybuf4s25_1 (u_take_delay) ahead
+of the request register and an inv_4 (u_grst_driver) on GRST, both instantiated in the RTL. Result: 0
+violations, setup slack 0.486 and 3.328 ns, hold slack 0.387 and 0.081 ns (slow and fast). The two cells moved
+i_sleep at ff_hot from 6.594 to 6.646 nA and left t_wake at tt at 24.10 ns. Runs: `signoff sim
+signoff/iguram.toml flow --corner tt`, `make layout`, then `signoff sim signoff/iguram.toml sleep --corner ff_hot`
+and `wake --corner tt` on the old and the new sequencer.
+
+**9.10 The hold delay lengthens the request's setup.** At the slow Liberty corner the request register now needs
+CEN and BUSY 0.76 ns before CLK (0.96 ns with the clock uncertainty), against about 0.3 ns for the netlist
+without u_take_delay and about 2.4 ns for the flow's own netlist of 9.6. The constraints give CEN 40% of the
+cycle, so no row sees it, and the datasheet's t_su of 0.5 ns for CEN was measured on the timer's registers only. A CEN that falls
+between the two setups while PD is high starts an access at the timer and a power-down at the sequencer. Not
+fixed: the request's setup at ss_cold has not been simulated. Run: report_checks from CEN and BUSY on 6_final
+with the slow Liberty and RC of `flow/slack.tcl`.
+
 ## 10. Input pins in power-down
 
 **10.1 The input pins powered the gated domain in power-down.** The timer's input registers and the write
