@@ -15,7 +15,7 @@ STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.
 export TMPDIR := /tmp
 
 .PHONY: all netlists schematic-match seq stimuli layout generated unit test blocks crossings area flow model seqbench
-.PHONY: mismatch300 curves setup-hold clean
+.PHONY: mismatch300 curves setup-hold energy clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -230,6 +230,19 @@ setup-hold: tests/cases/setuphold.pins.spice | generated
 	  --at moved_input=1,2,3,4 -j 2 --out build/setuphold/runs | tee build/setuphold/sim.log
 	python3 tools/setuphold.py table build/setuphold/runs/spec/setuphold --corners $(TIMING_CORNERS) \
 	  --output build/setuphold/table.txt
+
+# ----------------------------------------------------------------------------
+# energy per write and per read by block and by net: build/energy/table.txt
+# ----------------------------------------------------------------------------
+# One run of the power bench's deck at tt with every net saved.
+energy: generated
+	@mkdir -p build/energy
+	set -o pipefail; signoff sim benches/energy/energy.toml energy --corner tt --out build/energy/runs \
+	  | tee build/energy/sim.log
+	@{ echo "make energy at commit $$(git rev-parse --short HEAD 2> /dev/null || echo unknown)$$(git diff \
+	  --quiet HEAD 2> /dev/null || echo ', with uncommitted changes')"; \
+	  cat build/energy/runs/spec/energy/tt/energy.txt; } > build/energy/table.txt
+	@cat build/energy/table.txt
 
 clean:
 	rm -rf build

@@ -118,6 +118,7 @@ Further targets run outside CI, each writing its figures under `build/`:
 | `make curves` | the datasheet's curves in doc/plots/ |
 | `make setup-hold` | setup and hold of A, D, CEN and WEN at ss_cold and ff_hot |
 | `make mismatch300` | 300 mismatch samples of the drawn column at ss_cold and ff_hot (about 600 core-minutes) |
+| `make energy` | the power bench's sequence at tt with every net saved: energy per write and per read by block and by net, in build/energy/table.txt (benches/energy/energy.toml) |
 
 ## 5. Layout of the sources
 
@@ -131,7 +132,7 @@ Further targets run outside CI, each writing its figures under `build/`:
 | `model/` | the real-number model `iguram.sv`, its stage benches (`stages/`) and the model bench `characterise.py` |
 | `tb/` | the sequencer's self-checking testbench and reset test around the model |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and one script |
-| `benches/` | ngspice decks, one a row, their Python measurements in `benches/post/`, block benches in `benches/blocks/`, crossing runs in `benches/crossings/` |
+| `benches/` | ngspice decks, one a row, their Python measurements in `benches/post/`, block benches in `benches/blocks/`, crossing runs in `benches/crossings/`, the energy bench in `benches/energy/` |
 | `tools/` | netlisting, the Yosys-to-SPICE converter, the stimulus and PWL generators, the area estimate |
 | `tests/` | unit tests of the Python, stimuli in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the macro's and the column's sign-off configurations, the locked limits and the pending list |
