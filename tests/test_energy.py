@@ -235,3 +235,11 @@ def test_two_transients_fail():
     flat = spicedeck.flatten(spicedeck.Deck(str(DECK)))
     with pytest.raises(energy.EnergyError):
         run.with_saves(lines, flat, "energy.raw")
+
+
+def test_table_gives_pairs(raw):
+    text = energy.table(energy.measure(str(DECK), str(raw), METERS, PINS, 20), "test")
+    assert "  core                            1800.0     900.0    2700.0" in text
+    pair = text[text.index("costliest nets of a write-read pair"):]
+    assert pair.splitlines()[3].split()[0] == "clk"
+    assert "Every one of the 7 nets of the macro has an estimate." in " ".join(text.split())

@@ -474,13 +474,16 @@ def table(result, title, deck_power=None, figure_name=None):
 
     # blocks
     lines.append("1. Energy by block, from the supply meters")
-    lines.append(f"  {'block':<28}" + "".join(f"{kind:>10}" for kind in kinds))
+    lines.append(f"  {'block':<28}" + "".join(f"{kind:>10}" for kind in kinds) + f"{'pair':>10}")
     total = collections.Counter()
     for block, values in result["blocks"].items():
-        lines.append(f"  {block:<28}" + "".join(fj(values[kind]) for kind in kinds))
+        lines.append(f"  {block:<28}" + "".join(fj(values[kind]) for kind in kinds)
+                     + fj(sum(values[kind] for kind in kinds)))
         total.update({kind: values[kind] for kind in kinds})
-    lines.append(f"  {'total':<28}" + "".join(fj(total[kind]) for kind in kinds))
-    lines.append(f"  {'bench supply, as a check':<28}" + "".join(fj(result["bench"][kind]) for kind in kinds))
+    lines.append(f"  {'total':<28}" + "".join(fj(total[kind]) for kind in kinds)
+                 + fj(sum(total[kind] for kind in kinds)))
+    lines.append(f"  {'bench supply, as a check':<28}" + "".join(fj(result["bench"][kind]) for kind in kinds)
+                 + fj(sum(result["bench"][kind] for kind in kinds)))
     power = f"Mean power over the window from the meters: {result['window_power'] * 1e6:.2f} uW"
     if deck_power is not None:
         power += f", and {figure_name} = {deck_power:.2f} from the deck's own measures"
@@ -488,21 +491,25 @@ def table(result, title, deck_power=None, figure_name=None):
     lines.append("")
 
     # nets
-    for number, kind in enumerate(kinds, 2):
-        other = [name for name in kinds if name != kind][0]
-        lines.append(f"{number}. The {result['top']} costliest nets of a {kind}: C x sum of rises x supply")
+    rankings = kinds + ["pair"]
+    for row in rows:
+        row.energy["pair"] = sum(row.energy[kind] for kind in kinds)
+    for number, kind in enumerate(rankings, 2):
+        name = "write-read pair" if kind == "pair" else kind
+        lines.append(f"{number}. The {result['top']} costliest nets of a {name}: C x sum of rises x supply")
         lines.append(f"  {'net':<36}{'copies':>6}{'C wire':>9}{'C gate':>9}{'C s/d':>9}{'C load':>9}  "
-                     f"{'block':<11}{kind + ' each':>11}{kind + ' all':>11}{other + ' all':>11}")
-        lines.append(f"  {'':<36}{'':>6}{'fF':>9}{'fF':>9}{'fF':>9}{'fF':>9}  {'':<11}{'fJ':>11}{'fJ':>11}{'fJ':>11}")
+                     f"{'block':<11}{kind + ' each':>11}" + "".join(f"{other + ' all':>11}" for other in rankings))
+        lines.append(f"  {'':<36}{'':>6}{'fF':>9}{'fF':>9}{'fF':>9}{'fF':>9}  {'':<11}{'fJ':>11}"
+                     + "".join(f"{'fJ':>11}" for _ in rankings))
         for row in costliest(rows, kind, result["top"]):
             each = row.parts / row.copies
             lines.append(f"  {row.label:<36}{row.copies:>6}" + "".join(ff(value) for value in each)
                          + f"  {'/'.join(sorted(row.blocks)):<11}{fj(row.energy[kind] / row.copies, 11)}"
-                         f"{fj(row.energy[kind], 11)}{fj(row.energy[other], 11)}")
+                         + "".join(fj(row.energy[other], 11) for other in rankings))
         lines.append("")
 
     # bench loads
-    number = 2 + len(kinds)
+    number = 2 + len(rankings)
     lines.append(f"{number}. The bench's loads on the macro's pins")
     lines.append(f"  {'pins':<36}{'copies':>6}{'C load':>9}" + "".join(f"{kind:>10}" for kind in kinds))
     loaded = [row for row in rows if row.parts[PARTS.index("load")] > 0]
