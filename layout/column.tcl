@@ -355,13 +355,13 @@ proc sa_enable {} {
     nmos ien_n [col 2] 0.84
     nmos mrxb [col 3] 0.42
     nmos mrob [col 4] 0.42
-    pmos ien_p [col 2] 1.68 $h
+    pmos ien_p [col 2] 0.84 $h
     pmos mtail [col 3] 1.0 $h
 
     # sources
     foreach {i w} {0 0.42 1 0.42 2 0.84} { to_vss [term [col $i] L] $w }
     foreach {i w} {3 0.42 4 0.42} { to_vss [term [col $i] R] $w }
-    to_vdd [term [col 2] L] 1.68 $h
+    to_vdd [term [col 2] L] 0.84 $h
     to_vdd [term [col 3] R] 1.0 $h
     ntap [col 0] [expr {$h - 1.0}]
     stub [col 0] [expr {$h - 1.0}] $h
@@ -376,14 +376,14 @@ proc sa_enable {} {
     }
 
     # saeb: inverter output to every reset gate and the tail gate
-    stub [term [col 2] R] 0.5 [expr {$h - 1.14}]
+    stub [term [col 2] R] 0.5 [expr {$h - 0.7}]
     foreach i {0 1 4} { gate [col $i] 0.72 $t_saeb ; gpad [col $i] $t_saeb }
     gate [col 3] 0.72 [expr {$h - 1.3}]
     gpad [col 3] $t_saeb
     track $t_saeb [col 0] [col 4] [col 0] [col 1] [term [col 2] R] [col 3] [col 4]
 
     # SAE rail across the pitch
-    gate [col 2] 1.14 [expr {$h - 1.98}]
+    gate [col 2] 1.14 [expr {$h - 1.14}]
     gpad [col 2] $t_sae -0.2
     rect m1 0 [expr {$t_sae - 0.115}] $pitch [expr {$t_sae + 0.115}]
     mcon [expr {[col 2] - 0.2}] $t_sae x

@@ -7,8 +7,9 @@ E {}
 T {sa.sch: pMOS-input StrongARM sense amplifier and output holder} -1000 -620 0 0 0.4 0.4 {}
 T {Bitlines rise from VSS, so the input pair is pMOS. Outputs and tails reset to VSS while SAE is low.
 BL above BLB raises ob, which sets the holder, and the holder keeps OUT while both outputs are reset.} -1000 -560 0 0 0.22 0.22 {}
-T {drives tail and
-four reset gates} -940 190 0 0 0.2 0.2 {}
+T {drives tail and four
+reset gates; the pFET
+only times the reset} -940 190 0 0 0.2 0.2 {}
 T {tail: decision in 0.6 ns at ss_cold.
 A wider one raises the offset} 310 -360 0 0 0.2 0.2 {}
 T {input pair:
@@ -123,7 +124,7 @@ C {devices/ipin.sym} -1000 -260 0 0 {name=p2 lab=BLB}
 C {devices/ipin.sym} -1000 -40 0 0 {name=p3 lab=SAE}
 C {devices/iopin.sym} -1000 -400 0 1 {name=p6 lab=VVDD}
 C {devices/iopin.sym} -60 700 0 1 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} -900 -100 0 0 {name=MIen_p L=0.15 W=1.68 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} -900 -100 0 0 {name=MIen_p L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
