@@ -262,7 +262,7 @@ set strips {
     sa_holder        4.35  0
     sa_output        4.015 1
     write_drivers    5.115 0
-    write_nor        4.255 1
+    write_pulldown   3.98  1
     write_nand       3.595 0
     data_latch       5.055 1
 }
@@ -695,15 +695,13 @@ proc sa_output {} {
 # ----------------------------------------------------------------------------
 # write drivers and predischarge
 # ----------------------------------------------------------------------------
-# Each bitline's pull-up, pull-down and predischarge device meet on one li
-# node, mirrored for BLB; the bitlines arrive in metal3.
+# Each bitline's pull-up and predischarge device meet on one li node, mirrored
+# for BLB; the bitlines arrive in metal3 and go on down to the pull-down stacks.
 set x_put 1.76
-set x_pdt 2.2
-set x_pdc 3.0
 set x_puc 3.44
 
 proc write_drivers {} {
-    global pitch x_put x_pdt x_pdc x_puc x_bl x_blb strip_h
+    global pitch x_put x_puc x_bl x_blb strip_h
     set h $strip_h(write_drivers)
     set t0 1.575
     set t1 2.035
@@ -713,14 +711,10 @@ proc write_drivers {} {
     rect nwell -0.2 2.4 [expr {$pitch + 0.2}] [expr {$h + 0.2}]
 
     nmos pdis1 [col 0] 0.42
-    nmos mpdt [col 1] 1.0
-    nmos mpdc [col 3] 1.0
     nmos pdis2 [col 4] 0.42
     pmos mput [col 1] 2.0 $h
     pmos mpuc [col 3] 2.0 $h
     to_vss [term [col 0] L] 0.42
-    to_vss [term [col 1] R] 1.0
-    to_vss [term [col 3] L] 1.0
     to_vss [term [col 4] R] 0.42
     to_vdd [term [col 1] R] 2.0 $h
     to_vdd [term [col 3] L] 2.0 $h
@@ -733,7 +727,7 @@ proc write_drivers {} {
     # bitline nodes, down from metal3
     foreach {xa xb} [list [term [col 0] R] [term [col 1] L] [term [col 3] R] [term [col 4] L]] xs [list [term [col 1] L] [term [col 3] R]] xm [list $x_bl $x_blb] {
         bridge $xa $xb 0.51
-        stub $xs 0.5 $yp
+        stub $xs 0.425 $yp
         mcon $xs 1.0
         via1 $xs 1.0 x
         via2 $xs 1.0
@@ -750,16 +744,11 @@ proc write_drivers {} {
     mcon [col 4] $t1 x
     pin PDIS m1 0.1 $t1
 
-    # driver gates: pull-downs from t0, pull-ups from t2
-    foreach {i dx xd xu} [list 1 0.2 $x_pdt $x_put 3 -0.2 $x_pdc $x_puc] {
+    # pull-up gates from t2
+    foreach {i dx xu} [list 1 0.2 $x_put 3 -0.2 $x_puc] {
         set xg [expr {[col $i] + $dx}]
-        gate [col $i] 1.3 [expr {$t0 + 0.135}]
-        gpad [col $i] $t0 $dx
         gate [col $i] [expr {$t2 - 0.135}] [expr {$h - 2.3}]
         gpad [col $i] $t2 $dx
-        track $t0 $xg $xd $xg
-        via1 $xd $t0 x
-        rect m2 [expr {$xd - 0.07}] -2.5 [expr {$xd + 0.07}] $t0
         mcon $xg $t2 x
         via1 $xu $t2 x
         rect m2 [expr {$xu - 0.07}] -2.5 [expr {$xu + 0.07}] $t2
@@ -767,71 +756,64 @@ proc write_drivers {} {
 }
 
 # ----------------------------------------------------------------------------
-# write logic: pdt = NOR(wdenb, dq), pdc = NOR(wdenb, dqb), wdenb = not WDEN
+# write pull-downs: BL - WDEN - dqb - VSS and BLB - WDEN - dq - VSS
 # ----------------------------------------------------------------------------
+# The WDEN device sits on the bitline, so that in a read each bitline sees one
+# drain of an off device whatever the latch holds. The bitlines come down in
+# metal3 to the outer terminals.
 set x_dq   1.1
 set x_dqb  4.1
 set x_wden 0.3
 
-proc write_nor {} {
-    global pitch x_pdt x_pdc x_dq x_dqb x_wden strip_h
-    set h $strip_h(write_nor)
-    set t0 0.995
-    set t1 1.455
-    set t2 1.915
-    set t3 2.375
-    set yp [expr {$h - 0.93}]
+proc write_pulldown {} {
+    global pitch x_dq x_dqb x_wden x_bl x_blb strip_h
+    set h $strip_h(write_pulldown)
+    set tb 2.6
+    set ta 3.06
+    set tw 3.52
+    set yc 1.3
     rails $h
-    rect nwell -0.2 2.33 [expr {$pitch + 0.2}] [expr {$h + 0.2}]
 
-    foreach {n i} {nor_na_t 0 nor_nb_t 1 iwen_n 2 nor_nb_c 3 nor_na_c 4} { nmos $n [col $i] 0.42 }
-    foreach {n i} {nor_pa_t 0 nor_pb_t 1 nor_pb_c 3 nor_pa_c 4} { pmos $n [col $i] 1.26 $h }
-    pmos iwen_p [col 2] 0.84 $h
-    foreach {i s} {0 L 1 R 2 L 3 L 4 R} { to_vss [term [col $i] $s] 0.42 }
-    to_vdd [term [col 1] R] 1.26 $h
-    to_vdd [term [col 3] L] 1.26 $h
-    to_vdd [term [col 2] L] 0.84 $h
+    nmos men_t [col 0] 2.0
+    nmos md_t [col 1] 2.0
+    nmos md_c [col 3] 2.0
+    nmos men_c [col 4] 2.0
+    to_vss [term [col 1] R] 2.0
+    to_vss [term [col 3] L] 2.0
+    ptap [col 2] 0.51
+    to_vss [col 2] 0.42
 
-    # parallel nFETs, series pFETs
-    bridge [term [col 0] R] [term [col 1] L] 0.51
-    bridge [term [col 0] R] [term [col 1] L] $yp
-    bridge [term [col 3] R] [term [col 4] L] 0.51
-    bridge [term [col 3] R] [term [col 4] L] $yp
+    # stack nodes
+    bridge [term [col 0] R] [term [col 1] L] $yc
+    bridge [term [col 3] R] [term [col 4] L] $yc
 
-    foreach i {0 1 3 4} { gate [col $i] 0.72 [expr {$h - 1.56}] }
-    gate [col 2] 0.72 [expr {$h - 1.14}]
-    gpad [col 0] $t0
-    gpad [col 1] $t1 0.2
-    gpad [col 2] $t2 -0.2
-    gpad [col 3] $t1 -0.2
-    gpad [col 4] $t0
-
-    # wdenb
-    stub [term [col 2] R] 0.5 [expr {$h - 0.7}]
-    track $t0 [col 0] [col 4] [col 0] [term [col 2] R] [col 4]
-
-    # dq, dqb, WDEN
-    track $t1 $x_dq [expr {[col 1] + 0.2}] [expr {[col 1] + 0.2}]
-    via1 $x_dq $t1 x
-    track $t1 [expr {[col 3] - 0.2}] $x_dqb [expr {[col 3] - 0.2}]
-    via1 $x_dqb $t1 x
-    rect m1 0 [expr {$t2 - 0.115}] $pitch [expr {$t2 + 0.115}]
-    mcon [expr {[col 2] - 0.2}] $t2 x
-    via1 $x_wden $t2 x
-    pin WDEN m1 0.1 $t2
-
-    # outputs
-    stub [term [col 0] L] $t3 $yp
-    stub [term [col 1] L] 0.5 $t3
-    track $t3 [term [col 0] L] $x_pdt [term [col 0] L] [term [col 1] L]
-    via1 $x_pdt $t3 x
-    stub [term [col 4] R] $t3 $yp
-    stub [term [col 3] R] 0.5 $t3
-    track $t3 $x_pdc [term [col 4] R] [term [col 3] R] [term [col 4] R]
-    via1 $x_pdc $t3 x
-    foreach x [list $x_dq $x_dqb $x_wden] {
-        rect m2 [expr {$x - 0.07}] [expr {$x == $x_wden ? $t2 : $t1}] [expr {$x + 0.07}] [expr {$h + 0.5}]
+    # bitlines from metal3 onto the outer terminals
+    foreach x [list [term [col 0] L] [term [col 4] R]] {
+        mcon $x $yc
+        via1 $x $yc
+        via2 $x $yc
     }
+
+    # gates: WDEN on the outer devices, dqb and dq on the inner ones
+    foreach i {0 4} { gate [col $i] 2.3 [expr {$tw + 0.135}] ; gpad [col $i] $tw }
+    gate [col 1] 2.3 [expr {$ta + 0.135}]
+    gpad [col 1] $ta
+    gate [col 3] 2.3 [expr {$tb + 0.135}]
+    gpad [col 3] $tb
+
+    # dq to the BLB stack, dqb to the BL stack
+    track $tb $x_dq [col 3] [col 3]
+    via1 $x_dq $tb x
+    track $ta [col 1] $x_dqb [col 1]
+    via1 $x_dqb $ta x
+
+    # WDEN rail, and down to the NAND strip
+    rect m1 0 [expr {$tw - 0.115}] $pitch [expr {$tw + 0.115}]
+    mcon [col 0] $tw x
+    mcon [col 4] $tw x
+    via1 $x_wden $tw x
+    pin WDEN m1 0.1 $tw
+    rect m2 [expr {$x_wden - 0.07}] $tw [expr {$x_wden + 0.07}] [expr {$h + 0.5}]
 }
 
 # ----------------------------------------------------------------------------
@@ -875,7 +857,7 @@ proc write_nand {} {
     mcon [expr {[col 0] + 0.2}] $t0 x
     mcon [expr {[col 4] - 0.2}] $t0 x
     via1 $x_wden $t0 x
-    rect m2 [expr {$x_wden - 0.07}] $t0 [expr {$x_wden + 0.07}] [expr {$h + 1.0}]
+    rect m2 [expr {$x_wden - 0.07}] $t0 [expr {$x_wden + 0.07}] [expr {$h + 0.6}]
 
     # dq, dqb
     track $t1 $x_dq [col 1] [col 1]
@@ -895,9 +877,10 @@ proc write_nand {} {
     bridge [term [col 4] L] [term [col 4] R] $t2
     via1 $x_puc $t2 x
 
-    # metal2 up to the drivers and the NOR strip, down to the register
+    # metal2 up to the drivers and the pull-down strip, down to the latch
     foreach x [list $x_put $x_puc] { rect m2 [expr {$x - 0.07}] $t2 [expr {$x + 0.07}] [expr {$h + 6.8}] }
-    foreach x [list $x_dq $x_dqb] { rect m2 [expr {$x - 0.07}] -3.1 [expr {$x + 0.07}] [expr {$h + 3.0}] }
+    rect m2 [expr {$x_dq - 0.07}] -3.1 [expr {$x_dq + 0.07}] [expr {$h + 1.6}]
+    rect m2 [expr {$x_dqb - 0.07}] -3.1 [expr {$x_dqb + 0.07}] [expr {$h + 1.15}]
 }
 
 # ----------------------------------------------------------------------------
@@ -1018,8 +1001,8 @@ foreach x [list $x_vss $x_vss2] {
     via1 $x -0.25
 }
 
-# bitlines: metal2 in the array, metal3 from the bottom tap row to the drivers
-set y_drv [expr {$origin(write_drivers) + 1.0}]
+# bitlines: metal2 in the array, metal3 from the bottom tap row to the pull-downs
+set y_drv [expr {$origin(write_pulldown) - 1.3 - 0.17}]
 foreach x [list $x_bl $x_blb] {
     via2 $x 0.3
     rect m3 [expr {$x - 0.15}] $y_drv [expr {$x + 0.15}] 0.47
