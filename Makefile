@@ -235,13 +235,14 @@ setup-hold: tests/cases/setuphold.pins.spice | generated
 # energy per write and per read by block and by net: build/energy/table.txt
 # ----------------------------------------------------------------------------
 # One run of the power bench's deck at tt with every net saved.
+# The commit is taken before the run, which lasts minutes.
 energy: generated
 	@mkdir -p build/energy
+	@echo "make energy at commit $$(git rev-parse --short HEAD 2> /dev/null || echo unknown)$$(git diff \
+	  --quiet HEAD 2> /dev/null || echo ', with uncommitted changes')" > build/energy/commit.txt
 	set -o pipefail; signoff sim benches/energy/energy.toml energy --corner tt --out build/energy/runs \
 	  | tee build/energy/sim.log
-	@{ echo "make energy at commit $$(git rev-parse --short HEAD 2> /dev/null || echo unknown)$$(git diff \
-	  --quiet HEAD 2> /dev/null || echo ', with uncommitted changes')"; \
-	  cat build/energy/runs/spec/energy/tt/energy.txt; } > build/energy/table.txt
+	@cat build/energy/commit.txt build/energy/runs/spec/energy/tt/energy.txt > build/energy/table.txt
 	@cat build/energy/table.txt
 
 clean:

@@ -543,12 +543,10 @@ def table(result, title, deck_power=None, figure_name=None):
         lines.append(text)
     lines.append(f"  {'total':<28}" + "".join(f"{fj(total[kind], 13)}{fj(explained[kind])}"
                                                f"{percent(explained[kind], total[kind])}" for kind in kinds))
-    extra = [("unmetered", "rails without a meter", by_block["unmetered"]),
-             ("pins", "pins, from the bench", by_block["pins"])]
-    for block, label, values in extra:
+    for block, label in (("unmetered", "rails without a meter"), ("pins", "pins, from the bench")):
         if block in by_block:
-            lines.append(f"  {label:<28}" + "".join(f"{'':>13}{fj(values[kind])}{'':>8}" for kind in kinds))
-    lines.append(f"  The nets' total by part of their capacitance:")
+            lines.append(f"  {label:<28}" + "".join(f"{'':>13}{fj(by_block[block][kind])}{'':>8}" for kind in kinds))
+    lines.append("  The nets' total by part of their capacitance, and its share of the meters' total:")
     names = {"wire": "extracted wiring", "gate": "device gates", "diffusion": "drains and sources",
              "load": "bench loads"}
     for part in PARTS:
@@ -560,6 +558,7 @@ def table(result, title, deck_power=None, figure_name=None):
 
     # notes
     groups = sorted({row.label.split(".")[0] for row in rows if row.copies > 1 and "." in row.label})
+    buses = sorted(row.label for row in rows if row.copies > 1 and "." not in row.label)
     lines.append("Notes")
     notes = [
         "The capacitance is an estimate. A net carries the extracted capacitors on it, each counted whole on both "
@@ -569,13 +568,14 @@ def table(result, title, deck_power=None, figure_name=None):
         f"({macro.counts['load']} capacitors). A gate counts its oxide capacitance over the whole channel "
         f"(Cox W L less 2 DLC) and a junction its mean over a reverse bias from 0 to {result['swing']:.2f} V. "
         f"Every one of the {len(macro.nets)} nets of the macro has an estimate.",
-        "A net's supply is the metered rail nearest to it through device channels. Pins that reach only gates are "
-        "charged by the bench's sources, outside the meters.",
+        "A net's supply is the metered rail nearest to it through device channels, so a net charged through two "
+        "blocks in turn counts on the nearer one's meter. Pins that reach only gates are charged by the bench's "
+        "sources, outside the meters.",
         f"A net that moves less than {result['held'] * 1e3:.0f} mV peak to peak in a cycle is held there. Its "
         "ripple is charge coupled from its neighbours, which their own capacitance already counts, so it is "
         "listed apart and not counted.",
-        f"Rows with copies sum identical blocks or bus bits ({', '.join(groups)}), every one simulated. 'each' is "
-        "the mean of one copy, a column's net for one column, and 'all' the macro's total.",
+        f"Rows with copies sum identical blocks ({', '.join(groups)}) or bus bits ({', '.join(buses)}), every one "
+        "simulated. 'each' is the mean of one copy, a column's net for one column, and 'all' the macro's total.",
         "The meters also carry short-circuit and leakage current, which the nets do not.",
     ]
     for note in notes:
