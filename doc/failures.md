@@ -474,3 +474,71 @@ error's, not Newton's). Lumping the critical netlist's 225 wordline loads of row
 s of parsing a run and no simulation time, and moved t_access at tt from 3.1203 to 3.1170 ns. A 50 ps maximum
 step in the decoder bench ran 3.4 times faster but moved its clock-to-wordline delay from 0.758 to 0.789 ns.
 Runs: copies of the decks from the CI run of commit c9c8b9c.
+
+## 13. Energy budget
+
+p_active (section 7) is 127.25 uW at tt against at most 100, so the column's periphery and the timer are to be
+redesigned for energy, and this budget says where a write and a read spend theirs. `make energy` runs the power
+bench's deck unchanged (its stimulus, the full macro with 16 extracted columns, its solver options and averaging
+window) with every net saved. Each block's energy comes from its supply meter over each 50 ns clock period of the
+window, two writes and two reads averaged, and each net's from its capacitance times the sum of its voltage rises
+times its supply. The capacitance is the extracted column's capacitors plus the devices' gate, overlap and junction
+capacitance estimated from the kit's BSIM4 cards. Run: `make energy` at commit 8f30836 (7 min 29 s, tt), table in
+build/energy/table.txt.
+
+The meters give, in fJ a cycle:
+
+| Block | Write | Read | Write-read pair |
+|---|---|---|---|
+| columns | 4537.9 | 2638.2 | 7176.0 |
+| array | 327.8 | 444.6 | 772.4 |
+| timer | 1603.1 | 1139.7 | 2742.8 |
+| decoder | 367.6 | 382.4 | 750.0 |
+| isolation | 188.5 | 606.1 | 794.6 |
+| sequencer | 171.6 | 170.6 | 342.2 |
+| header | 98.7 | 37.0 | 135.7 |
+| total | 7295.2 | 5418.5 | 12713.8 |
+
+A pair is 127.14 uW over 100 ns (the deck's own measure reads 127.25 uW), so the row needs a pair under 10.0 pJ.
+The 20 costliest nets of a pair by the net estimate are listed below, in fJ a cycle. A row marked `*` sums the copies
+in the 16 columns or the bits of a bus, and its capacitance is that of one copy.
+
+| Net | Copies | C (fF) | Of it wiring (fF) | Block | Write | Read |
+|---|---|---|---|---|---|---|
+| `xcol*.blb` | 16 | 26.0 | 14.23 | columns | 807.8 | 516.3 |
+| `xcol*.bl` | 16 | 25.9 | 14.10 | columns | 804.8 | 518.1 |
+| `wl*` | 16 | 184.2 | 27.40 | decoder | 617.9 | 620.6 |
+| `wden` | 1 | 170.7 | 67.10 | timer | 569.6 | 0.0 |
+| `xcol*.xwdrv_xdata_ckb` | 16 | 10.6 | 5.78 | columns | 568.6 | 0.0 |
+| `xcol*.xwdrv_xdata_ck` | 16 | 8.0 | 4.81 | columns | 480.1 | 0.0 |
+| `xcol*.xsa_saeb` | 16 | 8.1 | 2.54 | columns | 0.0 | 447.0 |
+| `xcol*.xwdrv_wdenb` | 16 | 8.1 | 2.43 | columns | 440.0 | 0.0 |
+| `xcol*.xwdrv_dqb` | 16 | 13.4 | 4.84 | columns | 389.7 | 0.0 |
+| `wlen` | 1 | 54.3 | 0.00 | timer | 183.1 | 182.6 |
+| `xcol*.xsa_ob` | 16 | 11.3 | 5.62 | columns | 0.0 | 355.5 |
+| `pdis` | 1 | 49.3 | 23.83 | isolation | 172.0 | 170.0 |
+| `xcol*.xsa_oa` | 16 | 11.0 | 5.35 | columns | 0.0 | 341.9 |
+| `q*` (10 fF bench load each) | 16 | 11.2 | 0.00 | isolation | 0.0 | 300.0 |
+| `xcol*.xsa_qlb` | 16 | 10.0 | 2.98 | columns | 0.0 | 284.5 |
+| `sae` | 1 | 84.8 | 21.99 | timer | 0.0 | 281.2 |
+| `xcol*.xwdrv_xdata_qi` | 16 | 8.7 | 3.57 | columns | 266.1 | 0.0 |
+| `xcol*.xwdrv_xdata_mstb` | 16 | 6.7 | 3.85 | columns | 254.8 | 8.3 |
+| `xcol*.xwdrv_dq` | 16 | 9.2 | 3.38 | columns | 262.9 | 0.0 |
+| `xcol*.xcell15_q` | 16 | 5.6 | 0.80 | array | 166.8 | 60.1 |
+
+The columns take 56% of a pair, 449 fJ a column. By the net estimate, which runs high (below), a write spends
+about 3.8 pJ on the inner nets of the 16 data registers and write drivers, led by the register's clock pair,
+beside the full swing of one bitline a column, and a read about 2.6 pJ on the sense amplifiers' latch, SAEB,
+output holder and SA outputs. The timer's WDEN (570 fJ a write, with 100 fF of gates, six in each column), SAE (281
+fJ a read) and the wordline (619 fJ an access) follow, and the bench's Q loads take 268 fJ a read.
+
+The net list comes to 122% of the meters in a write and 126% in a read. Its gate term, the oxide capacitance over
+the whole channel, is 60% of the meters' total and runs high: one access device (nfet_01v8_lvt, W 0.42 L 1.5) drew
+6.66 fC with both sides at 0 V and 5.38 fC with its drain at 1.8 V for a 0 to 1.8 V gate step, against 8.49 fC by
+that term, and the decoder's meter (368 fJ a write) is below the wordline's estimate alone (618 fJ). Gate-heavy nets
+(the wordline, WDEN, SAE) therefore rank above their cost, while the meters' split by block stands as measured.
+Nets held within 180 mV in a cycle are left out as coupled ripple (1.02 pJ a write, 0.88 pJ a read).
+The bitlines' read rise, charged through the cells from the array's rail, counts on the columns by the
+nearest-rail rule, which is why the array's read share of the estimate is 27% and the columns' 143%. Runs: `make
+energy` as above; the gate charges from a scratch ngspice deck of one device at tt with the sign-off's start-up
+file.
