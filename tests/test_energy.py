@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_energy.py: energy by block and by net on a small deck with known answers
+# test_energy.py: energy measurement on a small deck with known answers
 # ----------------------------------------------------------------------------
 import importlib.util
 import pathlib

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# run.py: the power bench with every net saved, then its energy table
+# run.py: power bench with every net saved, then the table
 # ----------------------------------------------------------------------------
 import argparse
 import os

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# energy.py: energy per write and per read, by block and by net
+# energy.py: energy of writes and reads by block and net
 # ----------------------------------------------------------------------------
 """Energy of each clock cycle of a run, from its supply meters and from each
 net's capacitance times the sum of its voltage rises times its supply."""
@@ -205,11 +205,10 @@ class Macro:
 # cycles and integration
 # ----------------------------------------------------------------------------
 class Cycle:
-    def __init__(self, kind, start, stop, edge):
+    def __init__(self, kind, start, stop):
         self.kind = kind
         self.start = start
         self.stop = stop
-        self.edge = edge
 
 
 def rising_edges(time, values, threshold):
@@ -243,7 +242,7 @@ def find_cycles(time, clock, select, write, window):
         edge = float(inside[0])
         selected = np.interp(edge, time, select) < threshold
         writing = np.interp(edge, time, write) < threshold
-        cycles.append(Cycle("idle" if not selected else ("write" if writing else "read"), start, stop, edge))
+        cycles.append(Cycle("idle" if not selected else ("write" if writing else "read"), start, stop))
     return cycles, period
 
 
