@@ -665,10 +665,10 @@ proc sa_output {} {
     rails $h
     rect nwell -0.2 2.1 [expr {$pitch + 0.2}] [expr {$h + 0.2}]
 
-    nmos iout_n [col 3] 0.64
-    pmos iout_p [col 3] 1.26 $h
-    to_vss [term [col 3] L] 0.64
-    to_vdd [term [col 3] L] 1.26 $h
+    nmos iout_n [col 3] 0.42
+    pmos iout_p [col 3] 0.84 $h
+    to_vss [term [col 3] L] 0.42
+    to_vdd [term [col 3] L] 0.84 $h
     ptap [col 1] 0.51
     to_vss [col 1] 0.42
     ntap [col 1] [expr {$h - 0.8}]
@@ -676,7 +676,7 @@ proc sa_output {} {
     rect m1 [expr {[col 1] - 0.115}] [expr {$h - 0.8}] [expr {[col 1] + 0.115}] $h
 
     # OUT = not qlb
-    gate [col 3] 0.94 [expr {$h - 1.56}]
+    gate [col 3] 0.72 [expr {$h - 1.14}]
     gpad [col 3] $t0 -0.2
     track $t0 $x_qlb [expr {[col 3] - 0.2}] [expr {[col 3] - 0.2}]
     via1 $x_qlb $t0 x
@@ -825,15 +825,15 @@ proc write_nand {} {
     set t0 1.215
     set t1 1.675
     set t2 2.135
-    set yp [expr {$h - 0.72}]
+    set yp [expr {$h - 0.55}]
     rails $h
     rect nwell -0.2 2.1 [expr {$pitch + 0.2}] [expr {$h + 0.2}]
 
     foreach {n i} {nand_na_t 0 nand_nb_t 1 nand_nb_c 3 nand_na_c 4} { nmos $n [col $i] 0.64 }
-    foreach {n i} {nand_pa_t 0 nand_pb_t 1 nand_pb_c 3 nand_pa_c 4} { pmos $n [col $i] 0.84 $h }
+    foreach {n i w} {nand_pa_t 0 0.42 nand_pb_t 1 0.84 nand_pb_c 3 0.84 nand_pa_c 4 0.42} { pmos $n [col $i] $w $h }
     to_vss [term [col 1] R] 0.64
     to_vss [term [col 3] L] 0.64
-    foreach {i s} {0 L 1 R 3 L 4 R} { to_vdd [term [col $i] $s] 0.84 $h }
+    foreach {i s w} {0 L 0.42 1 R 0.84 3 L 0.84 4 R 0.42} { to_vdd [term [col $i] $s] $w $h }
     ptap [col 2] 0.51
     to_vss [col 2] 0.42
     ntap [col 2] [expr {$h - 0.8}]
@@ -846,7 +846,7 @@ proc write_nand {} {
     bridge [term [col 3] R] [term [col 4] L] 0.62
     bridge [term [col 3] R] [term [col 4] L] $yp
 
-    foreach i {0 1 3 4} { gate [col $i] 0.94 [expr {$h - 1.14}] }
+    foreach {i w} {0 0.42 1 0.84 3 0.84 4 0.42} { gate [col $i] 0.94 [expr {$h - 0.3 - $w}] }
     gpad [col 0] $t0 0.2
     gpad [col 1] $t1
     gpad [col 3] $t1

@@ -31,7 +31,7 @@ C {devices/opin.sym} 500 -180 0 0 {name=p3 lab=Y}
 C {devices/iopin.sym} 100 0 0 1 {name=p5 lab=VSS}
 C {devices/lab_pin.sym} 320 -240 0 0 {name=l1 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 220 -90 0 1 {name=l2 sig_type=std_logic lab=STACK}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 200 -240 0 0 {name=MPA L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 200 -240 0 0 {name=MPA L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -39,10 +39,10 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-T {MPA: hvt W 2, turns the
+T {MPA: hvt W 1, turns the
 predischarge back on
-after an access} 40 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 380 -240 0 0 {name=MPB L=0.15 W=2 nf=1 mult=1
+after an access, untimed} 40 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 380 -240 0 0 {name=MPB L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -50,9 +50,9 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-T {MPB: hvt W 2, forces the
+T {MPB: hvt W 1, forces the
 predischarge on in power-down} 430 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 -130 0 0 {name=MNA L=0.15 W=4 nf=2 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 200 -130 0 0 {name=MNA L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -60,10 +60,10 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-T {MNA: W 4, 2 fingers. With MNB it pulls the
-32 predischarge gates and wire (about 85 fF)
-low within 0.3 ns of A at ss_cold} 250 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 -50 0 0 {name=MNB L=0.15 W=4 nf=2 mult=1
+T {MNA: W 2. With MNB it pulls the 32
+predischarge gates and wire (about 45 fF)
+low well before the wordline rises at ss_cold} 250 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 -50 0 0 {name=MNB L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -71,5 +71,5 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-T {MNB: W 4, 2 fingers, lower device of
+T {MNB: W 2, lower device of
 the stack. B low cuts it} 250 -60 0 0 0.2 0.2 {}

@@ -330,7 +330,7 @@ model=nfet_01v8 spiceprefix=X body=VSS}
 C {devices/lab_pin.sym} 540 560 0 0 {name=l107 sig_type=std_logic lab=ob}
 C {devices/lab_wire.sym} 580 440 0 0 {name=l108 sig_type=std_logic lab=qlb}
 C {devices/lab_wire.sym} 130 440 0 0 {name=l109 sig_type=std_logic lab=ql}
-C {sky130_fd_pr/pfet3_01v8.sym} 700 380 0 0 {name=MIout_p L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 700 380 0 0 {name=MIout_p L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -338,7 +338,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X body=VVDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 700 500 0 0 {name=MIout_n L=0.15 W=0.64 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 700 500 0 0 {name=MIout_n L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -112,7 +112,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X body=VVDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 300 -100 0 0 {name=MGpt_pa L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -100 0 0 {name=MGpt_pa L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -155,7 +155,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X body=VVDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 300 420 0 0 {name=MGpc_pa L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 300 420 0 0 {name=MGpc_pa L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
