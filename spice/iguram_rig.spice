@@ -91,17 +91,17 @@ cwire  WL VSS 26f
 .subckt columnload WCLK PDIS WDEN SAE VDD VSS
 * pdis: two nfet W 0.42 a column
 xpdis  VSS PDIS VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=1.827 pd=21.3 ps=21.3
-* sa: enable inverter, nfet W 0.84 and pfet W 1.68
+* sa: enable inverter, nfet W 0.84 and pfet W 0.84
 xsaen  VSS SAE  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15 ad=1.827 as=1.827 pd=16.95 ps=16.95
-xsaep  VDD SAE  VDD VDD sky130_fd_pr__pfet_01v8 W=25.2 L=0.15 nf=15 ad=3.654 as=3.654 pd=34.35 ps=34.35
-* wdrv: enable inverter and two NAND inputs, nfet W 1.7 and pfet W 2.52
-xwden  VSS WDEN VSS VSS sky130_fd_pr__nfet_01v8 W=25.5 L=0.15 nf=45 ad=3.698 as=3.698 pd=38.55 ps=38.55
-xwdep  VDD WDEN VDD VDD sky130_fd_pr__pfet_01v8 W=37.8 L=0.15 nf=45 ad=5.481 as=5.481 pd=63.9 ps=63.9
+xsaep  VDD SAE  VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=15 ad=1.827 as=1.827 pd=16.95 ps=16.95
+* wdrv: two NAND inputs and two pull-down stacks, nfet W 5.28 and pfet W 0.84
+xwden  VSS WDEN VSS VSS sky130_fd_pr__nfet_01v8 W=79.2 L=0.15 nf=60 ad=11.48 as=11.48 pd=103.2 ps=103.2
+xwdep  VDD WDEN VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=1.827 pd=21.3 ps=21.3
 * wiring of 15 columns, from the extracted column
 cwwclk WCLK VSS 34f
-cwpdis PDIS VSS 22.5f
-cwwden WDEN VSS 63f
-cwsae  SAE  VSS 21f
+cwpdis PDIS VSS 20.4f
+cwwden WDEN VSS 61f
+cwsae  SAE  VSS 22f
 * wdrv: data latch's clock inverter and clocked gates, nfet W 0.84 and pfet W 0.84
 xckn   VSS WCLK VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=1.827 pd=21.3 ps=21.3
 xckp   VDD WCLK VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=1.827 pd=21.3 ps=21.3
