@@ -696,7 +696,8 @@ proc sa_output {} {
 # write drivers and predischarge
 # ----------------------------------------------------------------------------
 # Each bitline's pull-up and predischarge device meet on one li node, mirrored
-# for BLB; the bitlines arrive in metal3 and go on down to the pull-down stacks.
+# for BLB; the bitlines arrive in metal3, and the node goes on down in li to
+# the pull-down stack below.
 set x_put 1.76
 set x_puc 3.44
 
@@ -759,14 +760,15 @@ proc write_drivers {} {
 # write pull-downs: BL - WDEN - dqb - VSS and BLB - WDEN - dq - VSS
 # ----------------------------------------------------------------------------
 # The WDEN device sits on the bitline, so that in a read each bitline sees one
-# drain of an off device whatever the latch holds. The bitlines come down in
-# metal3 to the outer terminals.
+# drain of an off device whatever the latch holds. Its drain lies under the
+# drivers' bitline node, which reaches it in li under the VSS rail; the stack
+# node crosses the WDEN device's bitline terminal in metal1.
 set x_dq   1.1
 set x_dqb  4.1
 set x_wden 0.3
 
 proc write_pulldown {} {
-    global pitch x_dq x_dqb x_wden x_bl x_blb strip_h
+    global pitch x_dq x_dqb x_wden strip_h
     set h $strip_h(write_pulldown)
     set tb 2.6
     set ta 3.06
@@ -774,43 +776,40 @@ proc write_pulldown {} {
     set yc 1.3
     rails $h
 
-    nmos men_t [col 0] 2.0
-    nmos md_t [col 1] 2.0
-    nmos md_c [col 3] 2.0
-    nmos men_c [col 4] 2.0
-    to_vss [term [col 1] R] 2.0
-    to_vss [term [col 3] L] 2.0
+    nmos md_t [col 0] 2.0
+    nmos men_t [col 1] 2.0
+    nmos men_c [col 3] 2.0
+    nmos md_c [col 4] 2.0
+    to_vss [term [col 0] L] 2.0
+    to_vss [term [col 4] R] 2.0
     ptap [col 2] 0.51
     to_vss [col 2] 0.42
 
-    # stack nodes
-    bridge [term [col 0] R] [term [col 1] L] $yc
-    bridge [term [col 3] R] [term [col 4] L] $yc
+    # bitlines from the drivers' nodes above, in li under the rail
+    stub [term [col 1] L] -0.5 1.0
+    stub [term [col 3] R] -0.5 1.0
 
-    # bitlines from metal3 onto the outer terminals
-    foreach x [list [term [col 0] L] [term [col 4] R]] {
-        mcon $x $yc
-        via1 $x $yc
-        via2 $x $yc
-    }
+    # stack nodes in metal1
+    track $yc [term [col 0] R] [term [col 1] R] [term [col 0] R] [term [col 1] R]
+    track $yc [term [col 3] L] [term [col 4] L] [term [col 3] L] [term [col 4] L]
 
-    # gates: WDEN on the outer devices, dqb and dq on the inner ones
-    foreach i {0 4} { gate [col $i] 2.3 [expr {$tw + 0.135}] ; gpad [col $i] $tw }
-    gate [col 1] 2.3 [expr {$ta + 0.135}]
-    gpad [col 1] $ta
-    gate [col 3] 2.3 [expr {$tb + 0.135}]
-    gpad [col 3] $tb
+    # gates: WDEN on the bitline devices, dqb and dq on the data devices
+    foreach i {1 3} { gate [col $i] 2.3 [expr {$tw + 0.135}] ; gpad [col $i] $tw }
+    gate [col 0] 2.3 [expr {$ta + 0.135}]
+    gpad [col 0] $ta
+    gate [col 4] 2.3 [expr {$tb + 0.135}]
+    gpad [col 4] $tb
 
     # dq to the BLB stack, dqb to the BL stack
-    track $tb $x_dq [col 3] [col 3]
+    track $tb $x_dq [col 4] [col 4]
     via1 $x_dq $tb x
-    track $ta [col 1] $x_dqb [col 1]
+    track $ta [col 0] $x_dqb [col 0]
     via1 $x_dqb $ta x
 
     # WDEN rail, and down to the NAND strip
     rect m1 0 [expr {$tw - 0.115}] $pitch [expr {$tw + 0.115}]
-    mcon [col 0] $tw x
-    mcon [col 4] $tw x
+    mcon [col 1] $tw x
+    mcon [col 3] $tw x
     via1 $x_wden $tw x
     pin WDEN m1 0.1 $tw
     rect m2 [expr {$x_wden - 0.07}] $tw [expr {$x_wden + 0.07}] [expr {$h + 0.5}]
@@ -1001,8 +1000,8 @@ foreach x [list $x_vss $x_vss2] {
     via1 $x -0.25
 }
 
-# bitlines: metal2 in the array, metal3 from the bottom tap row to the pull-downs
-set y_drv [expr {$origin(write_pulldown) - 1.3 - 0.17}]
+# bitlines: metal2 in the array, metal3 from the bottom tap row to the drivers
+set y_drv [expr {$origin(write_drivers) + 1.0}]
 foreach x [list $x_bl $x_blb] {
     via2 $x 0.3
     rect m3 [expr {$x - 0.15}] $y_drv [expr {$x + 0.15}] 0.47
