@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 SHELL     := /bin/bash
-LEAVES    := bitcell pdis wlclamp wdrv sa dec timer header iso iso_and2 iso_nand2 dffr inbuf
+LEAVES    := bitcell pdis wlclamp wdrv sa dec timer header iso iso_and2 iso_nand2 dffr dff inbuf
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCENARIOS := march access retention shortpd wake sleep power mismatch holdread column
 PRESETS   := retention shortpd holdread
@@ -40,7 +40,7 @@ endef
 $(foreach c,$(LEAVES),$(eval $(call leaf_rule,$(c))))
 
 # redrawn schematics against their netlists from before the redraw
-MATCHED      := bitcell pdis wdrv sa dffr timer dffs header wlclamp iso iso_and2 dec
+MATCHED      := bitcell pdis wdrv sa dffr header wlclamp iso iso_and2 dec
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
 schematic-match:

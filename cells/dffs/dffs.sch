@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {dffs.sch: D register, rising edge, asynchronous set} -440 -460 0 0 0.4 0.4 {}
-T {Transmission-gate master-slave register, master transparent while CLK is low.
-S high forces Q to 1 in both latches, so release at either CLK phase keeps it.} -440 -400 0 0 0.22 0.22 {}
+T {Transmission-gate master-slave register, master transparent while CK is low.
+S high forces Q to 1 in both latches, so release at either CK phase keeps it.} -440 -400 0 0 0.22 0.22 {}
 T {minimum size:
 internal node} -330 -280 0 0 0.2 0.2 {}
 T {master input
@@ -17,26 +17,21 @@ T {slave input
 gate, minimum} 690 -280 0 0 0.2 0.2 {}
 T {slave, ctlb low
 forces qi high} 960 -280 0 0 0.2 0.2 {}
-T {output, as in dffr: four
-predecoder inputs and wire} 1340 -280 0 0 0.2 0.2 {}
-T {local clock, one
-small load on CLK} -340 710 0 0 0.2 0.2 {}
-T {local clock,
-drives four gates} -180 770 0 0 0.2 0.2 {}
+T {output: Q drives the replica
+of a predecode line (cenr),
+QB the ACC and BUSY gates} 1340 -280 0 0 0.2 0.2 {}
 T {master keeper, weak} 380 710 0 0 0.2 0.2 {}
 T {slave keeper, weak} 1000 710 0 0 0.2 0.2 {}
+T {clocks from the timer's shared
+buffer pair, CKB its inverse} -440 540 0 0 0.2 0.2 {}
 N -440 -220 -280 -220 {}
 N -440 160 -280 160 {}
 N -440 300 -280 300 {}
 N -440 680 -280 680 {}
 N -400 -40 -340 -40 {}
-N -400 480 -340 480 {}
 N -340 -40 -320 -40 {}
-N -340 480 -320 480 {}
 N -320 -100 -320 -40 {}
 N -320 -40 -320 20 {}
-N -320 420 -320 480 {}
-N -320 480 -320 540 {}
 N -280 -220 -280 -130 {}
 N -280 -220 360 -220 {}
 N -280 -70 -280 -40 {}
@@ -44,23 +39,9 @@ N -280 -40 -280 -10 {}
 N -280 -40 -240 -40 {}
 N -280 50 -280 160 {}
 N -280 160 360 160 {}
-N -280 300 -280 390 {}
 N -280 300 -120 300 {}
-N -280 450 -280 480 {}
-N -280 480 -280 510 {}
-N -280 480 -240 480 {}
-N -280 570 -280 680 {}
 N -280 680 -120 680 {}
-N -240 480 -180 480 {}
-N -180 480 -160 480 {}
-N -160 420 -160 480 {}
-N -160 480 -160 540 {}
-N -120 300 -120 390 {}
 N -120 300 460 300 {}
-N -120 450 -120 480 {}
-N -120 480 -120 510 {}
-N -120 480 -80 480 {}
-N -120 570 -120 680 {}
 N -120 680 460 680 {}
 N 0 -40 60 -40 {}
 N 60 -120 60 -40 {}
@@ -201,8 +182,8 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {devices/lab_pin.sym} 120 -160 0 1 {name=l4 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 120 80 0 0 {name=l5 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 120 -160 0 1 {name=l4 sig_type=std_logic lab=CK}
+C {devices/lab_pin.sym} 120 80 0 0 {name=l5 sig_type=std_logic lab=CKB}
 C {sky130_fd_pr/pfet3_01v8.sym} 340 -160 0 0 {name=MGm_pb L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -253,8 +234,8 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {devices/lab_pin.sym} 740 -160 0 1 {name=l8 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 740 80 0 0 {name=l9 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 740 -160 0 1 {name=l8 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} 740 80 0 0 {name=l9 sig_type=std_logic lab=CK}
 C {sky130_fd_pr/pfet3_01v8.sym} 960 -100 0 0 {name=MGs_pa L=0.15 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -323,41 +304,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
 C {devices/opin.sym} 1780 -40 0 0 {name=p6 lab=Q}
-C {devices/ipin.sym} -400 480 0 0 {name=p7 lab=CLK}
-C {sky130_fd_pr/pfet3_01v8.sym} -300 420 0 0 {name=MIck1_p L=0.15 W=0.64 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} -300 540 0 0 {name=MIck1_n L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} -140 420 0 0 {name=MIck2_p L=0.15 W=0.64 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} -140 540 0 0 {name=MIck2_n L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X body=VSS}
-C {devices/lab_pin.sym} -240 480 0 1 {name=l12 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} -80 480 0 1 {name=l13 sig_type=std_logic lab=ck}
 C {sky130_fd_pr/pfet3_01v8.sym} 480 360 0 1 {name=MFm_pa L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -390,8 +336,8 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {devices/lab_pin.sym} 500 420 0 1 {name=l14 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 500 540 0 1 {name=l15 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 500 420 0 1 {name=l14 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} 500 540 0 1 {name=l15 sig_type=std_logic lab=CK}
 C {sky130_fd_pr/pfet3_01v8.sym} 1100 360 0 1 {name=MFs_pa L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -424,9 +370,11 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {devices/lab_pin.sym} 1120 420 0 1 {name=l16 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 1120 540 0 1 {name=l17 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 1120 420 0 1 {name=l16 sig_type=std_logic lab=CK}
+C {devices/lab_pin.sym} 1120 540 0 1 {name=l17 sig_type=std_logic lab=CKB}
 C {devices/lab_wire.sym} 220 210 0 0 {name=l18 sig_type=std_logic lab=mst}
 C {devices/lab_wire.sym} 620 210 0 0 {name=l19 sig_type=std_logic lab=mstb}
 C {devices/lab_wire.sym} 840 210 0 0 {name=l20 sig_type=std_logic lab=slv}
 C {devices/lab_wire.sym} 1240 210 0 0 {name=l21 sig_type=std_logic lab=qi}
+C {devices/ipin.sym} -400 400 0 0 {name=p7 lab=CK}
+C {devices/ipin.sym} -400 480 0 0 {name=p8 lab=CKB}

@@ -17,11 +17,14 @@ L 4 -100 0 -80 0 {}
 T {D} -75 -6 0 0 0.18 0.18 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=D dir=in}
 L 4 -100 20 -80 20 {}
-T {CLK} -75 14 0 0 0.18 0.18 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=CLK dir=in}
+T {CK} -75 14 0 0 0.18 0.18 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=CK dir=in}
 L 4 -100 40 -80 40 {}
-T {S} -75 34 0 0 0.18 0.18 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=S dir=in}
+T {CKB} -75 34 0 0 0.18 0.18 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=CKB dir=in}
+L 4 -100 60 -80 60 {}
+T {S} -75 54 0 0 0.18 0.18 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=S dir=in}
 L 4 80 0 100 0 {}
 T {Q} 75 -6 0 1 0.18 0.18 {}
 B 5 97.5 -2.5 102.5 2.5 {name=Q dir=out}
