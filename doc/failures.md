@@ -474,3 +474,62 @@ error's, not Newton's). Lumping the critical netlist's 225 wordline loads of row
 s of parsing a run and no simulation time, and moved t_access at tt from 3.1203 to 3.1170 ns. A 50 ps maximum
 step in the decoder bench ran 3.4 times faster but moved its clock-to-wordline delay from 0.758 to 0.789 ns.
 Runs: copies of the decks from the CI run of commit c9c8b9c.
+
+## 14. Timer energy
+
+**14.1 The line drivers' energy is their loads'.** Before the redesign the power bench at tt read p_active 127.25
+uW and p_timer 27.42 uW, which also holds the write clock and the input buffers of A, CEN and WEN (run `signoff sim
+signoff/iguram.toml power --corner tt` on commit 5252cb1). A scratch bench of the timer, write clock, input buffers
+and decoder, with the 16 columns' gate loads lumped, gave 2467 fJ a write-read pair to the timer at tt, and 246 fJ
+to the write clock. WDEN, WLEN and SAE switch about 170, 50 and 90 fF of column and decoder gates and wire, which
+is most of their 11.3 uW, so a smaller driver saves only its own gate and drain. On the same commit `access` at
+ss_cold read 4.9847 ns at 0 C and 4.7084 ns at 70 C, and the nominal mismatch rig (`mismatch --samples 0`) read a
+least WL-to-SAE delay of 0.9295 ns at ss_cold and 0.4457 ns at ff_hot.
+
+**14.2 Attempt 1: registers on a shared clock pair, and the enables' pull-downs halved.** The six registers' twelve
+local clock inverters became one pair (W 2.52/1.26 from GCLK, 1.68/0.84 for ck) that drives the 24 clock gates of
+each phase, A and WEN took a new register without reset (dff) with minimum internal gates, and the WDEN and SAE
+drivers' nfets went from W 2 to 1. The scratch bench read 2305 fJ a pair at tt, and clock to WLEN at ss_cold fell
+from 1195 to 1142 ps, because the shared pair's edges are faster there than the old local ones. WL-to-SAE fell by
+17 ps at tt and 26 ps at ss_cold: the SAE driver's smaller nfet unloads its NAND, whose fall fires SAE. Run: the
+scratch bench at tt and ss_cold.
+
+**14.3 Attempt 2: a smaller SAE NAND shortened the sense chain further.** With the NAND at W 0.42/0.64, WL-to-SAE
+read 560.5 ps at tt against 599.4 ps, since saon's L 0.5 stage now drives a lighter gate. Fix: the SAE driver and
+its NAND keep their old sizes. In the same run the write chain's seven L 0.5 inverters became three of L 0.8, which
+gave a write wordline pulse of 1492 ps at tt against 1648 ps; three of L 0.95 gave 1843 and 2722 ps against 1648
+and 2463 ps at tt and ss_cold, so L 0.9 was taken (a pulse no shorter than before). Run: the scratch bench at tt
+and ss_cold.
+
+**14.4 The rig's WL-to-SAE at ff_hot shortened with an unchanged sense path.** With the design of 14.3 (L 0.9) the
+nominal rig read 0.4355 ns at ff_hot against 0.4457 ns, and 0.9518 ns at ss_cold. The per-read delays spread from
+435 to 453 ps against 446 to 453 ps before: the WL edge of the first read after a write moved, while the scratch
+bench read 432.7 against 432.0 ps. Fix: the sense chain's first stage (MDsp1) at L 0.6 instead of 0.5. The rig then
+read 0.9663 ns at ss_cold and 0.4480 ns at ff_hot (median 1010 and 472 ps against 998 and 453 ps), with the least
+split at 335.2 and 348.5 mV against 335.0 and 340.6 mV and no wrong bit. Run: `signoff sim signoff/iguram.toml
+mismatch --corner ss_cold,ff_hot --samples 0`.
+
+**14.5 A slower WDEN fall cost the columns more than it saved.** With WDEN's pull-down at W 1 and its first
+inverter's pfet at W 0.84, p_columns read 72.20 uW against 71.86 before the redesign: the slow edge drives the six
+WDEN gates of every column through their switching point slowly. Fix: the WDEN buffer keeps its old sizes. The
+power bench then read p_columns 71.95 uW, with p_timer 0.11 uW higher. Runs: `signoff sim signoff/iguram.toml power
+--corner tt` with each buffer.
+
+**14.6 Result: p_timer 25.66 uW, p_active 125.23 uW at tt.** The timer saves 1.76 uW and the sequencer 0.27 uW,
+because GCLK now loads one inverter instead of six. Breakdown: columns 71.95 uW, timer 25.66, isolation 7.93, array
+7.70, decoder 7.52, sequencer 3.13, header 1.35. t_access at ss_cold is 4.9468 ns at 0 C and 4.6782 ns at 70 C, 38
+ps under the figure of 14.1. `march` read no wrong bit at tt (VVDD at least 96.0%) and at ss_cold (96.8%), and the
+planted slow sense chain fault, applied to a copy of the worktree, read 9.446 ns at ss_cold, 0 C, which fails the
+access row. `wake` at ss_cold read 26.72 ns (26.73 before), `shortpd` lost no bit at tt and at ss_cold, and
+`decoder` read at most 0.0437% at ff_hot over the five corners. Runs: `signoff sim signoff/iguram.toml power
+--corner tt`, `access --corner ss_cold`, `march --corner tt` and `--corner ss_cold`, `access --corner ss_cold` on
+the patched copy, `wake --corner ss_cold`, `shortpd --corner tt` and `--corner ss_cold`, and `decoder --corner
+tt,ss_cold,ff_hot,fs_cold,sf_cold`. The access, mismatch, march at ss_cold and fault runs were made with the WDEN
+buffer of 14.5, which no read path contains.
+
+**14.7 What is left in the timer.** The replica's three predecode loads on cenr, the recovery chain (four L 0.5
+stages) and the registers' clocked keepers were not changed. The scratch bench puts the deselect margin (old
+predecode line low to WLEN high) at 265 ps at ff_hot and 500 ps at ss_cold, so the replica could shed a load.
+Keepers of minimum strength in place of the clocked feedback would halve the registers' clock gates. The write
+clock's driver stays at W 2.52/1.26: the column latch's four clock gates and the WCLK track come to about 80 fF,
+more than the 60 fF of the old register clocks.
