@@ -6,16 +6,16 @@ S {}
 E {}
 T {iso_and2.sch: isolation AND gate, B gates A} 0 -520 0 0 0.4 0.4 {}
 T {B low holds Y low whatever A does, and A may float while VVDD is off.} 0 -460 0 0 0.22 0.22 {}
-T {MPB: hvt W 0.84,
+T {MPB: hvt W 0.42,
 holds YB high in
-power-down} 40 -330 0 0 0.2 0.2 {}
+power-down, untimed} 40 -330 0 0 0.2 0.2 {}
 T {MPA: hvt W 0.84 for
 leakage, off in an
 idle read of 1} 260 -330 0 0 0.2 0.2 {}
-T {MNA: W 0.84, upper device of
+T {MNA: W 0.64, upper device of
 the stack; A may float while
 VVDD is off} 450 30 0 0 0.2 0.2 {}
-T {MNB: W 0.84. B low cuts the
+T {MNB: W 0.64. B low cuts the
 stack whatever A does: no
 crowbar path} 450 130 0 0 0.2 0.2 {}
 T {MPY: hvt W 1.3 drives the
@@ -59,7 +59,7 @@ N 700 90 700 260 {}
 N 740 0 840 0 {}
 C {devices/iopin.sym} 0 -200 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 260 0 1 {name=p2 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 140 -70 0 0 {name=MPB L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 140 -70 0 0 {name=MPB L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -75,7 +75,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 300 40 0 0 {name=MNA L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 300 40 0 0 {name=MNA L=0.15 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -83,7 +83,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 300 140 0 0 {name=MNB L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 300 140 0 0 {name=MNB L=0.15 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
