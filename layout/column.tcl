@@ -417,19 +417,19 @@ proc sa_core {} {
     rect nwell 1.2 0 4.0 5.6
 
     fet c1 pfet_01v8 0.5 0.15 $xl $g1 1
-    fet a1 pfet_01v8 0.75 0.5 $xl $g2 1
-    fet b1 pfet_01v8 0.75 0.5 $xl $g3 1
+    fet a1 pfet_01v8 0.5 0.5 $xl $g2 1
+    fet b1 pfet_01v8 0.5 0.5 $xl $g3 1
     fet e1 pfet_01v8 0.5 0.15 $xl $g4 1
     fet e2 pfet_01v8 0.5 0.15 $xr [expr {$g1 + $pitchg}] 1
-    fet b2 pfet_01v8 0.75 0.5 $xr $g3 1
-    fet a2 pfet_01v8 0.75 0.5 $xr [expr {$g3 + $pitchg}] 1
+    fet b2 pfet_01v8 0.5 0.5 $xr $g3 1
+    fet a2 pfet_01v8 0.5 0.5 $xr [expr {$g3 + $pitchg}] 1
     fet c2 pfet_01v8 0.5 0.15 $xr [expr {$g4 + $pitchg}] 1
 
     # gate pads on the outer sides
     foreach {x y l w side} [list \
-        $xl $g1 0.15 0.5 -1  $xl $g2 0.5 0.75 -1  $xl $g3 0.5 0.75 -1  $xl $g4 0.15 0.5 -1 \
-        $xr [expr {$g1 + $pitchg}] 0.15 0.5 1  $xr $g3 0.5 0.75 1 \
-        $xr [expr {$g3 + $pitchg}] 0.5 0.75 1  $xr [expr {$g4 + $pitchg}] 0.15 0.5 1] {
+        $xl $g1 0.15 0.5 -1  $xl $g2 0.5 0.5 -1  $xl $g3 0.5 0.5 -1  $xl $g4 0.15 0.5 -1 \
+        $xr [expr {$g1 + $pitchg}] 0.15 0.5 1  $xr $g3 0.5 0.5 1 \
+        $xr [expr {$g3 + $pitchg}] 0.5 0.5 1  $xr [expr {$g4 + $pitchg}] 0.15 0.5 1] {
         set xp [expr {$x + $side * ($w / 2.0 + 0.32)}]
         set xe [expr {$x + $side * ($w / 2.0 + 0.13)}]
         set h [expr {$l / 2.0}]
@@ -437,9 +437,9 @@ proc sa_core {} {
         pcon $xp $y y
     }
     set xpl_c [expr {$xl - 0.57}]
-    set xpl_i [expr {$xl - 0.695}]
+    set xpl_i [expr {$xl - 0.57}]
     set xpr_c [expr {$xr + 0.57}]
-    set xpr_i [expr {$xr + 0.695}]
+    set xpr_i [expr {$xr + 0.57}]
 
     # xa: C1 and A1 on the left, A2 and C2 on the right
     rect li [expr {$x_xa - 0.085}] [expr {$g1 + 0.135}] [expr {$xl + 0.085}] [expr {$g2 - 0.31}]
@@ -458,9 +458,9 @@ proc sa_core {} {
     via1 $x_xb 3.865
 
     # tail: the two shared regions, and up to the tail device
-    rect li 2.3 2.585 2.685 2.755
+    rect li $xl 2.585 2.685 2.755
     rect li 2.515 2.585 2.685 3.545
-    rect li 2.515 3.375 2.9 3.545
+    rect li 2.515 3.375 $xr 3.545
     mcon $x_tail 3.46 x
     via1 $x_tail 3.46 x
 

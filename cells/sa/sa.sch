@@ -152,7 +152,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X body=VVDD}
 C {devices/lab_pin.sym} 160 -340 0 0 {name=l4 sig_type=std_logic lab=saeb}
 C {devices/lab_wire.sym} 200 -295 0 1 {name=l5 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet3_01v8.sym} -20 -220 0 0 {name=Minl L=0.5 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} -20 -220 0 0 {name=Minl L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -160,7 +160,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X body=VVDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 420 -220 0 1 {name=Minr L=0.5 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 420 -220 0 1 {name=Minr L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
