@@ -182,15 +182,18 @@ mismatch300: generated
 # one reads as unmeasured outside its own corners (array_leakage when cold).
 # Its status is only printed, and tools/curves.py requires every run's figure.
 # MC is the --out folder of a mismatch run at ss_cold and ff_hot;
-# MC_UNFINISHED=1 plots the finished samples of one still going.
+# MC_UNFINISHED=1 plots the finished samples of one still going. CURVES picks
+# the plots to redraw (make curves CURVES=sleep runs and draws that one only).
 CURVE_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_cold
 CURVE_TEMPS   := 0,27,70
+CURVES        ?= access sleep hold split
 MC            ?= build/mc300
 MC_UNFINISHED ?=
 
-curves: build/curves/access.done build/curves/sleep.done build/curves/hold.done
+curves: $(foreach c,$(filter-out split,$(CURVES)),build/curves/$(c).done)
 	@python3 -c 'import matplotlib' 2> /dev/null || python3 -m pip install --quiet matplotlib==3.11.2
-	python3 tools/curves.py --runs build/curves --mismatch $(MC) $(if $(MC_UNFINISHED),--unfinished) \
+	python3 tools/curves.py --runs build/curves --only $(CURVES) \
+	  $(if $(filter split,$(CURVES)),--mismatch $(MC) $(if $(MC_UNFINISHED),--unfinished)) \
 	  --plots doc/plots --tables build/curves
 
 build/curves/access.done: benches/access.sp tests/cases/access.pins.spice | generated

@@ -159,3 +159,27 @@ def test_resolution_band_from_the_most_negative_reading():
     values = {"tt": {0.0: -4.8e-3, 27.0: 3.0e-4}, "ss_cold": {0.0: 3.2e-3, 27.0: -1.0e-3}}
     assert curves.resolution_band(values) == pytest.approx(4.8e-3)
     assert curves.resolution_band({"tt": {0.0: 3.0e-4, 27.0: 1.1e-3}}) is None
+
+
+# one curve alone
+
+def test_only_sleep_needs_no_mismatch_run(tmp_path, monkeypatch):
+    values = {corner: {temp: 1e-3 for temp in curves.TEMPS} for corner in curves.CORNERS}
+    sweep(tmp_path / "runs/sleep/spec/sleep", values, log="run.log", name="i_sleep_ua")
+    drawn = []
+    monkeypatch.setattr(curves, "plot_sweep", lambda values, path, *args, **kwargs: drawn.append(path.name))
+    assert curves.main(["--runs", str(tmp_path / "runs"), "--only", "sleep",
+                        "--plots", str(tmp_path / "plots"), "--tables", str(tmp_path / "tables")]) == 0
+    assert drawn == ["sleep_current.png"]
+    assert (tmp_path / "tables/sleep.txt").exists() and not (tmp_path / "tables/access.txt").exists()
+
+
+def test_only_sleep_without_its_runs_fails(tmp_path):
+    with pytest.raises(curves.CurveError):
+        curves.main(["--runs", str(tmp_path / "runs"), "--only", "sleep",
+                     "--plots", str(tmp_path / "plots"), "--tables", str(tmp_path / "tables")])
+
+
+def test_split_without_mismatch_run_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        curves.main(["--runs", str(tmp_path), "--only", "split", "--plots", str(tmp_path), "--tables", str(tmp_path)])
