@@ -15,7 +15,7 @@ STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.
 export TMPDIR := /tmp
 
 .PHONY: all netlists schematic-match seq stimuli layout generated unit test blocks crossings area flow model seqbench
-.PHONY: mismatch300 curves setup-hold clean
+.PHONY: mismatch300 curves setup-hold tile clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -172,6 +172,19 @@ mismatch300: generated
 	@mkdir -p build/mc300
 	signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 4 \
 	  --out build/mc300 | tee build/mc300/figures.txt
+
+# ----------------------------------------------------------------------------
+# three abutted columns: coupling to the neighbours, build/tile/coupling.txt
+# ----------------------------------------------------------------------------
+# Magic exits 0 after a script error, so the netlist is the proof of a run.
+tile: build/tile/tile.spice benches/post/coupling.py
+	python3 benches/post/coupling.py --netlist $< | tee build/tile/coupling.txt
+
+build/tile/tile.spice: build/layout/column.gds layout/tile.tcl
+	@mkdir -p build/tile
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null > build/tile/magic.log 2>&1
+	@test -s $@ || { tail -20 build/tile/magic.log; echo "tile: Magic wrote no $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # datasheet curves: doc/plots/*.png and their tables in build/curves/
