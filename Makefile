@@ -15,7 +15,7 @@ STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.
 export TMPDIR := /tmp
 
 .PHONY: all netlists schematic-match seq stimuli layout generated unit test blocks crossings area flow model seqbench
-.PHONY: mismatch300 curves setup-hold tile clean
+.PHONY: mismatch300 curves setup-hold sa-wiring sense-budget tile clean
 
 # ----------------------------------------------------------------------------
 # build and the main job
@@ -116,7 +116,7 @@ test:
 	exit $$status
 
 # Block benches outside sign-off, figures in build/blocks/
-blocks: generated
+blocks: generated build/sense/sa_wiring.spice
 	@mkdir -p build/blocks
 	for bench in seq header iso; do \
 	  signoff sim benches/blocks/blocks.toml $$bench --corner tt,ss_cold,ff_hot -j 2 \
@@ -132,7 +132,7 @@ CROSS        := benches/crossings/crossings.toml
 CROSS_SUPPLY := hold decoder seq header iso saoff column access
 CROSS_WIRING := column_wiring access_wiring
 
-crossings: generated layout
+crossings: generated layout build/sense/sa_wiring.spice
 	@mkdir -p build/crossings
 	for bench in $(CROSS_SUPPLY); do \
 	  signoff sim $(CROSS) $$bench --corner ss_hv_cold,ff_lv_hot -j 2 \
@@ -172,6 +172,56 @@ mismatch300: generated
 	@mkdir -p build/mc300
 	signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 4 \
 	  --out build/mc300 | tee build/mc300/figures.txt
+
+# ----------------------------------------------------------------------------
+# sense budget: the sense amplifier's offset against the least split at SAE
+# ----------------------------------------------------------------------------
+# holdread at every corner gives the least split and the common mode at SAE of
+# that read; saoff runs 20 samples at each corner at that common mode, among
+# the extracted wiring; 20 mismatch samples at ss_cold and ff_hot add their
+# least split unless SENSE_MISMATCH is empty. Table: build/sense/table.txt.
+SENSE_CORNERS  := tt ss_cold ff_hot fs_cold sf_cold
+SENSE_MISMATCH ?= 1
+comma          := ,
+space          := $(subst ,, )
+
+sa-wiring: build/sense/sa_wiring.spice
+
+build/sense/sa_wiring.spice: build/layout/column.gds tools/sense_budget.py
+	@mkdir -p build/sense
+	signoff extract signoff/column.toml column
+	python3 tools/sense_budget.py wiring --netlist build/extracted/column.spice --output $@
+
+build/sense/holdread.done: benches/holdread.sp tests/cases/holdread.pins.spice | generated
+	@mkdir -p build/sense
+	signoff sim signoff/iguram.toml holdread --corner $(subst $(space),$(comma),$(SENSE_CORNERS)) \
+	  --samples 0 -j 2 --out build/sense/holdread | tee build/sense/holdread.log; \
+	  echo "signoff sim holdread: exit status $${PIPESTATUS[0]}"
+	touch $@
+
+build/sense/mismatch.done: benches/mismatch.sp tests/cases/mismatch.pins.spice | generated
+	@mkdir -p build/sense
+	signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 20 -j 2 \
+	  --out build/sense/mismatch | tee build/sense/mismatch.log; \
+	  echo "signoff sim mismatch: exit status $${PIPESTATUS[0]}"
+	touch $@
+
+build/sense/saoff.done: build/sense/holdread.done build/sense/sa_wiring.spice benches/blocks/saoff.sp \
+                        benches/blocks/sa_neighbours.spice benches/blocks/blocks.toml
+	@mkdir -p build/sense/saoff
+	for corner in $(SENSE_CORNERS); do \
+	  vcm=$$(python3 tools/sense_budget.py common-mode --runs build/sense/holdread/spec/holdread \
+	    --reads tests/cases/holdread.reads --corner $$corner) || exit 1; \
+	  signoff sim benches/blocks/blocks.toml saoff --corner $$corner --samples 20 --at vcm=$$vcm -j 2 \
+	    --out build/sense/saoff/$$corner | tee build/sense/saoff/$$corner.txt; \
+	done
+	touch $@
+
+sense-budget: build/sense/saoff.done $(if $(SENSE_MISMATCH),build/sense/mismatch.done)
+	python3 tools/sense_budget.py table --holdread build/sense/holdread/spec/holdread \
+	  --reads tests/cases/holdread.reads --saoff build/sense/saoff \
+	  $(if $(SENSE_MISMATCH),--mismatch build/sense/mismatch/spec/mismatch) \
+	  --corners $(subst $(space),$(comma),$(SENSE_CORNERS)) --output build/sense/table.txt
 
 # ----------------------------------------------------------------------------
 # three abutted columns: coupling to the neighbours, build/tile/coupling.txt
