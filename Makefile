@@ -124,6 +124,10 @@ blocks: generated build/sense/sa_wiring.spice
 	done
 	signoff sim benches/blocks/blocks.toml saoff --corner ss_cold,ff_hot --samples 20 -j 2 \
 	  --out build/blocks/saoff | tee build/blocks/saoff.txt
+	signoff sim benches/blocks/blocks.toml holder --corner ff_hot \
+	  --out build/blocks/holder | tee build/blocks/holder.txt
+	python3 benches/post/sa_loads.py --netlist netlist/sa.spice --extracted build/extracted/column.spice \
+	  | tee build/blocks/sa_loads.txt
 	signoff sim benches/blocks/blocks.toml seqjunction --corner ff_hot \
 	  --out build/blocks/seqjunction | tee build/blocks/seqjunction.txt
 
