@@ -182,7 +182,7 @@ mismatch300: generated
 # ----------------------------------------------------------------------------
 # holdread at every corner gives the least split and the common mode at SAE of
 # that read; saoff runs 20 samples at each corner at that common mode, among
-# the extracted wiring; 20 mismatch samples at ss_cold and ff_hot add their
+# the extracted wiring, with the holder holding a 0 and a 1; 20 mismatch samples at ss_cold and ff_hot add their
 # least split unless SENSE_MISMATCH is empty. Table: build/sense/table.txt.
 SENSE_CORNERS  := tt ss_cold ff_hot fs_cold sf_cold
 SENSE_MISMATCH ?= 1
@@ -216,7 +216,7 @@ build/sense/saoff.done: build/sense/holdread.done build/sense/sa_wiring.spice be
 	for corner in $(SENSE_CORNERS); do \
 	  vcm=$$(python3 tools/sense_budget.py common-mode --runs build/sense/holdread/spec/holdread \
 	    --reads tests/cases/holdread.reads --corner $$corner) || exit 1; \
-	  signoff sim benches/blocks/blocks.toml saoff --corner $$corner --samples 20 --at vcm=$$vcm -j 2 \
+	  signoff sim benches/blocks/blocks.toml saoff --corner $$corner --samples 20 --at vcm=$$vcm --at prev=0,1 -j 2 \
 	    --out build/sense/saoff/$$corner | tee build/sense/saoff/$$corner.txt; \
 	done
 	touch $@

@@ -104,35 +104,49 @@ def saoff_runs(folder, corner, values, at="vcm_0.4_"):
 
 def test_offsets_known_answer(tmp_path):
     runs = saoff_runs(tmp_path, "ss_cold", [-2.0, 0.0, 2.0, 4.0])
-    values = budget.offsets(runs, "ss_cold", 4)
-    mean, sigma = budget.mean_sigma(values)
+    groups = budget.offsets(runs, "ss_cold", 4)
+    assert list(groups) == ["after GRST"]
+    mean, sigma = budget.mean_sigma(groups["after GRST"])
     assert mean == pytest.approx(1.0)
     assert sigma == pytest.approx(2.5820, abs=1e-4)
+
+
+def test_offsets_grouped_by_the_holder_in_both_orders(tmp_path):
+    saoff_runs(tmp_path, "tt", [1.0, 3.0], at="prev_0.0_vcm_0.4_")
+    saoff_runs(tmp_path, "tt", [-9.0, -11.0], at="prev_1.0_vcm_0.4_")
+    groups = budget.offsets(tmp_path, "tt", 2)
+    assert sorted(groups["after a 0"]) == [1.0, 3.0] and sorted(groups["after a 1"]) == [-11.0, -9.0]
+    mean, sigma, label = budget.worst_group(groups)
+    assert (mean, label) == (pytest.approx(-10.0), "after a 1")
+    mean, sigma, label = budget.worst_group(dict(reversed(list(groups.items()))))
+    assert label == "after a 1"
 
 
 def test_offsets_other_corner_not_read(tmp_path):
     runs = saoff_runs(tmp_path, "ss_cold", [1.0, 2.0])
     saoff_runs(tmp_path, "ss", [100.0, 200.0])
-    assert sorted(budget.offsets(runs, "ss_cold", 2)) == [1.0, 2.0]
+    assert sorted(budget.offsets(runs, "ss_cold", 2)["after GRST"]) == [1.0, 2.0]
 
 
 def test_too_few_or_garbled_offsets_fail(tmp_path):
     runs = saoff_runs(tmp_path, "tt", [1.0, 2.0])
     with pytest.raises(budget.BudgetError):
         budget.offsets(runs, "tt", 20)
+    with pytest.raises(budget.BudgetError):
+        budget.offsets(runs, "ff_hot", 1)
     (runs / "tt_vcm_0.4_sample_2" / "run.log").write_text("offset_mv = outside\n")
     with pytest.raises(budget.BudgetError):
         budget.offsets(runs, "tt", 2)
 
 
 def test_budget_uses_the_size_of_the_mean():
-    rows = budget.budget_rows({"tt": 200.0}, {"tt": (-10.0, 5.0)})
+    rows = budget.budget_rows({"tt": 200.0}, {"tt": (-10.0, 5.0, "after a 0")})
     assert rows[0]["need"] == pytest.approx(40.0)
     assert rows[0]["margin"] == pytest.approx(160.0)
 
 
 def test_table_picks_least_margin_in_both_orders():
-    stats = {"tt": (1.0, 10.0), "fs_cold": (1.0, 10.0)}
+    stats = {"tt": (1.0, 10.0, "after a 0"), "fs_cold": (1.0, 10.0, "after a 0")}
     for splits in ({"tt": 300.0, "fs_cold": 200.0}, {"fs_cold": 200.0, "tt": 300.0}):
         text = budget.table(budget.budget_rows(splits, stats), {"tt": 0.4, "fs_cold": 0.43}, "test")
         assert "least margin: 139.0 mV at fs_cold" in text
@@ -141,4 +155,4 @@ def test_table_picks_least_margin_in_both_orders():
 
 def test_missing_corner_of_offsets_fails():
     with pytest.raises(budget.BudgetError):
-        budget.budget_rows({"tt": 200.0, "ff_hot": 210.0}, {"tt": (0.0, 5.0)})
+        budget.budget_rows({"tt": 200.0, "ff_hot": 210.0}, {"tt": (0.0, 5.0, "after a 0")})
