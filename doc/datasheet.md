@@ -310,7 +310,8 @@ SAE of each sample, over the samples.
 | ff_hot | 300 | 0 | 290.5 | 322.5 | 12.55 | 351.0 |
 
 The least split is about 3.6 times the 80 mV that six sigma of the sense amplifier's offset needs (12.1 to 13.4
-mV sigma in its block bench), so the read margin is set by the timer's fixed delay and not by the offset.
+mV sigma in its block bench at a 50 mV common mode), so the read margin is set by the timer's fixed delay and not
+by the offset. At the read's own common mode the lean column's offset needs up to 118.6 mV (section 10).
 
 ## 9. Area
 
@@ -341,3 +342,113 @@ At 256 bits IGURAM is about 9% larger than the flop store placed at the same uti
 (write driver with its register, sense amplifier) takes more than half of the column, and the header's area is
 an estimate at the column's density, high for one regular device.
 
+
+## 10. Sense budget
+
+The sense amplifier must resolve the least bitline split that a read leaves at SAE, whatever its offset. The
+budget compares, at each corner, that split with |mean| + 6 sigma of the offset over 20 fixed-seed samples.
+
+Both bitlines rise in a read. They start at VSS and the cell's high node charges one of them, but the high node
+droops as it does, the latch's pFET on the low side conducts, and the low node lifts the other bitline. The
+common mode at SAE is therefore 367 to 435 mV at the five corners, not the 50 mV at which the offset was first
+measured. It was taken from holdread's saved bitline waveforms: at the rise of SAE (half the supply) in each of
+the 32 reads of a corner, the split and the mean of the two bitlines were read, and the common mode of the read
+with the least split is the one at which that corner's offset is measured. Over a corner's reads the common mode
+moves by at most 20 mV.
+
+The offset bench (`saoff`, benches/blocks/saoff.sp) finds the offset by bisection over +-200 mV in 12 steps
+(0.1 mV). It places the sense amplifier among its neighbours in the macro. SAE comes through the timer's last
+NAND2 and its W 4 / 2 line driver, loaded by the other 15 columns' enable inverters and the SAE wiring. Each
+bitline carries 16 access drains and the predischarge drain, the sense amplifier's nets carry the capacitors of
+the extracted column, and OUT drives the isolation gate and the Q pin's 10 fF. The output holder holds a 0 (reset
+by GRST) or a 1 (set by a first read) before the judged read, and each sample is run both ways; the table gives
+the holder state that needs the larger split. SAE is held high for 5 ns, longer than the timer's 2.5 ns (tt) to
+3.8 ns (ss_cold), so that the decision time near the offset is not read as offset (failure notes, 13.4).
+
+The next table gives the budget at each corner (`make sense-budget SENSE_MISMATCH=` on commit 6d40284, circuits
+and layout of commit 57beaeb). The least split is holdread's, both halves, from `signoff sim signoff/iguram.toml
+holdread --samples 0` at fs_cold and ss_cold and at tt, ff_hot and sf_cold, gathered as the target's holdread
+run; the offset is `saoff` with 20 samples at each corner at that corner's common mode.
+
+| Corner | Common mode (mV) | Least split (mV) | Offset mean (mV) | Offset sigma (mV) | Holder before | Mean and 6 sigma (mV) | Margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 391.7 | 308.7 | -4.18 | 13.48 | 0 | 85.0 | 223.7 |
+| ss_cold | 367.1 | 291.5 | -2.14 | 11.07 | 0 | 68.6 | 222.9 |
+| ff_hot | 413.3 | 301.3 | -6.48 | 18.69 | 0 | 118.6 | 182.6 |
+| fs_cold | 435.2 | 213.2 | -4.65 | 14.16 | 0 | 89.6 | 123.6 |
+| sf_cold | 390.5 | 356.4 | -2.57 | 11.32 | 1 | 70.5 | 285.9 |
+
+The least margin is 123.6 mV, at fs_cold, where holdread leaves the least split. "Mean and 6 sigma" is |mean| +
+6 sigma. The offset's sigma at ff_hot, 18.69 mV, is above the 16.7 mV of the block row `sa_offset` (one sixth of
+the 100 mV split for which the timer was sized). The row's earlier figures, 12.1 mV at ss_cold and 13.4 mV at
+ff_hot, were measured at a 50 mV common mode (failure notes, 13.5). The
+model's T_SPLIT (section 5) still times a split of 80 mV, less than the 118.6 mV that the offset needs at
+ff_hot; the model was not characterised again.
+
+The 20 mismatch samples at ss_cold and ff_hot that the target adds by default (`make sense-budget`, about 50
+core-minutes) were not run for this table, so the least split under mismatch is not in it.
+
+## 11. Output holder and Q after wake-up
+
+The sense amplifier's output holder is a cross-coupled pair (ql, qlb). ob sets it through an nFET on qlb, and
+oa or GRST resets it through nFETs on ql; each pull-up is two pFETs in series, one of them cut off by the sense
+output that drives the other side, so setting and resetting never fight the pair. OUT is the inverse of qlb.
+While SAE is low both sense outputs sit at VSS and the pair is a static latch.
+
+The holder must keep Q until the next read, reset Q to 0 at wake-up, and load oa and ob equally. The block bench
+`holder` (benches/blocks/holder.sp, part of `make blocks`) reads a 1, leaves the sense amplifier idle for 10 us
+with SAE low, the bitlines at VSS and GRST low, reads a 0 and idles another 10 us, then reads a 1 and pulses
+GRST. It uses the neighbours of section 10. The next table gives its figures at ff_hot (`signoff sim
+benches/blocks/blocks.toml holder --corner ff_hot` on commit e8b25a8), each as a share of the supply.
+
+| Figure | Limit | Result |
+|---|---|---|
+| lowest Q over 10 us idle after reading a 1 | at least 90 % | 100.0 % |
+| highest Q over 10 us idle after reading a 0 | at most 10 % | 0.00001 % |
+| highest Q after GRST, from a held 1 | at most 10 % | 0.0001 % |
+
+The loads on the two sense outputs are given in the next table, gate widths from netlist/sa.spice and wiring
+from the extracted column (`benches/post/sa_loads.py`, part of `make blocks`, on commit e8b25a8). Each output
+drives one gate of the latch's cross-coupled pFETs (W 1) and nFETs (W 0.64), one holder nFET (W 0.64, XMra on oa,
+XMrb on ob) and one holder pull-up pFET (W 0.84, XMKqpa on oa, XMKbpa on ob).
+
+| Output | nFET gate (um) | pFET gate (um) | Extracted wiring (fF) |
+|---|---|---|---|
+| oa | 1.28 | 1.84 | 6.018 |
+| ob | 1.28 | 1.84 | 6.236 |
+
+The gate loads are equal. The wiring differs by 0.22 fF, and the offset bench carries it (section 10).
+
+Q is 0 in power-down, held there by the isolation gate, and stays 0 from wake-up until the first read, because
+GRST resets the holder while VVDD ramps and the isolation opens only after GRST falls. The wake bench (`signoff sim
+signoff/iguram.toml wake --corner ss_cold` on commit f3e4cf2) pushes both holders of the critical netlist towards
+a 1 as VVDD ramps. Its post line measures every Q pin from 5 ns after each entry into power-down until the
+release, and from each release until the next read's clock edge, over six power-downs (the first from RST_N):
+
+| Window | Highest Q (mV) | Where |
+|---|---|---|
+| power-down | 1.07 | Q15, 919.6 ns |
+| release to the first read | 0.71 | Q15, 1054.0 ns |
+
+The same run gave t_wake 26.36 ns and no wrong bit.
+
+## 12. Coupling between columns
+
+Every bench that places a column simulates copies of one column extracted alone, so the capacitance between
+neighbouring columns is in no run. `make tile` (layout/tile.tcl) places three copies of the drawn column abutted
+as the macro places them, in the same orientation at the 5.2 um pitch, extracts the tile with capacitance only,
+and prints the coupling from the middle column's nets to each net of its neighbours (benches/post/coupling.py).
+Nets that join every column (rails, wordlines, SAE, GRST, PDIS) are left out. The figures are from `make tile`
+on commit a3236e3.
+
+| Middle column's net | Largest neighbour net (fF) | Next (fF) | All neighbour nets (fF) |
+|---|---|---|---|
+| BL | 3.575, left column's BLB | 0.040, left column's ob | 3.688 |
+| BLB | 3.575, right column's BL | 0.039, right column's oa | 3.675 |
+| oa | 0.489, left column's ob | 0.039, left column's BLB | 0.643 |
+| ob | 0.489, right column's oa | 0.041, either column's ob | 0.644 |
+
+Each bitline lies 1.1 um, centre to centre, from the neighbour's opposite bitline, on metal2 through the array
+and on metal3 down to the drivers, with no shield between them, and couples 3.6 fF to it. Both bitlines of a column rise in every read (section 10), so a
+neighbour's bitline always moves while the column senses. The single-column extraction leaves this coupling
+out, and neither `access` nor `holdread` has been run on the tile. The sense outputs couple 0.49 fF to the neighbour's.

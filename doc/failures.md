@@ -515,3 +515,38 @@ error's, not Newton's). Lumping the critical netlist's 225 wordline loads of row
 s of parsing a run and no simulation time, and moved t_access at tt from 3.1203 to 3.1170 ns. A 50 ps maximum
 step in the decoder bench ran 3.4 times faster but moved its clock-to-wordline delay from 0.758 to 0.789 ns.
 Runs: copies of the decks from the CI run of commit c9c8b9c.
+
+## 13. Sense amplifier checks on the lean column
+
+**13.1 The offset bench ran at a common mode that no read has.** `saoff` held both bitlines near 50 mV, but in a
+read both bitlines rise: the high node droops as it charges its bitline, the latch's pFET on the low side
+conducts, and the low node lifts the other bitline. holdread's waveforms at SAE give a common mode of 367 to 435
+mV at the five corners for the read with the least split. The bench also drove SAE through an inverter of its own
+(W 0.84 / 1.68) into one sense amplifier, where the timer's W 4 / 2 driver carries 16, and loaded OUT with 10 fF
+alone. Fix: `saoff` runs at each corner's common mode from holdread (`make sense-budget`), among the neighbours
+of benches/blocks/sa_neighbours.spice, with the extracted wiring of the sense amplifier. Runs: `signoff sim
+signoff/iguram.toml holdread --samples 0` at the five corners on commit 57beaeb.
+
+**13.2 The bisection of the new offset bench read a node instead of its midpoint.** The node between the SAE
+NAND's series nFETs was named mid, as was the control block's midpoint, so `$&mid` gave the node's waveform and
+the run printed a list of values instead of an offset. Fix: the node is named stack and the midpoint split. Run:
+`signoff sim benches/blocks/blocks.toml saoff --corner tt --samples 0 --at prev=0,1`.
+
+**13.3 Neighbouring bitlines couple 3.6 fF.** The extraction of three abutted columns (`make tile`) gives 3.575
+fF from each bitline to the neighbouring column's opposite bitline, 1.1 um away with no shield, and 0.49 fF
+between neighbouring sense outputs. Every bench places copies of one column extracted alone, so none contains
+it. Not fixed: the column's edge is not shielded, and `access` and `holdread` have not been run on the tile with
+the worst data pattern. Run: `make tile` on commit a3236e3.
+
+**13.4 A 2 ns SAE pulse read the decision time at ss_cold as offset.** With SAE high for 2 ns, as the bench
+first had it, 14 of 20 samples at ss_cold found no decision within +-200 mV and the others needed 180 to 196 mV,
+where the nominal offset is under 2 mV. At ss_cold Q crosses half the supply 2.09 ns after SAE in holdread's
+read of a 291 mV split, and the timer holds SAE for 3.79 ns. Fix: SAE held for 5 ns in `saoff`. Runs: `make
+sense-budget SENSE_MISMATCH=`, stopped after ss_cold, and `signoff sim benches/blocks/blocks.toml saoff --corner
+ss_cold --samples 0 --at prev=0,1` (0.34 and -1.51 mV).
+
+**13.5 The offset's sigma at ff_hot is above the block row's 16.7 mV.** At the read's common mode (413 mV at
+ff_hot) `saoff` gives a sigma of 18.69 mV (holder at 0) and 18.39 mV (holder at 1) over 20 samples, against at
+most 16.7 mV in the block row `sa_offset`; the other corners give 11.1 to 14.2 mV. The budget against the least
+split still holds with 182.6 mV to spare at ff_hot. Not fixed: the row is kept as it is and misses. Run: `make
+sense-budget SENSE_MISMATCH=` on commit 6d40284.
