@@ -1,6 +1,6 @@
 * sense-amplifier output holder: hold over a long idle, and reset by GRST
 * ----------------------------------------------------------------------------
-* holder.sp: output holder, 10 us idle with each value, and GRST reset
+* holder.sp: output holder over a long idle, and its GRST reset
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/blocks/sa_neighbours.spice
