@@ -123,6 +123,17 @@ set x_blb   [expr {$pitch - $x_bl}]
 set x_vss   1.25
 set x_vss2  [expr {$pitch - $x_vss}]
 
+# VSS shields in metal2 along both edges of the column, each half of a line that
+# the neighbouring column completes; without them each bitline couples 3.6 fF to
+# the neighbour's opposite bitline, which rises in a read
+set x_shield 0.07
+
+proc shield {h} {
+    global pitch x_shield
+    rect m2 0 0 [expr {2 * $x_shield}] $h
+    rect m2 [expr {$pitch - 2 * $x_shield}] 0 $pitch $h
+}
+
 # ----------------------------------------------------------------------------
 # bit cell
 # ----------------------------------------------------------------------------
@@ -179,6 +190,7 @@ foreach x [list $x_bl $x_blb] {
 foreach x [list $x_vss $x_vss2 $mid] {
     rect m2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] $cell_h
 }
+shield $cell_h
 
 # ----------------------------------------------------------------------------
 # tap row: substrate under the access devices, well under the pFETs
@@ -195,6 +207,13 @@ foreach x [list $x_vss $x_vss2 $mid] {
 }
 foreach x [list $x_bl $x_blb] {
     rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $tap_h
+}
+
+# shields tied to the substrate taps' VSS
+shield $tap_h
+foreach {xv xs} [list [expr {$x_shield + 0.06}] $x_vss [expr {$pitch - $x_shield - 0.06}] $x_vss2] {
+    via1 $xv $yt
+    rect m1 [expr {min($xv,$xs)}] [expr {$yt - 0.115}] [expr {max($xv,$xs)}] [expr {$yt + 0.115}]
 }
 
 # ----------------------------------------------------------------------------
@@ -777,8 +796,8 @@ proc write_pulldown {} {
     rails $h
 
     nmos md_t [col 0] 2.0
-    nmos men_t [col 1] 2.0
-    nmos men_c [col 3] 2.0
+    nmos men_t [col 1] 1.5
+    nmos men_c [col 3] 1.5
     nmos md_c [col 4] 2.0
     to_vss [term [col 0] L] 2.0
     to_vss [term [col 4] R] 2.0
@@ -794,7 +813,7 @@ proc write_pulldown {} {
     track $yc [term [col 3] L] [term [col 4] L] [term [col 3] L] [term [col 4] L]
 
     # gates: WDEN on the bitline devices, dqb and dq on the data devices
-    foreach i {1 3} { gate [col $i] 2.3 [expr {$tw + 0.135}] ; gpad [col $i] $tw }
+    foreach i {1 3} { gate [col $i] 1.8 [expr {$tw + 0.135}] ; gpad [col $i] $tw }
     gate [col 0] 2.3 [expr {$ta + 0.135}]
     gpad [col 0] $ta
     gate [col 4] 2.3 [expr {$tb + 0.135}]
