@@ -57,7 +57,7 @@ xgn   vss  gclk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 xgp   vdd  gclk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=16
 xsn   vss  sae  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
 xsp   vdd  sae  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
-xwn   vss  wden vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.28 nf=1 ad=1.531  as=1.531  pd=11.14 ps=11.14 m=16
+xwn   vss  wden vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.28 nf=1 ad=1.241  as=1.241  pd=9.14  ps=9.14  m=16
 xwp   vdd  wden vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
 xan   vss  acc  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xap   vdd  acc  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58

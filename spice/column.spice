@@ -75,12 +75,12 @@ xwdrv  D GCLK WDEN BL BLB VVDD VSS wdrv
 xsa    BL BLB SAE GRST OUT VVDD VSS     sa
 
 * wiring from the extracted column (layout/column.tcl)
-cwbl   BL   VSS 13.4f
-cwblb  BLB  VSS 13.6f
+cwbl   BL   VSS 15.1f
+cwblb  BLB  VSS 15.2f
 cwpdis PDIS VSS 1.4f
 cwsae  SAE  VSS 1.5f
 cwgclk GCLK VSS 2.3f
-cwwden WDEN VSS 4.1f
+cwwden WDEN VSS 4.3f
 cwwl0  WL0  VSS 1.73f
 cwwl1  WL1  VSS 1.73f
 cwwl2  WL2  VSS 1.73f

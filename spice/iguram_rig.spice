@@ -94,13 +94,13 @@ xpdis  VSS PDIS VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=
 * sa: enable inverter, nfet W 0.84 and pfet W 0.84
 xsaen  VSS SAE  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15 ad=1.827 as=1.827 pd=16.95 ps=16.95
 xsaep  VDD SAE  VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=15 ad=1.827 as=1.827 pd=16.95 ps=16.95
-* wdrv: two NAND inputs and two pull-down stacks, nfet W 5.28 and pfet W 0.84
-xwden  VSS WDEN VSS VSS sky130_fd_pr__nfet_01v8 W=79.2 L=0.15 nf=60 ad=11.48 as=11.48 pd=103.2 ps=103.2
+* wdrv: two NAND inputs and two pull-down stacks, nfet W 4.28 and pfet W 0.84
+xwden  VSS WDEN VSS VSS sky130_fd_pr__nfet_01v8 W=64.2 L=0.15 nf=60 ad=9.309 as=9.309 pd=88.2 ps=88.2
 xwdep  VDD WDEN VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=1.827 pd=21.3 ps=21.3
 * wiring of 15 columns, from the extracted column
 cwwclk WCLK VSS 34f
 cwpdis PDIS VSS 20.4f
-cwwden WDEN VSS 61f
+cwwden WDEN VSS 64f
 cwsae  SAE  VSS 22f
 * wdrv: data latch's clock inverter and clocked gates, nfet W 0.84 and pfet W 0.84
 xckn   VSS WCLK VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=30 ad=1.827 as=1.827 pd=21.3 ps=21.3

@@ -12,9 +12,10 @@ reset gates; the pFET
 only times the reset} -940 190 0 0 0.2 0.2 {}
 T {tail: decision in 0.6 ns at ss_cold.
 A wider one raises the offset} 310 -360 0 0 0.2 0.2 {}
-T {input pair:
-offset sigma 13 mV,
-7 fF on each bitline} 110 -250 0 0 0.2 0.2 {}
+T {input pair: W 1.0 for a
+third less gate on each
+bitline; offset against
+the split in the datasheet} 110 -250 0 0 0.2 0.2 {}
 T {cross-coupled pMOS} 110 -130 0 0 0.2 0.2 {}
 T {cross-coupled nMOS} 110 60 0 0 0.2 0.2 {}
 T {reset, minimum} -300 90 0 0 0.2 0.2 {}
