@@ -677,3 +677,66 @@ ff_hot) `saoff` gives a sigma of 18.69 mV (holder at 0) and 18.39 mV (holder at 
 most 16.7 mV in the block row `sa_offset`; the other corners give 11.1 to 14.2 mV. The budget against the least
 split still holds with 182.6 mV to spare at ff_hot. Not fixed: the row is kept as it is and misses. Run: `make
 sense-budget SENSE_MISMATCH=` on commit 6d40284.
+
+## 16. The lean column
+
+**16.1 The data register and output holder were the periphery's largest spenders.** The energy budget (section
+13) put the data register's clock pair (ck, ckb) at about 65 fJ a write in each column, and the output holder's
+NAND latch with its inverters on oa and ob at about 35 fJ a read. Fix: the register became a latch of 10 devices,
+open while the write clock is low and closed for the whole write (a write ends long before CLK falls), without
+reset, since WDEN alone decides whether it drives the bitlines. The holder became a cross-coupled pair that ob
+sets through an nFET on qlb and oa or GRST reset through nFETs on ql. With the schematics in place of the drawn
+column, p_active went from 83.40 to 75.34 uW and the columns from 39.78 to 31.66 uW; on the full macro with the
+redrawn and extracted column it read 110.74 uW. Runs: `signoff sim signoff/iguram.toml power --corner tt
+--schematic` on commit 5252cb1 and on the new netlists, then `signoff sim signoff/iguram.toml power --corner tt`.
+
+**16.2 A holder with weak keepers slowed the read of a 0.** Its pull-ups were single pFETs of W 0.42 and L 0.35,
+weak enough for a 0.64 um nFET to flip them at fs_cold, and after oa had pulled ql low, qlb rose through such a
+pFET before OUT could fall: t_access at ss_cold, 0 C read 5.306 ns against 4.985 ns. Fix: each pull-up is two
+series pFETs of W 0.84 of which one is cut off by the sense output that sets the other side, so that set and reset
+never fight and the pull-ups can be strong. t_access came back to 5.035 ns. Run: `signoff sim
+signoff/iguram.toml access --corner ss_cold`.
+
+**16.3 The array's VSS lines sat 0.21 um from the bitlines.** Each bitline's metal2 ran beside a VSS line for the
+array's whole length, and that side alone was about half of its 14.1 fF of wiring. Fix: the VSS lines moved from
+1.0 to 1.25 um (the n-well's edge allows no more), and the bitlines' wiring fell to 12.7 fF. Run: `signoff run
+signoff/column.toml --only pex`.
+
+**16.4 A narrower input pair first broke the sense amplifier's layout.** With the input fingers at W 0.5 the
+tail's li no longer met the fingers' shared regions, drawn for fingers of 0.75 um, and LVS found two more devices
+than the schematic. It was first set aside, then fixed by joining the tail at the fingers' centres. Run: `signoff
+run signoff/column.toml --only drc,lvs`.
+
+**16.5 The pull-down NORs and their WDEN inverter cost 45 fJ a write.** Each bitline's pull-down was a W 1 nFET
+driven by NOR(wdenb, dq), and wdenb came from an inverter of its own in every column. Fix: each pull-down is a
+stack of a WDEN device on the bitline over a data device, as strong as the single device, so wdenb and the NOR
+outputs are gone; the WDEN device is on the bitline so that each bitline sees one off drain in a read, whatever
+the latch holds. p_active went from 108.96 to 104.50 uW (columns 53.60 to 48.29), though the array rose from 7.47
+to 8.27 uW: the stack now pulls the old high node down before the pull-up lifts the other bitline, and the cell
+fights it a little longer. Runs: `signoff sim signoff/iguram.toml power --corner tt` before and after.
+
+**16.6 The sense amplifier's output driver, the write NANDs' WDEN pFETs, the enable inverter's pFET and the
+isolation's gates were sized for edges that are not timed.** Fix: each at the width its timed edge needs
+(failure notes of the schematics and the sizes beside the devices). With the timer of section 14 and the
+isolation AND at smaller widths p_active came to 100.59 uW. Run: `signoff sim signoff/iguram.toml power --corner
+tt`.
+
+**16.7 Neighbouring bitlines coupled 3.6 fF (15.3).** In a read with the same data in every column each low
+bitline sits beside a rising one, which in effect adds twice that capacitance between a column's own bitlines.
+Fix: VSS shields in metal2 along both edges of the array, each half of a line completed by the neighbour, tied at
+the tap rows. The coupling fell to 1.84 fF, left in the periphery's metal3 where the pitch leaves no room for a
+shield, and each bitline's own wiring rose to 15.1 fF. Run: `make tile`, then `signoff run signoff/column.toml`.
+
+**16.8 p_active is met at 99.80 uW, not at the aim of 85 uW.** With the input pair at W 1.0, the stacks' WDEN
+devices at W 1.5 and the shields, the power bench read 99.80 uW: columns 47.00, timer 25.59, array 8.08,
+decoder 7.65, isolation 7.53, sequencer 3.13, header 0.82. Three steps were tried beyond 16.7: the narrower input
+pair (98.99 uW before the shields), the stacks' smaller WDEN devices, and the shields' cost (about 1.3 uW).
+What remains is spent where no size moves it: the bitlines' own swing (a third of the columns' share), the
+wordlines' 150 fF of access-device gates, the 10 fF Q loads of the bench and the lines of WDEN, WLEN and SAE. A
+lower figure needs a shorter bitline or a read that stops the wordline at SAE (7.7), neither of which was
+attempted. Run: `signoff sim signoff/iguram.toml power --corner tt` on commit 2a81f2d.
+
+**16.9 The column is 454 um2, not 400.** The strips alternate VSS and VVDD rails, so the write strips need an odd
+count of strips above them, and the holder's two strips stay where one would do; the sense amplifier's pFET
+block and the write drivers' W 2 pull-ups set the rest. Not fixed: a 400 um2 column needs a narrower pitch (the
+cell alone needs 3.9 um) or a periphery under 30 um. Run: `signoff run signoff/column.toml`.
