@@ -49,7 +49,7 @@ xtimer  GCLK CENI WENI A0I A1I A2I A3I GRST AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3
 +       WLEN SAE WDEN ACC BUSYG VVDD VSS timer
 xdec    AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVDD VSS dec
 
-* write clock, the data registers' only
+* write clock, the data latches' only
 xwclk   GCLK CENI WENI WCLK VVDD VSS wclk
 
 * wordline clamps

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
-* wclk.spice: write-only clock for the columns' data registers
+* wclk.spice: write-only clock for the columns' data latches
 * ----------------------------------------------------------------------------
 * A latch, open while GCLK is low, holds the write request through the high
 * phase, so that WCLK carries no runt pulse when WEN or CEN moves after the
-* edge. The write drivers' data registers take D only on write accesses.
+* edge. The write drivers' data latches close only on write accesses.
 
 .subckt wclk GCLK CEN WEN WCLK VVDD VSS
 
