@@ -39,8 +39,8 @@ netlist/$(1).spice: cells/$(1)/$(1).sch $(wildcard cells/*/*.sch) tools/xnetlist
 endef
 $(foreach c,$(LEAVES),$(eval $(call leaf_rule,$(c))))
 
-# redrawn schematics against their netlists from before the redraw
-MATCHED      := bitcell pdis header wlclamp iso iso_and2 dec
+# leaf schematics against reference netlists of the same circuits
+MATCHED      := bitcell pdis wdrv latch sa timer dffs dff header wlclamp iso iso_and2 dec
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
 schematic-match:

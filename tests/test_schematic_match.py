@@ -17,14 +17,29 @@ CASES = ROOT / "tests" / "cases" / "schematic_match"
 SETUP = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 
 
-def problems(tmp_path, cell, old, new):
-    """Compare the reference of a cell with a copy in which old became new."""
-    text = (REFERENCE / f"{cell}.spice").read_text()
+def problems(tmp_path, cell, old, new, source=None):
+    """Compare a cell of the references with copies of them in which old became
+    new in the reference file source (the cell's own by default)."""
+    source = REFERENCE / f"{source or cell}.spice"
+    text = source.read_text()
     assert old in text
-    changed = tmp_path / f"{cell}.spice"
+    changed = tmp_path / source.name
     changed.write_text(text.replace(old, new, 1))
-    reference = schematic_match.read_subckts(sorted(REFERENCE.glob("*.spice")))
-    return schematic_match.compare_parameters(cell, schematic_match.read_subckts([changed]), reference)
+    files = sorted(REFERENCE.glob("*.spice"))
+    others = [path for path in files if path != source]
+    reference = schematic_match.read_subckts(files)
+    return schematic_match.compare_parameters(cell, schematic_match.read_subckts(others + [changed]), reference)
+
+
+def dffs_copy(tmp_path, old="", new=""):
+    """The dffs of the timer reference alone in a file, as a dffs netlisted on its own."""
+    text = (REFERENCE / "timer.spice").read_text()
+    start = text.index(".subckt dffs ")
+    dffs = text[start:text.index(".ends", start)] + ".ends\n"
+    assert old in dffs
+    copy = tmp_path / "dffs.spice"
+    copy.write_text(dffs.replace(old, new, 1))
+    return copy
 
 
 def hierarchical_copy(tmp_path, old, new):
@@ -72,16 +87,26 @@ def test_renamed_device_is_paired_by_its_connections(tmp_path):
 
 
 def test_subcircuit_of_a_placed_cell_is_compared(tmp_path):
-    found = problems(tmp_path, "wdrv", "XMTs_p slv ckb mstb VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42",
-                     "XMTs_p slv ckb mstb VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.64")
-    assert found == ["wdrv: Xdata.XMTs_p W=0.64, reference 0.42"]
+    found = problems(tmp_path, "timer", "XMTs_p slv CKB mstb VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42",
+                     "XMTs_p slv CKB mstb VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.64")
+    assert found == ["timer: Xcen.XMTs_p W=0.64, reference 0.42"]
+
+
+def test_subcircuit_from_another_file_is_compared(tmp_path):
+    found = problems(tmp_path, "wdrv", "XMTp Q CLK D VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42",
+                     "XMTp Q CLK D VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.64", source="latch")
+    assert found == ["wdrv: Xdata.XMTp W=0.64, reference 0.42"]
+
+
+def test_equal_definitions_are_accepted(tmp_path):
+    subckts = schematic_match.read_subckts([REFERENCE / "timer.spice", dffs_copy(tmp_path)])
+    assert subckts["dffs"] == schematic_match.read_subckts([REFERENCE / "timer.spice"])["dffs"]
 
 
 def test_conflicting_definitions_fail(tmp_path):
-    text = (REFERENCE / "wdrv.spice").read_text().replace("W=0.42", "W=0.5")
-    other = tmp_path / "other.spice"
-    other.write_text(text)
-    with pytest.raises(SystemExit, match="dffr is defined twice"):
+    other = dffs_copy(tmp_path, "XMTs_p slv CKB mstb VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42",
+                      "XMTs_p slv CKB mstb VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5")
+    with pytest.raises(SystemExit, match="dffs is defined twice"):
         schematic_match.read_subckts([REFERENCE / "timer.spice", other])
 
 
