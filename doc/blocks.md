@@ -57,13 +57,12 @@ figures are listed below.
 
 ## 4. Sense-amplifier offset
 
-The input offset is found by bisection of the input split over eleven steps, in 20 fixed-seed samples at each
-corner. The row in blocks.toml asks for a sigma of at most 16.7 mV, a sixth of the 100 mV split that the timer
-waits for. The results are listed below.
+The offset bench (`saoff`) finds the input offset by bisection of the bitline split over 12 steps, in 20
+fixed-seed samples at each corner. It places the sense amplifier among its neighbours in the macro with the
+extracted wiring and holds SAE high for 5 ns. The row `sa_offset` in blocks.toml asks for a sigma of at most 16.7
+mV at ss_cold and ff_hot, a sixth of the 100 mV split that the timer waits for.
 
-| Figure | ss_cold | ff_hot |
-|---|---|---|
-| offset, least to greatest of 20 samples (mV) | -25.8 to 26.5 | -24.1 to 18.5 |
-| offset sigma (mV) | 12.1 | 13.4 |
-
-The least split at SAE in the CI run of commit dc4b671 is 357 mV (holdread, ss_cold, 20 samples), 27 sigma.
+The figures that this section gave were measured at a 50 mV common mode, which no read has, and are withdrawn
+(failure notes, section 15). The offset at each corner's read common mode, and the budget that sets it against the
+least split at SAE, are given in the datasheet, section 10 (`make sense-budget`). The sigma at ff_hot given there
+is above the row's 16.7 mV.
