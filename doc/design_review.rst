@@ -4,7 +4,9 @@ Design review
 The design was examined on paper before any circuit existed, and again after the first circuit, by reading its
 netlists, schematics, benches and measurement scripts and rerunning some benches with more nodes saved. Each case
 below held. The table gives its severity, the fix or the reason for none, and the test or run that covers it.
-Runs named "CI run of commit dc4b671" are the clean-clone sign-off run of the first circuit.
+Runs named "CI run of commit dc4b671" are the clean-clone sign-off run of the first circuit. Rows H1 to H6
+come from a review of the drawn column on commit 5252cb1, and rows J1 to J5 from a read of the lean column's plan.
+Where their fix or run is not done yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +167,105 @@ Runs named "CI run of commit dc4b671" are the clean-clone sign-off run of the fi
      - every pin of the gated domain meets an input buffer on VVDD first (`inbuf`), so it drives gates only
      - the `pin_leak` row: the sum of every pin's current in the sleep bench, with half of the address and data
        pins and CEN and WEN high, at most 15 nA at ff_hot
+   * - H1. Active power is spent in the periphery's circuits, not only in its wiring: p_active 127.25 uW at tt
+       against at most 100, the columns 71.9 uW of it, each column's periphery a sense core, an output holder
+       with reset and inverters on oa and ob, a write driver and a 28-device data register with reset; all of the
+       drawn inner wiring is about 23 uW, so a compact redraw alone cannot meet the row
+     - high: the p_active row fails
+     - an energy budget of a write and a read by block and by net (`make energy`, failure notes, section 13),
+       then lighter circuits: the data register became a 10-device latch, each bitline's pull-down a stack of a
+       WDEN device over a data device in place of the NOR gates and the WDEN inverter, the input pair W 1.0 L 0.5,
+       the enable inverter's pFET W 0.84, the write NANDs' WDEN pFETs W 0.42 and the output holder a
+       cross-coupled pair, 48 devices in the write driver, latch and sense amplifier; the timer's registers on one
+       shared clock pair, A0 to A3 and WEN in dff without reset, CEN in dffs (failure notes, section 14); the
+       column redrawn 81.005 um tall
+     - the timer's redesign alone, on the column before the lean one: p_active 125.23 uW and p_timer 25.66 uW at
+       tt (`signoff sim signoff/iguram.toml power --corner tt`, failure notes, 14.6); p_active on the full macro
+       with 16 extracted lean columns, against the review's aim of at most 85 uW with every other row met, has
+       not been run
+   * - H2. The macro is larger than the store it replaces: `make area` gives IGURAM 12,478 um2 against 11,434 um2
+       for 256 clock-gated kit flops with their read multiplexer, with a drawn column of 508.9 um2
+     - medium: the macro loses its area advantage over a flop store
+     - the lighter periphery of H1 drawn shorter: nine strips, 81.005 um tall at the 5.2 um pitch
+     - `signoff run signoff/column.toml`: 454.08 um2 by sign-off's bounding box (508.87 before); `make area` on
+       the lean column has not been run, so the macro against the flop store is open
+   * - H3. CI has no headroom: 29 min 47 s in the review's clean-clone run against a 30-minute limit, the
+       mismatch row alone about 39 core-minutes, `access` at ss_cold run three times
+     - medium: any added bench or drawn block breaks the CI time limit
+     - none yet: no bench was made cheaper after the review, and no corner, temperature or sample may be dropped
+     - `.ci/run` within 25 minutes on 8 cores: not run on the lean column; its time is recorded in the CI time
+       document from the final run, not yet made
+   * - H4. Two published figures were not from the signed-off design: the setup and hold search drove D without
+       its input buffer, and the power-down curve over temperature was swept before the power-down bench took
+       Gear's method
+     - medium: the datasheet gives figures that the signed-off circuit may not have
+     - the setup and hold search drives every input through its input buffer; the power-down curve swept again
+       with the bench as signed off
+     - `make curves CURVES=sleep` on the lean column of commit 57beaeb: every reading positive, at most 4.97 nA
+       (ff_hot, 70 C); `make setup-hold` with the buffers has not been run, and the datasheet's setup and hold
+       figures are still those of commit a744db5
+   * - H5. The simulated sequencer was not the routed one: the benches placed the netlist that Yosys synthesised,
+       while the flow resized and buffered its own and compared only the delay line
+     - high: the wake-up and power-down timing that the benches judge was not that of the routed cells
+     - the flow routes the synthesised netlist with every cell and signal net kept, ports unbuffered and the
+       timing repairs skipped, and fails unless every cell and connection of its final netlist equals
+       spice/iguram_seq.spice (failure notes, 9.6 to 9.9)
+     - `signoff sim signoff/iguram.toml flow --corner tt`: 0 violations, setup slack 0.486 and 3.328 ns, hold
+       slack 0.387 and 0.081 ns at the slow and fast corners (failure notes, 9.9); the request's setup at ss_cold
+       after the added hold delay has not been simulated (failure notes, 9.10)
+   * - H6. A leaner periphery moves what the old one had settled: a latch moves D's setup and hold window, an
+       output holder without reset leaves Q undefined after wake-up, a smaller input pair has a larger offset
+       against the same split, and smaller timer drivers move the WL-to-SAE tracking
+     - medium: a row that passed on the old periphery can fail unseen on the new one
+     - each is rerun after the change: D's setup and hold (J3), Q in power-down and after wake-up (J4), the split
+       against the offset (J1), the WL-to-SAE delay on the rig after the timer's redesign
+     - the rig after the timer's redesign: least WL-to-SAE 0.9663 ns at ss_cold and 0.4480 ns at ff_hot, least
+       split 335.2 and 348.5 mV, no wrong bit (`signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot
+       --samples 0`, failure notes, 14.4); the wake bench's highest Q in power-down and after release (datasheet,
+       section 11, on commit f3e4cf2); the mismatch rows and `make mismatch300` on the final circuit have not
+       been run, and the 300-sample run is recorded in the datasheet from the final run
+   * - J1. A smaller input pair and an earlier SAE spend the same split: the least split was 225.5 mV (holdread,
+       fs_cold), `saoff` ran at two corners at a 50 mV common mode and gave a sigma only, and the model's T_SPLIT
+       of 80 mV follows the old sigma
+     - high: a wrong read under mismatch at the corner with the least split
+     - one budget at all five corners (`make sense-budget`): `saoff` at each corner's read common mode from
+       holdread, among the column's neighbours with the extracted wiring, the holder at 0 and at 1, SAE held 5 ns,
+       printing its mean (failure notes, 15.1, 15.2 and 15.4); SAE's timing was kept (failure notes, 14.3 and
+       14.4)
+     - `make sense-budget SENSE_MISMATCH=` on commit 6d40284 with the W 1.5 input pair: least margin 123.6 mV
+       (fs_cold), and a sigma of 18.69 mV at ff_hot, above the block row's 16.7 mV, which is kept and misses
+       (failure notes, 15.5); not run since the input pair became W 1.0; T_SPLIT not characterised again;
+       `make mismatch300` not run
+   * - J2. Access time has 0.215 ns for every change in the read path: the lean column aims at t_access at most
+       5.2 ns at ss_cold against 4.985 ns, so a 4.3% slowdown uses all of it
+     - medium: t_access over the lean column's aim
+     - each change to the timer accepted only after `access` at ss_cold (failure notes, section 14); the stage
+       delays at ss_cold were not added to the energy table
+     - `signoff sim signoff/iguram.toml access --corner ss_cold` after the timer's redesign: 4.9468 ns at 0 C and
+       4.6782 ns at 70 C (failure notes, 14.6); `access` at ss_cold with the lean column's final periphery has
+       not been run
+   * - J3. D's hold and the write clock: the datasheet promises a hold of at least 1.0 ns with 0.875 ns measured
+       at ss_cold, a latch open while WCLK is high would pass D until WDEN ends, and the rig clocked the column's
+       register from CLK
+     - high: a late change of D writes new data
+     - the data latch is transparent while the write clock is low and held by a clocked inverter while it is
+       high, so D is taken at WCLK's rise; the rig clocks its column through a `wclk` instance, and the setup and
+       hold search drives every input through its buffer
+     - `make setup-hold` at ss_cold and ff_hot on the final circuits, judged by the word read back: not run
+   * - J4. The output holder has three jobs: hold Q statically until the next read, reset Q at wake-up, and load
+       oa and ob equally; unequal loads add an offset that a sigma alone does not show
+     - high: a wrong Q after a long idle or after wake-up
+     - a static cross-coupled holder, set by ob and reset by oa or GRST through nFETs, each pull-up two series
+       pFETs, one of them cut off by the sense output that pulls the same node low; oa and ob each drive 1.28 um
+       of nFET and 1.84 um of pFET gate
+     - the block bench `holder` at ff_hot (`signoff sim benches/blocks/blocks.toml holder --corner ff_hot` on
+       commit e8b25a8): Q kept over 10 us idle at each value and reset by GRST (datasheet, section 11); `saoff`
+       prints its mean and carries the extracted wiring of oa and ob
+   * - J5. A narrower column couples neighbours that no bench sees: every bench places copies of one column
+       extracted alone, and each fF to a rising neighbour costs about 20 mV of split
+     - medium: split lost to a neighbour's rising bitline
+     - VSS shields in metal2 along both edges of the array, completed by the neighbour and tied to VSS at the tap
+       rows, and the array's VSS lines moved from 1.0 to 1.25 um from the edges, away from the bitlines
+     - `make tile`: 1.84 fF from a bitline to the neighbour's opposite bitline with the shields, 3.575 fF without
+       (failure notes, 15.3), the rest being the periphery's metal3; still above the review's 1 fF, and `access`
+       and `holdread` have not been run on the tile at fs_cold and ss_cold
