@@ -159,7 +159,8 @@ Where their fix or run is not done yet, the row says so.
      - `make schematic-match`: netgen with the kit's devices as transistors and an exact parameter check on the
        flattened cells against the netlists before the redraw (tests/cases/schematic_reference/): bitcell 4, pdis
        2, wdrv 52, sa 31, dffr 30, timer 288, dffs 30, header 7, wlclamp 1, iso 103, iso_and2 6 and dec 176
-       devices match
+       devices match; since the lean column the references of wdrv, latch, sa, timer, dffs, dff and iso_and2 are
+       their netlists of commit 2a81f2d (failure notes, 8.4)
    * - F7. A pin held high in power-down drives a register's transmission gate in the unpowered gated domain: CEN
        and WEN each sourced 117 uA at ff_hot and lifted VVDD to 0.92 V, unseen by the sleep row, which counts the
        VDD pin

@@ -113,7 +113,7 @@ Further targets run outside CI, each writing its figures under `build/`:
 | `make blocks` | block benches of the sequencer, header, isolation, sense amplifier (offset, output holder and the loads on its outputs) and access-device junction |
 | `make crossings` | each block's shortest bench where the ranges cross (benches/crossings/crossings.toml) |
 | `make area` | the area estimate above, from the column's sign-off report and the sequencer's flow |
-| `make schematic-match` | the redrawn leaf schematics against their netlists before the redraw, with netgen |
+| `make schematic-match` | the leaf schematics against reference netlists of the same circuits (tests/cases/schematic_reference), with netgen |
 | `make model` | the model bench at the five corners: the model's parameters and its access time against the transistors' |
 | `make seqbench` | the sequencer's testbench and reset test in Icarus, around the model |
 | `make flow` | the synthesised sequencer, kept as it is, through the stock OpenROAD flow: its cells against the SPICE sequencer's, violations, slack at the slow and fast corners, area |

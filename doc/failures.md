@@ -324,6 +324,13 @@ netgen as MOSFETs, so the kit's setup compares W and L within its own tolerance 
 the junction and stress parameters, so the tool still compares every parameter exactly on the flattened cells,
 and it also catches a change in the number of parallel devices that netgen merges. Run: `make schematic-match`.
 
+**8.4 The isolation AND's smaller widths failed `make schematic-match`.** The iso_and2 reference was its netlist
+from before the redraw, so the new widths of its stack and untimed pull-up (W 0.64 and 0.42 against 0.84) were
+reported in iso_and2 and in each of the 17 AND gates of iso. The lean column's wdrv, sa and new latch, and the
+timer's dffs and new dff, had been left out of the match for the same reason. Fix: the references of these cells
+and of iso_and2 are their netlists of commit 2a81f2d, and every one of them is matched again. Run: `make
+schematic-match` (wdrv 24, latch 10, sa 24, timer 230, dffs 26, dff 20, iso 103 and iso_and2 6 devices match).
+
 ## 9. The sequencer's flow
 
 **9.1 The stock flow removed the wake delay line.** With no cell kept, the resizer removed the twelve
