@@ -181,15 +181,16 @@ Where their fix or run is not done yet, the row says so.
        shared clock pair, A0 to A3 and WEN in dff without reset, CEN in dffs (failure notes, section 14); the
        column redrawn 81.005 um tall
      - the timer's redesign alone, on the column before the lean one: p_active 125.23 uW and p_timer 25.66 uW at
-       tt (`signoff sim signoff/iguram.toml power --corner tt`, failure notes, 14.6); p_active on the full macro
-       with 16 extracted lean columns, against the review's aim of at most 85 uW with every other row met, has
-       not been run
+       tt (failure notes, 14.6); on the full macro with 16 extracted lean columns p_active is 99.80 uW at tt
+       (`signoff sim signoff/iguram.toml power --corner tt` on commit 2a81f2d, failure notes, 16.8), met but
+       above the review's aim of 85 uW; `make energy` on the same commit gives 9.97 pJ a write-read pair
    * - H2. The macro is larger than the store it replaces: `make area` gives IGURAM 12,478 um2 against 11,434 um2
        for 256 clock-gated kit flops with their read multiplexer, with a drawn column of 508.9 um2
      - medium: the macro loses its area advantage over a flop store
      - the lighter periphery of H1 drawn shorter: nine strips, 81.005 um tall at the 5.2 um pitch
-     - `signoff run signoff/column.toml`: 454.08 um2 by sign-off's bounding box (508.87 before); `make area` on
-       the lean column has not been run, so the macro against the flop store is open
+     - `signoff run signoff/column.toml`: 454.08 um2 by sign-off's bounding box (508.87 before), above the 400 um2
+       aimed at (failure notes, 16.9); `make area` on commit 2a81f2d: IGURAM 11,416 um2 against 11,434 um2 for
+       the flop store, smaller by less than the estimate's own error
    * - H3. CI has no headroom: 29 min 47 s in the review's clean-clone run against a 30-minute limit, the
        mismatch row alone about 39 core-minutes, `access` at ss_cold run three times
      - medium: any added bench or drawn block breaks the CI time limit
@@ -203,8 +204,8 @@ Where their fix or run is not done yet, the row says so.
      - the setup and hold search drives every input through its input buffer; the power-down curve swept again
        with the bench as signed off
      - `make curves CURVES=sleep` on the lean column of commit 57beaeb: every reading positive, at most 4.97 nA
-       (ff_hot, 70 C); `make setup-hold` with the buffers has not been run, and the datasheet's setup and hold
-       figures are still those of commit a744db5
+       (ff_hot, 70 C); `make setup-hold` with every input through its buffer on commit 2a81f2d: worst setup
+       -0.125 ns (ff_hot), worst hold 0.625 ns (D at ss_cold), inside the datasheet's 0.5 and 1.0 ns
    * - H5. The simulated sequencer was not the routed one: the benches placed the netlist that Yosys synthesised,
        while the flow resized and buffered its own and compared only the delay line
      - high: the wake-up and power-down timing that the benches judge was not that of the routed cells
@@ -233,18 +234,18 @@ Where their fix or run is not done yet, the row says so.
        holdread, among the column's neighbours with the extracted wiring, the holder at 0 and at 1, SAE held 5 ns,
        printing its mean (failure notes, 15.1, 15.2 and 15.4); SAE's timing was kept (failure notes, 14.3 and
        14.4)
-     - `make sense-budget SENSE_MISMATCH=` on commit 6d40284 with the W 1.5 input pair: least margin 123.6 mV
-       (fs_cold), and a sigma of 18.69 mV at ff_hot, above the block row's 16.7 mV, which is kept and misses
-       (failure notes, 15.5); not run since the input pair became W 1.0; T_SPLIT not characterised again;
-       `make mismatch300` not run
+     - `make sense-budget` on commit 2a81f2d with the W 1.0 input pair (its mismatch run stopped): least margin
+       106.5 mV (fs_cold); the sigma is 13.7 to 23.5 mV, above the block row's 16.7 mV at tt, ff_hot and fs_cold,
+       which is kept and misses (datasheet, section 10); the model's V_SA_NEED is 150 mV, the largest need
+       rounded up
    * - J2. Access time has 0.215 ns for every change in the read path: the lean column aims at t_access at most
        5.2 ns at ss_cold against 4.985 ns, so a 4.3% slowdown uses all of it
      - medium: t_access over the lean column's aim
      - each change to the timer accepted only after `access` at ss_cold (failure notes, section 14); the stage
        delays at ss_cold were not added to the energy table
      - `signoff sim signoff/iguram.toml access --corner ss_cold` after the timer's redesign: 4.9468 ns at 0 C and
-       4.6782 ns at 70 C (failure notes, 14.6); `access` at ss_cold with the lean column's final periphery has
-       not been run
+       4.6782 ns at 70 C (failure notes, 14.6); on the final periphery of commit 2a81f2d 5.057 ns at 0 C and 4.774
+       ns at 70 C, 0.943 ns under the limit
    * - J3. D's hold and the write clock: the datasheet promises a hold of at least 1.0 ns with 0.875 ns measured
        at ss_cold, a latch open while WCLK is high would pass D until WDEN ends, and the rig clocked the column's
        register from CLK
@@ -252,7 +253,8 @@ Where their fix or run is not done yet, the row says so.
      - the data latch is transparent while the write clock is low and held by a clocked inverter while it is
        high, so D is taken at WCLK's rise; the rig clocks its column through a `wclk` instance, and the setup and
        hold search drives every input through its buffer
-     - `make setup-hold` at ss_cold and ff_hot on the final circuits, judged by the word read back: not run
+     - `make setup-hold` at ss_cold and ff_hot on commit 2a81f2d, judged by the word read back: D's hold 0.625 ns
+       at ss_cold and 0.250 ns at ff_hot, its setup -0.125 ns at both (datasheet, section 3)
    * - J4. The output holder has three jobs: hold Q statically until the next read, reset Q at wake-up, and load
        oa and ob equally; unequal loads add an offset that a sigma alone does not show
      - high: a wrong Q after a long idle or after wake-up

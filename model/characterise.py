@@ -26,10 +26,10 @@ LEVELS = ["spice/column.spice", "spice/wclk.spice", "spice/iguram_crit.spice",
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
-# Bitline split that the sense amplifier needs: six sigma of its input offset
-# (12 to 14 mV in the block bench), rounded up, so that the split stage ends
-# where a read is safe.
-V_SA_NEED = 0.080
+# Bitline split that the sense amplifier needs: |mean| + 6 sigma of its input
+# offset at the read's common mode (up to 149 mV, at ff_hot), rounded up, so
+# that the split stage ends where a read is safe.
+V_SA_NEED = 0.150
 
 # Transistor and model runs stop after the third read, which holds both edges.
 ACCESS_STOP_NS = 124.0

@@ -74,8 +74,8 @@ N 640 40 640 60 {}
 T {holder: set by ob, reset by oa or GRST.
 Equal loads on oa and ob} 40 730 0 0 0.2 0.2 {}
 T {each pull-up is cut off by the
-sense output that sets the other
-side, so set and reset never fight} 300 150 0 0 0.2 0.2 {}
+sense output that pulls its own
+node low, so set and reset never fight} 300 150 0 0 0.2 0.2 {}
 T {drives the isolation
 gate and wire} 680 730 0 0 0.2 0.2 {}
 N -60 260 340 260 {}

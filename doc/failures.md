@@ -700,8 +700,8 @@ redrawn and extracted column it read 110.74 uW. Runs: `signoff sim signoff/igura
 **16.2 A holder with weak keepers slowed the read of a 0.** Its pull-ups were single pFETs of W 0.42 and L 0.35,
 weak enough for a 0.64 um nFET to flip them at fs_cold, and after oa had pulled ql low, qlb rose through such a
 pFET before OUT could fall: t_access at ss_cold, 0 C read 5.306 ns against 4.985 ns. Fix: each pull-up is two
-series pFETs of W 0.84 of which one is cut off by the sense output that sets the other side, so that set and reset
-never fight and the pull-ups can be strong. t_access came back to 5.035 ns. Run: `signoff sim
+series pFETs of W 0.84 of which one is cut off by the sense output that pulls the same node low, so that set and
+reset never fight and the pull-ups can be strong. t_access came back to 5.035 ns. Run: `signoff sim
 signoff/iguram.toml access --corner ss_cold`.
 
 **16.3 The array's VSS lines sat 0.21 um from the bitlines.** Each bitline's metal2 ran beside a VSS line for the
