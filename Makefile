@@ -171,11 +171,13 @@ seqbench:
 	bash tb/run.sh
 
 # 300 mismatch samples of the drawn column at ss_cold and ff_hot, outside CI
-# (about 600 core-minutes), every sample listed in build/mc300/figures.txt
+# (about 600 core-minutes), every sample listed in build/mc300.txt. The list
+# stays outside the run folder, which signoff refuses when it holds a file of
+# another writer.
 mismatch300: generated
-	@mkdir -p build/mc300
+	@mkdir -p build
 	signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 4 \
-	  --out build/mc300 | tee build/mc300/figures.txt
+	  --out build/mc300 | tee build/mc300.txt
 
 # ----------------------------------------------------------------------------
 # sense budget: the sense amplifier's offset against the least split at SAE

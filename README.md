@@ -43,58 +43,62 @@ spice/iguram_seq.spice. The datasheet is doc/datasheet.md.
 ## 2. Results
 
 The table gives every row of the specification and of the project, from one run of `.ci/run` on a clean clone
-of commit e323e95 with an empty HOME (8 cores, 20 min 18 s). Its sign-off of the macro ended SIGNOFF OPEN, with
-p_active, listed in `signoff/pending`, as the only failing row; the column's configuration ended SIGNOFF PASS.
-Only SIGNOFF PASS on the last line of `signoff run` is signed off. Every bench that places a column simulates the
-extracted one; the other blocks are schematics. The datasheet (doc/datasheet.md) gives the same figures with
-their margins, the model's parameters at each corner and the curves.
+of commit 868c08f with an empty HOME (8 cores, 18 min 9 s, 122.3 core-minutes of simulation). Its sign-off of the
+macro and of the column both ended SIGNOFF PASS, with nothing in `signoff/pending`. Only SIGNOFF PASS on the last
+line of `signoff run` is signed off. Every bench that places a column simulates the extracted one; the other
+blocks are schematics. The datasheet (doc/datasheet.md) gives the same figures with their margins, the model's
+parameters at each corner and the curves.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| t_access, read access time | at most 6 ns at ss_cold, 0 and 70 C | 4.98 ns (4.71 at 70 C) | ss_cold 0 C | extracted column | met |
+| t_access, read access time | at most 6 ns at ss_cold, 0 and 70 C | 5.057 ns (4.774 at 70 C) | ss_cold 0 C | extracted column | met |
 | retention, 50 us power-down, each value | 0 bits | 0 bits | 5 corners, 0 and 70 C | extracted column | met |
-| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0066 uA | ff_hot | 16 extracted columns | met |
-| t_wake, release to the first correct read | at most 40 ns | 26.7 ns | ss_cold | extracted column | met |
-| mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits; least split 295.7 mV (ss_cold), 295.4 mV (ff_hot) | | extracted column on the rig | met |
-| p_active, 20 MHz alternating write and read | at most 100 uW at tt | 127.25 uW | tt | 16 extracted columns | missed, pending |
-| model_access, model against transistors | at most 15% | 6.66% | sf_cold | model and extracted column | met |
-| func_tt and func, march | 0 bits | 0 bits; VVDD at least 95.7% | 5 corners | extracted column | met |
+| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0047 uA | ff_hot | 16 extracted columns | met |
+| t_wake, release to the first correct read | at most 40 ns | 26.3 ns | ss_cold | extracted column | met |
+| mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits; least split 298.7 mV (ss_cold), 297.2 mV (ff_hot) | | extracted column on the rig | met |
+| p_active, 20 MHz alternating write and read | at most 100 uW at tt | 99.80 uW | tt | 16 extracted columns | met |
+| model_access, model against transistors | at most 15% | 9.35% | sf_cold | model and extracted column | met |
+| func_tt and func, march | 0 bits | 0 bits; VVDD at least 96.4% | 5 corners | extracted column | met |
 | logic_bench, logic_reset | 0 checks, 0 outputs | 0, 0 | | RTL and model in Icarus | met |
 | flow_violations | 0 | 0 | | routed sequencer | met |
-| flow setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 0.795 and 3.419 ns, hold 0.728 and 0.194 ns | | routed sequencer | met |
-| i_sleep_tt (stretch) | at most 0.5 uA at tt | 0.0022 uA | tt | 16 extracted columns | met |
-| high_node (stretch), read_high_node (project) | at least 60% and 50% | 91.3% at ff_hot; 87.5% | sf_cold | extracted column | met |
-| decoder (project) | at most 10% | 0.045% | ff_hot | schematic | met |
+| flow setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 0.486 and 3.328 ns, hold 0.387 and 0.081 ns | | routed sequencer | met |
+| i_sleep_tt (stretch) | at most 0.5 uA at tt | 0.0015 uA | tt | 16 extracted columns | met |
+| high_node (stretch), read_high_node (project) | at least 60% and 50% | 91.2% at ff_hot; 87.4% | sf_cold | extracted column | met |
+| decoder (project) | at most 10% | 0.044% | ff_hot | schematic | met |
 | hold, hold_mismatch (project) | at least 500 mV | 954 mV; 922 mV under mismatch | | bit cell schematic | met |
-| holdread, holdread_mismatch (project) | 0 bits | 0 bits; least split 225.5 mV (fs_cold), 239.8 mV under mismatch (ss_cold) | | extracted column on the rig | met |
+| holdread, holdread_mismatch (project) | 0 bits | 0 bits; least split 219.3 mV (fs_cold), 247.0 mV under mismatch (ss_cold) | | extracted column on the rig | met |
 | short_powerdown (project) | 0 bits | 0 bits | 5 corners | extracted column | met |
 | array_leakage (project) | at most 300 nA at ff_hot | 1.11 nA | ff_hot | bit cell schematic | met |
-| pin_leak (project) | at most 15 nA at ff_hot | 0.0062 nA | ff_hot | 16 extracted columns | met |
+| pin_leak (project) | at most 15 nA at ff_hot | 0.0047 nA | ff_hot | 16 extracted columns | met |
 | column (column configuration) | 0 bits | 0 bits | 5 corners | extracted | met |
-| balance (project, column configuration) | at most 2% | 0.91% | | extracted | met |
+| balance (project, column configuration) | at most 2% | 0.84% | | extracted | met |
 
 The power-down figures are bounds at a few nanoamperes: the power-down bench's sweep over temperature (datasheet,
 section 6), run under Gear's method on the lean column of commit 57beaeb, reads 1.3 to 5.0 nA with every reading
-positive, and the model's sum of leakage paths gives 3.1 nA at ff_hot. Active power at tt by block (power bench, same run): columns 71.9 uW,
-timer 27.4, isolation 8.0, array 7.7, decoder 7.5, sequencer 3.4, header 1.4. The row is
-missed because the drawn column's inner nets add about 23 uW over the 16 columns; the three attempts and the
-analysis are in the failure notes, section 7. The column's periphery has to be redrawn with short inner nets to
-meet it. The planted faults (a short latch pfet, a jogged bitline in the layout, a slow sense-enable chain and
-a sequencer that takes power-down with CEN low) each fail their row in the same run.
+positive. Active power at tt by block (power bench, same run): columns 47.0 uW, timer 25.6, array 8.1, decoder
+7.6, isolation 7.5, sequencer 3.1, header 0.8. A write-read pair costs 9.97 pJ by `make energy`, against 12.71
+pJ before the column's periphery and the timer were redesigned (failure notes, sections 13, 14 and 16); the aim
+of 85 uW, below the limit of 100, is not reached. The planted faults (a short latch pfet, a jogged bitline in the
+layout, a slow sense-enable chain and a sequencer that takes power-down with CEN low) each fail their row in the
+same run.
 
 ## 3. Area
 
-`make area` estimates the macro from 16 drawn columns (508.9 um2 each), the periphery's devices at the drawn
+`make area` estimates the macro from 16 drawn columns (454.1 um2 each), the periphery's devices at the drawn
 column's device density and the sequencer's cells as placed by its flow, beside 256 kit flops with their clock
-gates and read multiplexer (datasheet, section 9; `make area` in the clone of the same CI run).
+gates and read multiplexer (datasheet, section 9; `make area` on commit 2a81f2d, whose circuits the CI run
+signed off).
 
 | Block | Area (um2) |
 |---|---|
-| 16 columns, drawn | 8142 |
-| periphery, estimated (decoder, timer, write clock, input buffers, header, isolation, clamps) | 3629 |
-| sequencer, placed cells at 70% | 708 |
-| IGURAM | 12478 |
+| 16 columns, drawn | 7266 |
+| periphery, estimated (decoder, timer, write clock, input buffers, header, isolation, clamps) | 3657 |
+| sequencer, placed cells at 70% | 493 |
+| IGURAM | 11416 |
 | flop store at 70% utilisation | 11434 |
+
+The macro comes out 18 um2 below the flop store, within the estimate's error; the column misses the 400 um2 that
+was aimed at (failure notes, 16.9).
 
 ## 4. Getting started
 

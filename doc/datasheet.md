@@ -112,49 +112,48 @@ Q     =================X=word=\________________________________X=word=======
 
 Every row of the specification and of the project is listed below with its limit, its figure at the worst
 corner, the margin and the netlist that produced it. Every figure is from one run of `.ci/run` on a clean clone
-of commit e323e95 with an empty HOME (8 cores, 20 min 18 s), whose sign-off of the macro ended SIGNOFF OPEN with
-p_active, listed in `signoff/pending`, as the only failing row, and whose sign-off of the column ended SIGNOFF
-PASS. Only SIGNOFF PASS on the last line of `signoff run` is signed off; a row listed in `signoff/pending` is
-open. "Extracted" means that the drawn column (all 16 cells with predischarge, write driver and sense amplifier)
-is simulated as extracted from its layout by Magic, with the other blocks as schematics.
+of commit 868c08f with an empty HOME (8 cores, 18 min 9 s), whose sign-offs of the macro and of the column both
+ended SIGNOFF PASS with nothing in `signoff/pending`. Only SIGNOFF PASS on the last line of `signoff run` is
+signed off. "Extracted" means that the drawn column (all 16 cells with predischarge, write driver and sense
+amplifier) is simulated as extracted from its layout by Magic, with the other blocks as schematics.
 
 | Row | Limit | Figure | Worst at | Margin | Source |
 |---|---|---|---|---|---|
-| t_access | at most 6 ns | 4.985 ns | ss_cold temp=0 | 16.9% | extracted column |
+| t_access | at most 6 ns | 5.057 ns | ss_cold temp=0 | 15.7% | extracted column |
 | retention | at most 0 bits | 0 bits | every run | met | extracted column |
-| i_sleep | at most 1.5 uA | 0.006595 uA | ff_hot | 99.6% | 16 extracted columns |
-| t_wake | at most 40 ns | 26.73 ns | ss_cold | 33.2% | extracted column |
+| i_sleep | at most 1.5 uA | 0.004742 uA | ff_hot | 99.7% | 16 extracted columns |
+| t_wake | at most 40 ns | 26.32 ns | ss_cold | 34.2% | extracted column |
 | mismatch | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
-| p_active | at most 100 uW | 127.2 uW | tt | missed by 27% | 16 extracted columns |
-| model_access | at most 15 % | 6.659 % | sf_cold | 55.6% | model against extracted column |
+| p_active | at most 100 uW | 99.80 uW | tt | 0.2% | 16 extracted columns |
+| model_access | at most 15 % | 9.348 % | sf_cold | 37.7% | model against extracted column |
 | func_tt | at most 0 bits | 0 bits | every run | met | extracted column |
 | func | at most 0 bits | 0 bits | every run | met | extracted column |
 | logic_bench | at most 0 checks | 0 checks | every run | met | RTL and model (Icarus) |
 | logic_reset | at most 0 outputs | 0 outputs | every run | met | RTL and model (Icarus) |
 | flow_violations | at most 0 violations | 0 violations | every run | met | routed sequencer |
-| flow_setup_slow | at least 0 ns | 0.7951 ns | slow Liberty | 0.7951 ns | routed sequencer |
-| flow_hold_slow | at least 0 ns | 0.7284 ns | slow Liberty | 0.7284 ns | routed sequencer |
-| flow_setup_fast | at least 0 ns | 3.419 ns | fast Liberty | 3.4193 ns | routed sequencer |
-| flow_hold_fast | at least 0 ns | 0.1935 ns | fast Liberty | 0.1935 ns | routed sequencer |
-| i_sleep_tt (stretch) | at most 0.5 uA | 0.002171 uA | tt | 99.6% | 16 extracted columns |
-| high_node (stretch) | at least 60 % | 91.33 % | ff_hot | 52.2% | extracted column |
-| decoder | at most 10 % | 0.04535 % | ff_hot | 99.5% | schematic |
+| flow_setup_slow | at least 0 ns | 0.4856 ns | slow Liberty | 0.4856 ns | routed sequencer |
+| flow_hold_slow | at least 0 ns | 0.387 ns | slow Liberty | 0.387 ns | routed sequencer |
+| flow_setup_fast | at least 0 ns | 3.328 ns | fast Liberty | 3.328 ns | routed sequencer |
+| flow_hold_fast | at least 0 ns | 0.0807 ns | fast Liberty | 0.0807 ns | routed sequencer |
+| i_sleep_tt (stretch) | at most 0.5 uA | 0.001461 uA | tt | 99.7% | 16 extracted columns |
+| high_node (stretch) | at least 60 % | 91.24 % | ff_hot | 52.1% | extracted column |
+| decoder | at most 10 % | 0.04367 % | ff_hot | 99.6% | schematic |
 | hold | at least 500 mV | 954.2 mV | sf_cold | 90.8% | bit cell schematic |
 | hold_mismatch | at least 500 mV | 922.1 mV | ss_cold sample 18 | 84.4% | bit cell schematic |
 | holdread | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
 | holdread_mismatch | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
 | short_powerdown | at most 0 bits | 0 bits | every run | met | extracted column |
-| read_high_node | at least 50 % | 87.45 % | sf_cold | 74.9% | extracted column |
+| read_high_node | at least 50 % | 87.44 % | sf_cold | 74.9% | extracted column |
 | array_leakage | at most 300 nA | 1.112 nA | ff_hot | 99.6% | bit cell schematic |
-| pin_leak | at most 15 nA | 0.006233 nA | ff_hot | 99.96% | 16 extracted columns |
+| pin_leak | at most 15 nA | 0.004732 nA | ff_hot | 99.97% | 16 extracted columns |
 | column (column configuration) | at most 0 bits | 0 bits | every run | met | extracted |
-| balance (column configuration) | at most 2 % | 0.91 % | | 54.5% | extracted |
+| balance (column configuration) | at most 2 % | 0.836 % | | 58.2% | extracted |
 
-The access time at ss_cold and 70 C is 4.71 ns. The least bitline split at SAE is 295.4 mV in the 20 mismatch
-samples at ff_hot and 295.7 mV at ss_cold, and 225.5 mV (fs_cold) in the reads after one second at rest (239.8
-mV under mismatch at ss_cold). VVDD stays above 95.7% of the supply in 16-bit writes. The flow's figures are
+The access time at ss_cold and 70 C is 4.774 ns. The least bitline split at SAE is 297.2 mV in the 20 mismatch
+samples at ff_hot and 298.7 mV at ss_cold, and 219.3 mV (fs_cold) in the reads after one second at rest (247.0
+mV under mismatch at ss_cold). VVDD stays above 96.4% of the supply in 16-bit writes. The flow's figures are
 those of the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate; the signoff report
-files them under tt. p_active is missed and open after three recorded attempts (section 7).
+files them under tt. p_active is met with 0.2 uW to spare (section 7).
 
 ## 5. Real-number model
 

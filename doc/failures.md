@@ -747,3 +747,9 @@ attempted. Run: `signoff sim signoff/iguram.toml power --corner tt` on commit 2a
 count of strips above them, and the holder's two strips stay where one would do; the sense amplifier's pFET
 block and the write drivers' W 2 pull-ups set the rest. Not fixed: a 400 um2 column needs a narrower pitch (the
 cell alone needs 3.9 um) or a periphery under 30 um. Run: `signoff run signoff/column.toml`.
+
+**16.10 `make mismatch300` could refuse its own run folder.** The target wrote its list of samples with tee into
+the run folder while `signoff sim` started, and signoff refuses a folder that holds a file it did not write, as
+it did when the list was made first (SIGNOFF ERROR, no sample run). Fix: the list goes to build/mc300.txt, beside
+the folder. Run: `signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 7 --out
+build/mc300`, first with a file already in the folder.
