@@ -194,9 +194,10 @@ Where their fix or run is not done yet, the row says so.
    * - H3. CI has no headroom: 29 min 47 s in the review's clean-clone run against a 30-minute limit, the
        mismatch row alone about 39 core-minutes, `access` at ss_cold run three times
      - medium: any added bench or drawn block breaks the CI time limit
-     - none yet: no bench was made cheaper after the review, and no corner, temperature or sample may be dropped
-     - `.ci/run` within 25 minutes on 8 cores: not run on the lean column; its time is recorded in the CI time
-       document from the final run, not yet made
+     - no bench was made cheaper and no corner, temperature or sample dropped; the lean column's 114 devices
+       (149 before) and the timer's fewer clock devices made every bench that places them faster
+     - `.ci/run` on a clean clone of commit 868c08f with an empty HOME: 18 min 9 s on 8 cores and 122.3
+       core-minutes of simulation (CI time document)
    * - H4. Two published figures were not from the signed-off design: the setup and hold search drove D without
        its input buffer, and the power-down curve over temperature was swept before the power-down bench took
        Gear's method
