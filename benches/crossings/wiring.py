@@ -10,6 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "post"))
 from balance import BalanceError, farads  # noqa: E402
+import spicedeck  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -44,26 +45,12 @@ def scale_capacitors(text, subcircuit, factor):
     return "\n".join(lines) + "\n", changed
 
 
-def defined(text):
-    return {line.split()[1].lower() for line in text.splitlines()
-            if line.split() and line.split()[0].lower() == ".subckt"}
+defined = spicedeck.defined
 
 
 def without_subcircuits(text, names):
     """The text with the subcircuits of the given names cut out."""
-    kept = []
-    skipping = False
-    for line in text.splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and words[1].lower() in names:
-            skipping = True
-        elif skipping and head.startswith(".ends"):
-            skipping = False
-            continue
-        if not skipping:
-            kept.append(line)
-    return "\n".join(kept) + "\n"
+    return "\n".join(spicedeck.without_subcircuits(text, names)) + "\n"
 
 
 def main(argv=None):

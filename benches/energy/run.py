@@ -17,24 +17,8 @@ KIT_CELLS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-def defined(text):
-    return {line.split()[1].lower() for line in text.splitlines()
-            if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
-
-
-def without_subcircuits(text, names):
-    kept, skipping = [], False
-    for line in text.splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1 and words[1].lower() in names:
-            skipping = True
-        elif skipping and head.startswith(".ends"):
-            skipping = False
-            continue
-        if not skipping:
-            kept.append(line)
-    return kept
+defined = spicedeck.defined
+without_subcircuits = spicedeck.without_subcircuits
 
 
 def deck_lines(deck, root, header, netlist):

@@ -698,3 +698,25 @@ def instance(deck, element, prefix, ports, scope, multiplier, flat):
         return
     flat.instances[path] = (cell_name, [mapping[port] for port in subcircuit.ports])
     walk(deck, subcircuit.elements, path + ".", mapping, inner, count, flat)
+
+
+def defined(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {line.split()[1].lower() for line in text.splitlines()
+            if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
+
+
+def without_subcircuits(text, names):
+    """The lines of a netlist with the subcircuits of the given names cut out."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        elif skipping and head.startswith(".ends"):
+            skipping = False
+            continue
+        if not skipping:
+            kept.append(line)
+    return kept
