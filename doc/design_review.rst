@@ -204,7 +204,7 @@ Where their fix or run is not done yet, the row says so.
      - medium: the datasheet gives figures that the signed-off circuit may not have
      - the setup and hold search drives every input through its input buffer; the power-down curve swept again
        with the bench as signed off
-     - the sleep sweep of `make curves` on commit 5cc86b2, the circuits of the CI run: every reading positive, at
+     - the sleep sweep of `make curves` on commit 191273b, the circuits of the CI run: every reading positive, at
        most 4.74 nA (ff_hot, 70 C); `make setup-hold` with every input through its buffer on commit 2a81f2d: worst setup
        -0.125 ns (ff_hot), worst hold 0.625 ns (D at ss_cold), inside the datasheet's 0.5 and 1.0 ns
    * - H5. The simulated sequencer was not the routed one: the benches placed the netlist that Yosys synthesised,

@@ -74,7 +74,7 @@ parameters at each corner and the curves.
 | balance (project, column configuration) | at most 2% | 0.84% | | extracted | met |
 
 The power-down figures are bounds at a few nanoamperes: the power-down bench's sweep over temperature (datasheet,
-section 6), run under Gear's method on commit 5cc86b2, reads 1.2 to 4.7 nA with every reading
+section 6), run under Gear's method on commit 191273b, reads 1.2 to 4.7 nA with every reading
 positive. Active power at tt by block (power bench, same run): columns 47.0 uW, timer 25.6, array 8.1, decoder
 7.6, isolation 7.5, sequencer 3.1, header 0.8. A write-read pair costs 9.97 pJ by `make energy`, against 12.71
 pJ before the column's periphery and the timer were redesigned (failure notes, sections 13, 14 and 16); the aim
