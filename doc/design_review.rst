@@ -225,8 +225,9 @@ Where their fix or run is not done yet, the row says so.
      - the rig after the timer's redesign: least WL-to-SAE 0.9663 ns at ss_cold and 0.4480 ns at ff_hot, least
        split 335.2 and 348.5 mV, no wrong bit (`signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot
        --samples 0`, failure notes, 14.4); the wake bench's highest Q in power-down and after release (datasheet,
-       section 11, on commit f3e4cf2); the mismatch rows and `make mismatch300` on the final circuit have not
-       been run, and the 300-sample run is recorded in the datasheet from the final run
+       section 11, on commit f3e4cf2); the mismatch rows in the CI run of commit 868c08f, 0 bits, least split
+       298.7 mV (ss_cold) and 297.2 mV (ff_hot); `make mismatch300` on commit fe78be4: 600 samples, 0 wrong bits,
+       least split 291.1 mV (ss_cold) and 286.4 mV (ff_hot) (datasheet, section 8)
    * - J1. A smaller input pair and an earlier SAE spend the same split: the least split was 225.5 mV (holdread,
        fs_cold), `saoff` ran at two corners at a 50 mV common mode and gave a sigma only, and the model's T_SPLIT
        of 80 mV follows the old sigma

@@ -311,19 +311,20 @@ about 7 pA, and 15 pA at most, under 0.5% of the figure at ff_hot. The pins' own
 
 Mismatch of the drawn column is judged in CI on 20 fixed-seed samples at ss_cold and at ff_hot (the mismatch
 row, section 4). A longer run of 300 samples at each of the two corners is the make target `make mismatch300`
-(about 600 core-minutes, outside CI). It ran once on the circuits of commit 5ed73d8 (`signoff sim
-signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 4`), and every one of the 600 samples
-wrote and read each value twice with no wrong bit and no flip. The next table gives the least bitline split at
-SAE of each sample, over the samples.
+(about 600 core-minutes, outside CI). It ran once on the lean column, on commit fe78be4, whose circuits are those
+of the CI run (`signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 7 --out
+build/mc300`). The next table gives the wrong bits over all samples and the least bitline split at SAE of each
+sample, over the samples.
 
 | Corner | Samples | Wrong bits | Least split (mV) | Mean (mV) | Sigma (mV) | Greatest (mV) |
 |---|---|---|---|---|---|---|
-| ss_cold | 300 | 0 | 294.6 | 324.6 | 12.12 | 357.9 |
-| ff_hot | 300 | 0 | 290.5 | 322.5 | 12.55 | 351.0 |
+| ss_cold | 300 | 0 | 291.1 | 330.9 | 13.66 | 363.4 |
+| ff_hot | 300 | 0 | 286.4 | 329.8 | 13.61 | 355.9 |
 
-The least split is about 3.6 times the 80 mV that six sigma of the sense amplifier's offset needs (12.1 to 13.4
-mV sigma in its block bench at a 50 mV common mode), so the read margin is set by the timer's fixed delay and not
-by the offset. At the read's own common mode the lean column's offset needs up to 118.6 mV (section 10).
+The least split at ss_cold is 291.1 mV and at ff_hot 286.4 mV, about twice the 85 and 149 mV
+that the sense amplifier's offset needs at those corners (section 10), so the read margin is set by the timer's
+fixed delay and not by the offset. On the circuits of commit 5ed73d8 the same run gave no wrong bit and a least
+split of 294.6 mV (ss_cold) and 290.5 mV (ff_hot).
 
 ## 9. Area
 
