@@ -321,8 +321,8 @@ sample, over the samples.
 | ss_cold | 300 | 0 | 291.1 | 330.9 | 13.66 | 363.4 |
 | ff_hot | 300 | 0 | 286.4 | 329.8 | 13.61 | 355.9 |
 
-The least split at ss_cold is 291.1 mV and at ff_hot 286.4 mV, about twice the 85 and 149 mV
-that the sense amplifier's offset needs at those corners (section 10), so the read margin is set by the timer's
+The least split at ss_cold is 291.1 mV and at ff_hot 286.4 mV, 3.4 and 1.9 times the 85
+and 149 mV that the sense amplifier's offset needs at those corners (section 10), so the read margin is set by the timer's
 fixed delay and not by the offset. On the circuits of commit 5ed73d8 the same run gave no wrong bit and a least
 split of 294.6 mV (ss_cold) and 290.5 mV (ff_hot).
 
