@@ -6,7 +6,7 @@ SHELL     := /bin/bash
 LEAVES    := bitcell pdis wlclamp wdrv sa dec timer header iso iso_and2 iso_nand2 dff latch inbuf
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCENARIOS := march access retention shortpd wake sleep power mismatch holdread column
-PRESETS   := retention shortpd holdread
+PRESETS   := retention shortpd holdread power
 
 NETLISTS := $(foreach c,$(LEAVES),netlist/$(c).spice)
 STIMULI  := $(foreach s,$(SCENARIOS),tests/cases/$(s).vec tests/cases/$(s).pins.spice) \

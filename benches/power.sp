@@ -10,9 +10,15 @@
 .include $ROOT/spice/iguram_seq.spice
 
 * pins
-* Row 15 is written and read back in every column.
+* Each pair writes and reads back a new word (0, 15, 5, 10), so the address
+* buffers, registers, predecoders and decoder switch as in use.
 .include $ROOT/tests/cases/power.pins.spice
 .include $ROOT/benches/fixture.spice
+
+* cells
+* Each word starts with the complement of its data, so every write flips all
+* 16 bits.
+.include $ROOT/tests/cases/power.ic.spice
 
 xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +    q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n rdy vdd 0 iguram

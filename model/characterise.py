@@ -87,14 +87,15 @@ def subcircuits(text):
     return found, outside
 
 
-def kit_cells_used(text, library):
-    """The kit's standard cells that text instantiates, with the cells they use."""
+def kit_cells_used(text, library, defined=()):
+    """The kit's standard cells that text instantiates, with the cells they use,
+    less those already defined (the sign-off netlist's extracted kit cells)."""
     wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
     cells, _ = subcircuits(library)
     chosen, queue = {}, sorted(wanted)
     while queue:
         name = queue.pop()
-        if name in chosen:
+        if name in chosen or name in defined:
             continue
         if name not in cells:
             raise StageError(f"kit cell {name} is not in the library")
@@ -115,7 +116,7 @@ def levels(netlist_text, pdk_root):
                 kept.setdefault(name, text)
     body = "\n".join(kept.values())
     library = Path(pdk_root, KIT_CELLS).read_text()
-    kit = kit_cells_used(body, library)
+    kit = kit_cells_used(body, library, defined)
     return "\n".join(["* levels above the leaves, and the kit cells they place"] + parts + [body] + kit) + "\n"
 
 

@@ -38,6 +38,15 @@ def test_kit_cells_follow_their_own_cells():
         characterise.kit_cells_used("xg a sky130_fd_sc_hd__nand9_1", library)
 
 
+def test_kit_cells_defined_by_the_netlist_are_not_taken_again():
+    library = (".subckt sky130_fd_sc_hd__inv_1 A Y\nm1 Y A 0 0 n\n.ends\n"
+               ".subckt sky130_fd_sc_hd__buf_2 A X\nx1 A n sky130_fd_sc_hd__inv_1\nx2 n X sky130_fd_sc_hd__inv_1\n.ends\n")
+    text = "xg a b sky130_fd_sc_hd__buf_2\nxh b c sky130_fd_sc_hd__inv_1"
+    cells = characterise.kit_cells_used(text, library, {"sky130_fd_sc_hd__buf_2"})
+    assert [cell.split()[1] for cell in cells] == ["sky130_fd_sc_hd__inv_1"]
+    assert characterise.kit_cells_used(text, library, {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"}) == []
+
+
 def test_stimulus_delays_and_pins(tmp_path):
     vectors = tmp_path / "short.vec"
     vectors.write_text("* time_ns CLK CEN A0 A1\n0.0000ns 0s 1s 0s 0s\n2.5000ns 1s 0s 1s 0s\n")

@@ -37,7 +37,8 @@ class Stimulus:
 
     pins = PINS
     start = dict(CEN=1, WEN=1, PD=1, RST_N=0)
-    column = "xdut.xcol15"        # the live column's instance, for presets
+    column = "xdut.xcol{bit}"     # a live column's instance, for presets
+    preset_bits = (15,)           # data bits whose columns take the presets
     held = None                   # deck parameter that complements the presets
 
     def __init__(self, period_ns):
@@ -158,8 +159,8 @@ class Stimulus:
             last = row
         return "\n".join(lines) + "\n"
 
-    def initial_conditions(self, header, bit=15):
-        """Storage nodes of the preset cells of the live column (tests/cases/NAME.ic.spice),
+    def initial_conditions(self, header):
+        """Storage nodes of the preset cells of the live columns (tests/cases/NAME.ic.spice),
         named as in the extracted column. With held, the name of a deck
         parameter, the cells hold the preset values where it is 1 and their
         complements where it is 0."""
@@ -167,9 +168,11 @@ class Stimulus:
         high, low = ("{vdd}", "{0}") if held is None else (f"{{vdd*{held}}}", f"{{vdd*(1-{held})}}")
         lines = [f"* {header}"]
         for address in sorted(self.presets):
-            value = self.presets[address] >> bit & 1
-            q, qb = (high, low) if value else (low, high)
-            lines.append(f".ic v({self.column}.xcell{address}_q)={q} v({self.column}.xcell{address}_qb)={qb}")
+            for bit in self.preset_bits:
+                value = self.presets[address] >> bit & 1
+                q, qb = (high, low) if value else (low, high)
+                column = self.column.format(bit=bit)
+                lines.append(f".ic v({column}.xcell{address}_q)={q} v({column}.xcell{address}_qb)={qb}")
         return "\n".join(lines) + "\n"
 
     def read_table(self, header):
@@ -288,13 +291,19 @@ def sleep():
 
 
 def power():
-    """20 MHz alternating write and read of the fully live row, two pairs to
-    settle and one of each word to measure."""
+    """20 MHz alternating write and read, a new word every pair.
+
+    Every word starts with the complement of the data written to it, so each
+    write flips all 16 bits, and consecutive reads return complements, so each
+    read moves every Q. The address moves between pairs, two bits and then
+    all four in the two pairs that are measured, after two that settle."""
     s = Stimulus(50.0)
+    s.preset_bits = tuple(range(16))
     s.reset_and_wake()
-    for count in range(4):
-        s.write(15, 0x5555 if count % 2 else 0xAAAA)
-        s.read(15)
+    for address, data in ((0, 0xAAAA), (15, 0x5555), (5, 0xAAAA), (10, 0x5555)):
+        s.preset(address, data ^ 0xFFFF)
+        s.write(address, data)
+        s.read(address)
     s.finish()
     return s
 
@@ -311,7 +320,7 @@ class RigStimulus(Stimulus):
 
     pins = RIG_PINS
     start = dict(CEN=1, WEN=1, GRST=1, CLAMP=1, ISO_N=0)
-    column = "xcol15"
+    column = "xcol{bit}"
 
     def __init__(self, period_ns):
         super().__init__(period_ns)
