@@ -792,31 +792,33 @@ proc write_pulldown {} {
     set tb 2.6
     set ta 3.06
     set tw 3.52
-    set yc 1.3
+    set w_en 0.64
+    set w_d 0.84
+    set yc [expr {0.3 + $w_en / 2.0}]
     rails $h
 
-    nmos md_t [col 0] 2.0
-    nmos men_t [col 1] 1.5
-    nmos men_c [col 3] 1.5
-    nmos md_c [col 4] 2.0
-    to_vss [term [col 0] L] 2.0
-    to_vss [term [col 4] R] 2.0
+    nmos md_t [col 0] $w_d
+    nmos men_t [col 1] $w_en
+    nmos men_c [col 3] $w_en
+    nmos md_c [col 4] $w_d
+    to_vss [term [col 0] L] $w_d
+    to_vss [term [col 4] R] $w_d
     ptap [col 2] 0.51
     to_vss [col 2] 0.42
 
     # bitlines from the drivers' nodes above, in li under the rail
-    stub [term [col 1] L] -0.5 1.0
-    stub [term [col 3] R] -0.5 1.0
+    stub [term [col 1] L] -0.5 [expr {0.3 + $w_en}]
+    stub [term [col 3] R] -0.5 [expr {0.3 + $w_en}]
 
     # stack nodes in metal1
     track $yc [term [col 0] R] [term [col 1] R] [term [col 0] R] [term [col 1] R]
     track $yc [term [col 3] L] [term [col 4] L] [term [col 3] L] [term [col 4] L]
 
     # gates: WDEN on the bitline devices, dqb and dq on the data devices
-    foreach i {1 3} { gate [col $i] 1.8 [expr {$tw + 0.135}] ; gpad [col $i] $tw }
-    gate [col 0] 2.3 [expr {$ta + 0.135}]
+    foreach i {1 3} { gate [col $i] [expr {0.3 + $w_en}] [expr {$tw + 0.135}] ; gpad [col $i] $tw }
+    gate [col 0] [expr {0.3 + $w_d}] [expr {$ta + 0.135}]
     gpad [col 0] $ta
-    gate [col 4] 2.3 [expr {$tb + 0.135}]
+    gate [col 4] [expr {0.3 + $w_d}] [expr {$tb + 0.135}]
     gpad [col 4] $tb
 
     # dq to the BLB stack, dqb to the BL stack

@@ -6,7 +6,7 @@ S {}
 E {}
 T {dec_inv.sch: predecode inverter} 0 -400 0 0 0.4 0.4 {}
 T {predecode: four NAND3
-inputs and wire} 200 -120 0 0 0.2 0.2 {}
+inputs of W 0.42/0.84} 200 -120 0 0 0.2 0.2 {}
 N 0 -200 160 -200 {}
 N 0 0 100 0 {}
 N 0 200 160 200 {}
@@ -21,7 +21,7 @@ N 160 90 160 200 {}
 N 200 0 300 0 {}
 C {devices/iopin.sym} 0 -200 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 200 0 1 {name=p2 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 140 -60 0 0 {name=MP L=0.15 W=1.68 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 140 -60 0 0 {name=MP L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -29,7 +29,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 140 60 0 0 {name=MN L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 140 60 0 0 {name=MN L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

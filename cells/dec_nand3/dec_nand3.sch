@@ -6,7 +6,9 @@ S {}
 E {}
 T {dec_nand3.sch: row gate} 0 -400 0 0 0.4 0.4 {}
 T {row gate: drives the
-4 um WL driver} 560 -170 0 0 0.2 0.2 {}
+4 um WL driver; small,
+since WLEN carries 16 and
+each predecode line 4} 560 -200 0 0 0.2 0.2 {}
 T {A (WLEN) nearest
 the output} 560 50 0 0 0.2 0.2 {}
 N 0 -200 160 -200 {}
@@ -39,7 +41,7 @@ N 480 190 480 260 {}
 N 520 0 640 0 {}
 C {devices/iopin.sym} 0 -200 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 260 0 1 {name=p2 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 140 -70 0 0 {name=MPC L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 140 -70 0 0 {name=MPC L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -47,7 +49,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 300 -70 0 0 {name=MPB L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -70 0 0 {name=MPB L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -55,7 +57,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 460 -70 0 0 {name=MPA L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 460 -70 0 0 {name=MPA L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -63,7 +65,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 460 40 0 0 {name=MNA L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 460 40 0 0 {name=MNA L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -71,7 +73,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 460 100 0 0 {name=MNB L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 460 100 0 0 {name=MNB L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -79,7 +81,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 460 160 0 0 {name=MNC L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 460 160 0 0 {name=MNC L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

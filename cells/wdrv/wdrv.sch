@@ -21,9 +21,10 @@ T {series stack, WDEN above the data
 so that BL sees one off drain in a read;
 holds BL low against the cell high node} 1010 10 0 0 0.2 0.2 {}
 T {series stack, as for BL} 1010 560 0 0 0.2 0.2 {}
-T {stack: W 1.5 on WDEN, which
-it loads in every column, and
-W 2 on the static data} 660 110 0 0 0.2 0.2 {}
+T {stack: W 0.64 on WDEN and
+W 0.84 on the data, small:
+the bitline rests at VSS, and
+only one access device lifts it} 660 110 0 0 0.2 0.2 {}
 N -560 120 -400 120 {}
 N -560 140 -400 140 {}
 N -200 120 -100 120 {}
@@ -192,7 +193,7 @@ model=pfet_01v8 spiceprefix=X body=VVDD}
 C {devices/lab_wire.sym} 500 320 0 0 {name=l18 sig_type=std_logic lab=puc}
 C {devices/lab_wire.sym} -100 40 0 0 {name=l20 sig_type=std_logic lab=dq}
 C {devices/lab_wire.sym} -80 360 0 0 {name=l21 sig_type=std_logic lab=dqb}
-C {sky130_fd_pr/nfet3_01v8.sym} 880 20 0 0 {name=Men_t L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 880 20 0 0 {name=Men_t L=0.15 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -200,7 +201,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 880 80 0 0 {name=Md_t L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 880 80 0 0 {name=Md_t L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -208,7 +209,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 880 540 0 0 {name=Men_c L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 880 540 0 0 {name=Men_c L=0.15 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -216,7 +217,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 880 600 0 0 {name=Md_c L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 880 600 0 0 {name=Md_c L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
