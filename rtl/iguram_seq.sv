@@ -24,11 +24,11 @@ module iguram_seq #(
   logic down;
   logic awake;
   logic clk_pin;
+  logic clk_state;
   logic release_n;
   logic take;
   logic take_delayed;
   logic taken;
-  logic gclk_latched;
   logic [LINE_STAGES:0] line;
 
   // CLK pin gate
@@ -44,7 +44,16 @@ module iguram_seq #(
   // register meets hold against CEN and BUSY changing at the edge itself.
   sky130_fd_sc_hd__clkdlybuf4s25_1 u_take_delay (.A(take), .X(take_delayed));
 
-  always_ff @(posedge clk_pin or negedge release_n) begin
+  // Register clock
+  // PD low holds both registers in their clear, so their clock is gated by PD
+  // too and runs only while power-down is requested. PD rising while CLK is
+  // high gives an early rising edge, at which taken samples the 0 it holds,
+  // because take_delayed rises only after the and3b and the delay cell. PD
+  // falling while CLK is high clears both registers through release_n at the
+  // same moment.
+  sky130_fd_sc_hd__and3_1 u_state_gate (.A(CLK), .B(awake), .C(PD), .X(clk_state));
+
+  always_ff @(posedge clk_state or negedge release_n) begin
     if (!release_n) taken <= 1'b0;
     else            taken <= take_delayed;
   end
@@ -54,7 +63,7 @@ module iguram_seq #(
   // closes while CLK is low and the last GCLK pulse keeps its full width. RST_N
   // sets the state at once, and PD low clears it with no clock.
   sky130_fd_sc_hd__dfbbn_1 u_state (
-    .CLK_N(clk_pin), .D(taken), .SET_B(RST_N), .RESET_B(release_n), .Q(down), .Q_N(awake)
+    .CLK_N(clk_state), .D(taken), .SET_B(RST_N), .RESET_B(release_n), .Q(down), .Q_N(awake)
   );
 
   // Wake delay line
@@ -83,8 +92,9 @@ module iguram_seq #(
   sky130_fd_sc_hd__buf_1 u_discharge_buffer (.A(SLEEP), .X(VDIS));
 
   // Clock gate
-  // The latch takes RDY only while CLK is low, so GCLK has no runt pulse.
-  sky130_fd_sc_hd__dlclkp_1 u_clock_gate (.CLK(clk_pin), .GATE(RDY), .GCLK(gclk_latched));
-  sky130_fd_sc_hd__clkbuf_4 u_gclk_buffer (.A(gclk_latched), .X(GCLK));
+  // The latch takes RDY only while CLK is low, so GCLK has no runt pulse. The
+  // gate drives GCLK with no buffer, because the timer's clock inverter and
+  // the write clock's gates load it with about 12 fF.
+  sky130_fd_sc_hd__dlclkp_1 u_clock_gate (.CLK(clk_pin), .GATE(RDY), .GCLK(GCLK));
 
 endmodule
