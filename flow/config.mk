@@ -36,12 +36,13 @@ export PLACE_DENSITY = 0.55
 # ============================================================================
 # netlist kept as synthesised
 # ============================================================================
-# No resizing, buffering or cloning. CLK is the only clock root given to the
-# tree builder, and its one sink is the pin gate, so no tree is built and the
-# pin gate drives the three clock pins as in the SPICE sequencer.
+# No resizing, buffering or cloning. The tree builder is given clk_pin as
+# its only root, whose one sink is the clock gate, so it builds no tree. CLK
+# has two sinks, the pin gate and the state gate, and a tree on it would stop
+# on the kept gates (ODB-0370).
 export PRE_FLOORPLAN_TCL       = $(FLOW_SOURCES)/keep.tcl
 export DONT_BUFFER_PORTS       = 1
-export CTS_ARGS                = -clk_nets CLK
+export CTS_ARGS                = -clk_nets clk_pin
 export SKIP_CTS_REPAIR_TIMING  = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 

@@ -26,9 +26,11 @@ set_timing_derate -late  1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 
 # GRST, GCLK and RDY carry the sequencer block bench's loads; 50 fF is an
-# estimate for the 16 gates on each of CLAMP and ISO_N.
+# estimate for the 16 gates on each of CLAMP and ISO_N. GCLK drives the
+# timer's clock inverter and the write clock's gates, 10.6 fF of gates and
+# 1.0 fF of wire in the energy bench at tt, so 20 fF leaves margin.
 set_load 0.200 [get_ports GRST]
-set_load 0.070 [get_ports GCLK]
+set_load 0.020 [get_ports GCLK]
 set_load 0.050 [get_ports {CLAMP ISO_N}]
 set_load 0.010 [get_ports {SLEEP VDIS RDY}]
 
@@ -56,10 +58,11 @@ set_false_path -hold -from $asynchronous
 # exceptions
 # ============================================================================
 # No CLK edge passes a delay cell. awake never rises on a CLK edge, because
-# the pin gate holds clk_pin low while awake is low, and when it falls every
-# clear input takes the line low ahead of its delay cell.
+# the state gate holds clk_state low while awake is low, and when it falls
+# every clear input takes the line low ahead of its delay cell.
 set_false_path -from [get_clocks clk] -through [get_pins g_line*.u_delay/X]
 
-# awake gates CLK at the pin gate and closes the loop awake, clk_pin, u_state.
-# The loop is cut at the gate's enable arc, where the timer would cut it.
-set_disable_timing -from B -to X [get_cells u_pin_gate]
+# awake gates the registers' clock at the state gate and closes the loop
+# awake, clk_state, u_state. The loop is cut at that enable arc, where the
+# timer cuts it by itself.
+set_disable_timing -from B -to X [get_cells u_state_gate]

@@ -58,7 +58,9 @@ xcl15 clamp clampload
 cclamp clamp 0 20f
 cgrst  grst  0 200f
 crdy   rdy   0 10f
-cgclk  gclk  0 70f
+* GCLK: the timer's clock inverter and the write clock's gates, 10.6 fF of
+* gates and 1.0 fF of wire in the energy bench at tt, with margin
+cgclk  gclk  0 20f
 
 .tran 0.05n 1001n
 .save v(clk) v(pd) v(rst_n) v(sleep) v(vdis) v(clamp) v(iso_n) v(grst) v(rdy) v(gclk) v(xseq.clk_pin) v(vvdd) i(vdd)
