@@ -65,6 +65,37 @@ the averaging window. Run: the sequencer's block bench (make blocks) at ff_hot.
 **2.7 VDIS wired straight to SLEEP made two ports of one net,** which the SPICE converter rejects. Fix: an
 explicit buffer.
 
+**2.8 The sequencer clocked idle registers and a GCLK buffer at every access.** On the power bench with a new word
+every pair and the kit cells extracted, the sequencer read 5.33 uW of 104.62 uW at tt. `make energy` at tt put a
+write-read pair's 95.6 fJ on GCLK, 71.7 fJ inside its clkbuf_4, 69.1 fJ on clk_pin and 185.3 fJ on the inner
+clock nodes of u_state and the request register, although both registers sit in their clear whenever PD is low.
+The clkbuf_4 was sized for the 16 register clocks that GCLK once drove, and GCLK now carries 10.6 fF of gates and
+1.0 fF of wire. Fix: both registers are clocked by an and3_1 of CLK, awake and PD (u_state_gate), still one gate
+after CLK, and the clock gate drives GCLK alone. PD rising while CLK is high gives an early edge, at which the
+request register samples 0 because take_delayed follows PD through the and3b and the delay cell. PD falling while
+CLK is high clears both registers through release_n as their clock falls. GCLK's load in the constraints and the
+block bench went from 70 to 20 fF. The new gate closes the loop awake, clk_state, u_state, so its B arc is
+disabled. u_pin_gate's arc no longer closes a loop and is no longer disabled, which left every slack unchanged.
+CLK now has two sinks, and the tree builder stopped on the kept gates (ODB-0370) until it was given clk_pin as its
+root. A hand-edited copy of the netlist with both changes read 2.28 uW on the power bench with no read error.
+
+The runs on commit febeed8 are listed below, each bench at one corner at a time.
+
+| Command | Figures |
+|---|---|
+| `make flow` | 0 violations, setup slack 0.494 and 3.339 ns, hold slack 0.419 and 0.101 ns (slow and fast), against 0.486, 3.328, 0.387 and 0.081 ns before |
+| `bash tb/run.sh` | 0 failures, 0 unknown outputs |
+| `signoff sim signoff/iguram.toml wake --corner C` | t_wake 26.37 ns at ss_cold (26.32 before), 23.87 at tt, 22.80 at ff_hot, 23.17 at fs_cold, 25.49 at sf_cold, 0 errors at each |
+| `signoff sim signoff/iguram.toml shortpd --corner C` | 0 errors at tt and ss_cold |
+| `signoff sim signoff/iguram.toml sleep --corner ff_hot` | i_sleep 4.53 nA and pin_leak 0.153 nA, against 4.69 and 0.017 nA on commit cd65b75 |
+| `signoff sim benches/blocks/blocks.toml seq --corner tt,ss_cold,ff_hot -j 2` | last GCLK pulse 24.92, 24.87 and 24.94 ns in a 25 ns CLK high phase |
+
+The pins' current rose at CLK (16 to 148 pA) and at PD, which now drive the state gate too, and its cause was
+not looked into. A scratch deck outside the project withdrew PD at four points of the CLK high phase after the
+taking edge and raised it twice while CLK was high, on the extracted kit cells at the five corners. The
+power-down state never rose on a withdrawal (0.3 mV at most), and the request register stayed low until the next
+rising edge. The power bench with the generated netlist, `make energy` and `signoff run` were not run.
+
 ## 3. Access periphery
 
 **3.1 The CEN register never captured.** The set-type register's internal slave node `s` was the same net as its
