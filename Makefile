@@ -159,12 +159,14 @@ flow:
 	flow/run.sh build/flow | tee build/flow/figures.txt
 
 # Model parameters and access time against the transistors' at every corner,
-# as the sign-off runs them, figures in build/model/
+# as the sign-off runs them, figures in build/model/figures.txt. The figures
+# stay outside the run folder, which signoff refuses when it holds a file of
+# another writer.
 MODEL_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_cold
 
 model: generated
 	@mkdir -p build/model
-	signoff sim signoff/iguram.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model \
+	signoff sim signoff/iguram.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model/runs \
 	  | tee build/model/figures.txt
 
 seqbench:
