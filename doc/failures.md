@@ -784,3 +784,60 @@ the run folder while `signoff sim` started, and signoff refuses a folder that ho
 it did when the list was made first (SIGNOFF ERROR, no sample run). Fix: the list goes to build/mc300.txt, beside
 the folder. Run: `signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 7 --out
 build/mc300`, first with a file already in the folder.
+
+**16.11 `make model` refused its own run folder as well.** The target wrote its figures with tee into the folder
+given to `signoff sim` as --out, which then stopped with SIGNOFF ERROR. Fix: the runs go to build/model/runs and
+the figures to build/model/figures.txt beside them.
+
+## 17. Active power with the address moving
+
+**17.1 The power bench held the address and simulated the kit cells without junctions.** It wrote and read word
+15 in every pair, so the address buffers, the timer's address registers, the predecoders and 15 of the 16 NAND3s
+never switched, and the sequencer's kit cells were the kit's plain netlists, with no drain junctions or inner
+wiring. The 99.80 uW of 16.8 held for neither. Fix: each pair writes and reads back a new word (0, 15, 5 and 10),
+every word is preset in all 16 columns to the complement of the data written to it, so every write flips all 16
+bits and every read moves every Q, and the read-back is judged on every bit. Every bench of the macro's
+configuration and the model's stage decks simulate the kit cells as extracted from the kit's layouts. On the
+circuits of 16.8 the bench read 104.62 uW at tt: columns 46.64, timer 27.06, decoder 8.99, array 8.24, isolation
+7.53, sequencer 5.33, header 0.83. Run: `signoff sim signoff/iguram.toml power --corner tt` on commit cd65b75.
+
+**17.2 The extracted kit cells slowed the read at ss_cold by 0.28 ns.** With the same gated circuits, `access`
+at ss_cold and 0 C read 5.334 ns on commit cd65b75 against 5.057 ns in the CI run of commit 868c08f, because
+the pin gate, the clock gate and the GCLK buffer now carry their junctions and wiring. The GCLK buffer went in
+17.3, and the read came back to 5.179 ns (17.6). Run: `signoff sim signoff/iguram.toml access --corner ss_cold`.
+
+**17.3 Attempt 1: the sequencer's registers and GCLK buffer (failure notes, 2.8).** The state registers are
+clocked only while PD is requested and the clock gate drives GCLK alone. On a hand-edited copy of the sequencer's
+netlist the power bench read 101.41 uW, with the sequencer at 2.28 uW. Run: `signoff sim signoff/iguram.toml power
+--corner tt` in a scratch copy of commit cd65b75.
+
+**17.4 Attempt 2: the address path's loads.** The row NAND3s went from W 0.84/1.26 to 0.42/0.84 and the predecode
+inverters from 1.68/0.84 to 0.84/0.42, and the timer's replica of the address path follows them, so WLEN and the
+predecode lines carry less gate. Alone it read 102.95 uW against 104.62 (timer 25.79, decoder 8.43). `access` at
+ss_cold and 0 C read 5.369 ns against 5.334 ns, and `decoder` at most 0.042% at the five corners. Runs: the power
+bench at tt in a scratch copy, then `access --corner ss_cold` and `decoder` at the five corners on the new
+netlists.
+
+**17.5 Attempt 3, not kept: the timer's registers with unclocked keepers.** Each register's two clocked feedback
+inverters became always-on inverters of L 0.5, which would have halved the clock gates on ck and ckb (263 fJ a
+pair). The macro made no access at all (36.07 uW, 32 wrong bits). A scratch deck of one register at tt showed
+why: when the slave's transmission gate opened, the slave's own keeper held slv at the old value, charge sharing
+pulled mstb from 1.8 to 0.8 V, and the master's weak keeper let mst flip from 0 to 1.78 V within 3 ns with D low.
+The registers keep their clocked feedback. Runs: the power bench at tt in a scratch copy, and the scratch deck.
+
+**17.6 Attempt 4: the write pull-down stacks, and the result.** The stacks' WDEN devices went from W 1.5 to 0.64
+and their data devices from 2 to 0.84: the bitline that a write holds low already rests at VSS, and the stack
+only holds it there against one access device. WDEN, dq and dqb carry less gate, the bitlines less drain, and the
+cell fights a smaller pull-down. On a hand-edited extraction the power bench read 102.01 uW against 104.62
+(columns -1.33, timer -0.74, array -0.48 uW), and the column bench gave no wrong bit at the five corners with
+least splits 2 to 5 mV above the drawn column's. The pull-down strip was redrawn for the smaller devices. With
+attempts 1, 2 and 4 the power bench reads 97.08 uW at tt: columns 45.26, timer 25.09, decoder 8.40, array 7.72,
+isolation 7.53, sequencer 2.29, header 0.80. `access` at ss_cold reads 5.179 ns at 0 C and 4.876 ns at 70 C, and
+`march` no wrong bit at the five corners. Runs: `signoff sim signoff/iguram.toml power --corner tt` and `access
+--corner ss_cold` on commit 2db551b, `march` at the five corners on commit 9621ed2.
+
+**17.7 The power bench cannot run on the schematics.** With `--schematic` the bench stops at its presets,
+because the .ic lines name the extracted column's nodes (xdut.xcol0.xcell0_q), which the schematic netlist
+calls xdut.xcol0.xcell0.q. The retention, shortpd and holdread benches preset their cells by the same names
+and were not tried with `--schematic`. Not fixed: the benches are signed off on the extracted column. Run: `signoff sim signoff/iguram.toml power --corner tt
+--schematic` on commit cd65b75.
