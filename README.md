@@ -38,7 +38,8 @@ pMOS-input StrongARM whose outputs set or reset a cross-coupled holder that keep
 isolation gates take each column's sense-amplifier output and the timer's ACC and BUSY. The sequencer that the
 benches simulate is the one that its flow routes: the flow places and routes the synthesised netlist without
 resizing or buffering it, and fails unless every cell and connection of the routed netlist equals
-spice/iguram_seq.spice. The datasheet is doc/datasheet.md.
+spice/iguram_seq.spice. Every bench simulates the sequencer's kit cells as extracted from the kit's layouts,
+with their drain junctions and inner wiring. The datasheet is doc/datasheet.md.
 
 ## 2. Results
 
