@@ -274,3 +274,7 @@ Where their fix or run is not done yet, the row says so.
      - `make tile`: 1.84 fF from a bitline to the neighbour's opposite bitline with the shields, 3.575 fF without
        (failure notes, 15.3), the rest being the periphery's metal3; still above the review's 1 fF, and `access`
        and `holdread` have not been run on the tile at fs_cold and ss_cold
+   * - K1. The power bench held one word and plain kit cells: 104.62 uW with both fixed
+     - high: p_active fails
+     - sequencer registers clocked under PD, no GCLK buffer, smaller row gates and stacks
+     - power bench: 97.08 uW (failure notes, 17)

@@ -63,6 +63,6 @@ set_false_path -hold -from $asynchronous
 set_false_path -from [get_clocks clk] -through [get_pins g_line*.u_delay/X]
 
 # awake gates the registers' clock at the state gate and closes the loop
-# awake, clk_state, u_state. The loop is cut at that enable arc, where the
-# timer cuts it by itself.
+# awake, clk_state, u_state. The loop is cut at that enable arc, where
+# OpenSTA would cut it by itself.
 set_disable_timing -from B -to X [get_cells u_state_gate]

@@ -87,18 +87,18 @@ same run.
 
 `make area` estimates the macro from 16 drawn columns (454.1 um2 each), the periphery's devices at the drawn
 column's device density and the sequencer's cells as placed by its flow, beside 256 kit flops with their clock
-gates and read multiplexer (datasheet, section 9; `make area` on commit 2a81f2d, whose circuits the CI run
-signed off).
+gates and read multiplexer (datasheet, section 9; `make area` on the circuits of commit 2db551b, which the CI
+run signed off).
 
 | Block | Area (um2) |
 |---|---|
 | 16 columns, drawn | 7266 |
-| periphery, estimated (decoder, timer, write clock, input buffers, header, isolation, clamps) | 3657 |
-| sequencer, placed cells at 70% | 493 |
-| IGURAM | 11416 |
+| periphery, estimated (decoder, timer, write clock, input buffers, header, isolation, clamps) | 3575 |
+| sequencer, placed cells at 70% | 492 |
+| IGURAM | 11332 |
 | flop store at 70% utilisation | 11434 |
 
-The macro comes out 18 um2 below the flop store, within the estimate's error; the column misses the 400 um2 that
+The macro comes out 102 um2 below the flop store, within the estimate's error; the column misses the 400 um2 that
 was aimed at (failure notes, 16.9).
 
 ## 4. Getting started

@@ -3,30 +3,33 @@
 The sequencer, header, isolation gates and sense amplifier were sized with block benches that run outside
 sign-off. `make blocks` runs benches/blocks/*.sp through `signoff sim` with the configuration
 benches/blocks/blocks.toml. The figures below are from one run of `make blocks` on commit 59ef957 (schematic
-netlists). Times are from the 50% point of the named edge.
+netlists), except those of the sequencer, which are from `signoff sim benches/blocks/blocks.toml seq --corner
+tt,ss_cold,ff_hot` on the circuits of commit 2db551b, with the sequencer's kit cells extracted from the kit's
+layouts. Times are from the 50% point of the named edge.
 
 ## 1. Sequencer
 
 The bench drives the sequencer through kit inverters with CLK at 20 MHz, loads it with the real header and
-isolation gates, 16 clamp gates, 200 fF on GRST and 70 fF on GCLK, and walks it through reset, an access blocked
+isolation gates, 16 clamp gates, 200 fF on GRST and 20 fF on GCLK, and walks it through reset, an access blocked
 by BUSY, power-down, release, a 3 ns power-down and reset again. Its figures are listed below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PD release to SLEEP low (ns) | 0.49 | 0.76 | 0.37 |
-| PD release to VVDD at 95% (ns) | 2.97 | 4.18 | 2.36 |
-| PD release to GRST low (ns) | 5.21 | 8.15 | 3.93 |
-| PD release to ISO_N high (ns) | 5.56 | 8.89 | 4.15 |
-| PD release to CLAMP low (ns) | 6.10 | 9.82 | 4.52 |
-| PD release to RDY high (ns) | 6.69 | 10.84 | 4.96 |
-| after a 3 ns power-down: PD release to RDY high (ns) | 6.70 | 10.84 | 4.95 |
-| CLK falling edge of entry to RDY low (ns) | 0.63 | 1.01 | 0.47 |
-| last GCLK pulse before power-down (ns) | 24.97 | 24.94 | 24.96 |
-| highest pin-gate output while asleep, CLK running (mV) | 3.9 | 2.7 | 4.0 |
-| leakage asleep, CLK running (nA) | 0.64 | 0.29 | 2.27 |
-| leakage after reset, CLK stopped (nA) | 0.30 | 0.21 | 1.49 |
+| PD release to SLEEP low (ns) | 0.74 | 1.21 | 0.56 |
+| PD release to VVDD at 95% (ns) | 3.24 | 4.64 | 2.55 |
+| PD release to GRST low (ns) | 6.13 | 10.12 | 4.49 |
+| PD release to ISO_N high (ns) | 7.49 | 12.42 | 5.46 |
+| PD release to CLAMP low (ns) | 7.97 | 13.24 | 5.80 |
+| PD release to RDY high (ns) | 8.97 | 14.97 | 6.50 |
+| after a 3 ns power-down: PD release to RDY high (ns) | 8.97 | 14.97 | 6.50 |
+| CLK falling edge of entry to RDY low (ns) | 0.96 | 1.63 | 0.68 |
+| last GCLK pulse before power-down (ns) | 24.93 | 24.86 | 24.93 |
+| highest pin-gate output while asleep, CLK running (mV) | 4.0 | 3.3 | 5.3 |
+| leakage asleep, CLK running (nA) | 0.73 | 0.90 | 3.10 |
+| leakage after reset, CLK stopped (nA) | 0.65 | 0.53 | 1.90 |
 
-RDY is high 10.8 ns after release at ss_cold, so the datasheet constant t_pd_clk of 20 ns leaves 9 ns.
+RDY is high 15.0 ns after release at ss_cold, so the datasheet constant t_pd_clk of 20 ns leaves 5 ns. With the
+kit's plain netlists, which carry no drain junctions, the same bench gave 10.8 ns (commit 59ef957).
 
 ## 2. Header
 

@@ -73,25 +73,27 @@ each input's edge towards CLK until a read or a write fails.
 | CEN high at every CLK edge from PD falling until t_pd_clk | | | | edges before t_pd_clk must not start accesses |
 | RDY falling after the CLK edge that takes PD | | | | at the next CLK falling edge |
 | t_wake, PD falling to Q valid of a read clocked at t_pd_clk | | 40 | ns | every corner |
-| CLK high | 10 | | ns | the data latches stay closed while CLK is high; WDEN ends 4.4 ns after the edge at ss_cold, 0 C |
+| CLK high | 10 | | ns | the data latches stay closed while CLK is high; WDEN ends 4.5 ns after the edge at ss_cold, 0 C |
 | t_su, A, D, CEN, WEN to CLK rising | 0.5 | | ns | measured worst -0.125 ns (every input at ff_hot) |
-| t_su, CEN to the CLK edge that takes PD | 1.0 | | ns | the sequencer's request register, 0.96 ns at the slow Liberty corner with the clock uncertainty |
-| t_h, A, D, CEN, WEN after CLK rising | 1.0 | | ns | measured worst 0.625 ns (D at ss_cold) |
+| t_su, CEN to the CLK edge that takes PD | 1.0 | | ns | the sequencer's request register, 0.98 ns at the slow Liberty corner with the clock uncertainty |
+| t_h, A, D, CEN, WEN after CLK rising | 1.0 | | ns | measured worst 0.750 ns (D at ss_cold) |
 
 The setup and hold limits above carry margin over the search, whose figures are given in the next table (`make
-setup-hold` on commit 2a81f2d, a bisection step of 0.125 ns between 3 and -1 ns from the edge). A negative setup
+setup-hold` on the circuits of commit 2db551b with the sequencer's kit cells extracted, a bisection step of 0.125
+ns between 3 and -1 ns from the edge). A negative setup
 means that the input may still change after the edge. Every input, D included, enters through its input buffer
 as in the macro. D's window is set by the column's data latch, which closes one buffer and one gate after the
-write clock rises. The CLK high time and WDEN's end are from the energy bench at ss_cold and at tt (2.9 ns)
-on the same commit. CEN's setup to the edge that takes PD is the routed sequencer's slow-corner figure
-(failure notes, 9.10); no simulation covers a CEN that moves inside it while PD is high.
+write clock rises. The CLK high time and WDEN's end are from the energy bench at ss_cold and at tt (3.0 ns)
+on the same circuits. CEN's setup to the edge that takes PD is the routed sequencer's slow-corner figure
+(report_checks from CEN on the flow's routed database, failure notes, 9.10); no simulation covers a CEN that
+moves inside it while PD is high.
 
 | Input | Setup ss_cold (ns) | Setup ff_hot (ns) | Hold ss_cold (ns) | Hold ff_hot (ns) |
 |---|---|---|---|---|
 | A | -0.375 | -0.125 | 0.500 | 0.250 |
-| D | -0.125 | -0.125 | 0.625 | 0.250 |
-| CEN | -0.250 | -0.125 | 0.500 | 0.250 |
-| WEN | -0.250 | -0.125 | 0.500 | 0.250 |
+| D | -0.250 | -0.125 | 0.750 | 0.375 |
+| CEN | -0.375 | -0.125 | 0.500 | 0.250 |
+| WEN | -0.375 | -0.125 | 0.500 | 0.250 |
 
 The waveform below shows a write, a read, a power-down taken at an edge with CEN high, and the wake-up with its
 first read clocked t_pd_clk after PD falls. CLK may keep running in power-down; its edges are blocked at the
@@ -184,35 +186,35 @@ SAE is self-timed from WLEN, so a bitline slower than the timer does not delay t
 the read; the model drives X on Q when T_WL + T_SPLIT exceeds T_WLEN_SAE. The same bench simulates the
 transistors' read access on the critical netlist with the access sequence and compares it with the model's, run
 in Icarus on the same sequence. The table gives the parameters and both access times at each corner, from
-`make model` on commit d54bae3 (the circuits of the CI run of section 4, with the split of 150 mV; the CI run's
-model bench timed an 80 mV split and gave the same access times).
+`make model` on the circuits of commit 2db551b, those of the CI run of section 4. Its stage benches place the
+sequencer's kit cells as extracted from the kit's layouts, as every sign-off bench does.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|
-| T_CLK_WLEN (ns) | 1.028 | 1.564 | 0.775 | 0.891 | 1.292 |
-| T_WLEN_SAE (ns) | 0.886 | 1.349 | 0.663 | 0.690 | 1.271 |
-| T_WL (ns) | 0.282 | 0.392 | 0.228 | 0.231 | 0.375 |
-| T_SPLIT (ns) | 0.330 | 0.486 | 0.249 | 0.266 | 0.409 |
-| T_DECIDE (ns) | 1.235 | 2.263 | 0.786 | 0.929 | 2.241 |
+| T_CLK_WLEN (ns) | 1.046 | 1.628 | 0.784 | 0.907 | 1.324 |
+| T_WLEN_SAE (ns) | 0.908 | 1.380 | 0.682 | 0.709 | 1.302 |
+| T_WL (ns) | 0.296 | 0.409 | 0.239 | 0.245 | 0.385 |
+| T_SPLIT (ns) | 0.328 | 0.483 | 0.247 | 0.265 | 0.406 |
+| T_DECIDE (ns) | 1.250 | 2.298 | 0.791 | 0.939 | 2.284 |
 | T_OUT (ns) | 0.140 | 0.216 | 0.111 | 0.114 | 0.194 |
 | I_CELL (pA) | 0.211 | 0.0183 | 4.63 | 0.122 | 0.106 |
 | I_HEADER (pA) | 14.7 | 3.55 | 92.9 | 50.9 | 3.37 |
-| I_SEQ (pA) | 260 | 182 | 1620 | 424 | 182 |
+| I_SEQ (pA) | 465 | 381 | 1690 | 621 | 356 |
 | I_ISO (pA) | 24.6 | 5.04 | 275 | 72.3 | 6.84 |
-| T_VVDD (ns) | 3.01 | 4.20 | 2.37 | 2.55 | 3.69 |
-| T_GRST (ns) | 4.48 | 6.98 | 2.94 | 3.44 | 6.47 |
-| T_RDY (ns) | 6.73 | 10.79 | 4.40 | 5.16 | 9.73 |
-| model i_sleep (nA) | 0.35 | 0.20 | 3.17 | 0.58 | 0.22 |
-| model t_wake (ns) | 23.29 | 25.39 | 22.33 | 22.62 | 25.00 |
-| model t_access (ns) | 3.289 | 5.391 | 2.335 | 2.625 | 4.998 |
-| transistors' t_access (ns) | 3.177 | 5.057 | 2.295 | 2.557 | 4.571 |
-| difference (%) | 3.53 | 6.61 | 1.76 | 2.67 | 9.35 |
+| T_VVDD (ns) | 3.26 | 4.63 | 2.53 | 2.77 | 4.05 |
+| T_GRST (ns) | 6.18 | 9.93 | 4.41 | 4.89 | 8.86 |
+| T_RDY (ns) | 9.23 | 14.97 | 6.56 | 7.32 | 13.30 |
+| model i_sleep (nA) | 0.56 | 0.39 | 3.24 | 0.78 | 0.39 |
+| model t_wake (ns) | 23.34 | 25.52 | 22.37 | 22.67 | 25.10 |
+| model t_access (ns) | 3.345 | 5.523 | 2.368 | 2.669 | 5.104 |
+| transistors' t_access (ns) | 3.229 | 5.179 | 2.326 | 2.605 | 4.681 |
+| difference (%) | 3.58 | 6.64 | 1.80 | 2.45 | 9.04 |
 
-The model's access time lies within 9.4% of the transistors' at every corner, against the 15% allowed; T_WL +
+The model's access time lies within 9.1% of the transistors' at every corner, against the 15% allowed; T_WL +
 T_SPLIT stays below T_WLEN_SAE at every corner, so the timer waits for the split that the offset needs. Its wake
-time is t_pd_clk plus its access time. The wake bench's figure is 0.5 to 0.9 ns longer at every corner (26.32 ns
-against 25.39 ns at ss_cold); the cause was not traced. Its power-down current, a sum of leakage paths with no
-clock pulse in the average, is 3.17 nA at ff_hot against the bench's 4.74 nA in the CI run.
+time is t_pd_clk plus its access time. The wake bench's figure is @@WAKE_DIFF@@ ns longer at every corner (@@WAKE_SS@@ ns
+against 25.52 ns at ss_cold); the cause was not traced. Its power-down current, a sum of leakage paths with no
+clock pulse in the average, is 3.24 nA at ff_hot against the bench's @@ISLEEP_NA@@ nA in the CI run.
 
 The kit's functional cell models give the sequencer's delay line no delay in Icarus, so the model raises RDY
 T_RDY after the RTL's own RDY and accepts no edge before it. The line's timing is judged by the SPICE benches
@@ -228,8 +230,8 @@ is the sign-off's fault check in the CI run of section 4.
 
 The curves below are generated by `make curves` (tools/curves.py), which runs the benches through `signoff sim`
 and writes the plots and their tables; `make curves CURVES=sleep` runs and draws the power-down curve alone. The
-access and power-down curves were run on commits d54bae3 and 191273b, whose circuits are those of the CI run of
-section 4, and the hold curve on the bit cell of commit 5ed73d8, which has not changed since.
+access and power-down curves were run on the circuits of commit 2db551b, those of the CI run of section 4, and the
+hold curve on the bit cell of commit 5ed73d8, which has not changed since.
 
 Read access time against temperature at each corner (bench `access`, extracted column):
 
@@ -237,11 +239,11 @@ Read access time against temperature at each corner (bench `access`, extracted c
 
 | Corner | 0 C (ns) | 27 C (ns) | 70 C (ns) |
 |---|---|---|---|
-| tt | 3.190 | 3.177 | 3.153 |
-| ss_cold | 5.057 | 4.927 | 4.774 |
-| ff_hot | 2.248 | 2.274 | 2.295 |
-| fs_cold | 2.557 | 2.595 | 2.646 |
-| sf_cold | 4.571 | 4.392 | 4.137 |
+| tt | 3.246 | 3.230 | 3.208 |
+| ss_cold | 5.179 | 5.047 | 4.876 |
+| ff_hot | 2.287 | 2.297 | 2.326 |
+| fs_cold | 2.605 | 2.640 | 2.691 |
+| sf_cold | 4.681 | 4.482 | 4.222 |
 
 Power-down supply current against temperature at each corner (bench `sleep`, the full macro with CLK at 20 MHz,
 the sweep of `make curves CURVES=sleep` run with one core on commit 191273b):
@@ -274,38 +276,37 @@ The layout of the drawn column, with two details enlarged, is generated by `make
 
 ## 7. Power
 
-Active power at 20 MHz with alternating writes and reads, tt, 1.8 V, 27 C, is given by block in the next table
-(power bench on the full macro with all 16 columns extracted, averaged over one write-read pair of each word;
-`signoff sim signoff/iguram.toml power --corner tt` on commit 2a81f2d, the same figure as the CI run of section
-4). The energy of a write and of a read is `make energy` on the same commit: the power bench's sequence with
-every net saved, each block's energy from its supply meter over each 50 ns clock period.
+Active power at 20 MHz with alternating writes and reads, tt, 1.8 V, 27 C, is given by block in the next table.
+The power bench writes and reads back a new word in every pair (words 0, 15, 5 and 10, the last two pairs
+averaged), each word holds the complement of its data before it is written, so every write flips all 16 bits and
+every read moves every Q, and each Q drives 10 fF. The full macro is simulated with all 16 columns extracted and
+the sequencer's kit cells extracted from the kit's layouts (`signoff sim signoff/iguram.toml power --corner tt` on
+commit 2db551b, the circuits of the CI run of section 4). The energy of a write and of a read is `make energy` on
+the same circuits: the power bench's sequence with every net saved, each block's energy from its supply meter
+over each 50 ns clock period.
 
 | Block | Supply | Power (uW) | Write (fJ) | Read (fJ) |
 |---|---|---|---|---|
-| 16 columns with their data buffers | VVDD | 47.00 | 2346 | 2348 |
-| timer, write clock and control buffers | VVDD | 25.59 | 1550 | 1007 |
-| array | VDD | 8.08 | 348 | 460 |
-| decoder and wordlines | VVDD | 7.65 | 372 | 392 |
-| isolation (Q outputs and the predischarge line) | VDD | 7.53 | 171 | 581 |
-| sequencer | VDD | 3.13 | 158 | 156 |
-| header | VDD | 0.82 | 56 | 26 |
-| total | | 99.80 | 5000 | 4971 |
+| 16 columns with their data buffers | VVDD | 45.26 | 2199 | 2320 |
+| timer, write clock and control buffers | VVDD | 25.09 | 1528 | 977 |
+| decoder and wordlines | VVDD | 8.40 | 453 | 385 |
+| array | VDD | 7.72 | 323 | 447 |
+| isolation (Q outputs and the predischarge line) | VDD | 7.53 | 172 | 579 |
+| sequencer | VDD | 2.29 | 116 | 111 |
+| header | VDD | 0.80 | 51 | 29 |
+| total | | 97.08 | 4841 | 4848 |
 
-A write-read pair costs 9.97 pJ, against 12.71 pJ before the column's periphery and the timer were redesigned
-(failure notes, sections 13, 14 and 16). The costliest nets of a pair are each column's bitlines (their full
-swing in a write and the cell's charge in a read), the wordlines' access-device gates, the WDEN line with its 16
-columns' NAND and stack gates, the sense amplifier's enable and outputs, and the bench's 10 fF Q loads, which
-take 268 fJ a read. The row's limit of 100 uW is met with 0.2 uW to spare; the aim of 85 uW, which would leave
-room for the wiring of a drawn macro, is not (failure notes, 16.8).
+A write-read pair costs 9.69 pJ. The costliest nets of a pair are each column's bitlines (their full swing in a
+write and the cell's charge in a read), the wordlines' access-device gates, the WDEN line with its 16 columns'
+NAND and stack gates, the sense amplifier's enable and outputs, and the bench's 10 fF Q loads, which take 268 fJ
+a read. The row's limit of 100 uW is met with 2.9 uW to spare. The same bench with word 15 in every pair read
+99.80 uW on the circuits before this sequence was adopted, and 104.62 uW on those circuits with the new sequence
+and the extracted kit cells (failure notes, section 17).
 
 The power-down current is taken from a transient of the full 16 x 16 macro with every latch in a known state and
-CLK running at 20 MHz, averaged over one clock period by Gear's method (failure notes, 12.1). It leaves out the
-drain junctions of the sequencer's kit cells, whose netlists carry no junction areas. The block bench `seqjunction` (`signoff sim benches/blocks/blocks.toml seqjunction --corner
-ff_hot`, part of `make blocks`) gives 0.123 pA for 1 um of nfet width and 0.094 pA for 1 um of pfet width at
-ff_hot with the supply across the drain. The kit cells that spice/iguram_seq.spice places hold 68.6 um of nfet
-and 67.3 um of pfet width (293 devices); with about half of the drains reverse-biased the missing current is
-about 7 pA, and 15 pA at most, under 0.5% of the figure at ff_hot. The pins' own current is the pin_leak row:
-0.0062 nA summed over all 25 pins at ff_hot, with half of the address and data pins, CEN and WEN high.
+CLK running at 20 MHz, averaged over one clock period by Gear's method (failure notes, 12.1). The sequencer's kit
+cells carry their drain junctions and wiring, as extracted from the kit's layouts. The pins' own current is the
+pin_leak row: @@PIN_LEAK@@ summed over all 25 pins at ff_hot, with half of the address and data pins, CEN and WEN high.
 
 ## 8. Mismatch
 
@@ -330,27 +331,28 @@ split of 294.6 mV (ss_cold) and 290.5 mV (ff_hot).
 
 The drawn column is 5.2 um wide (the macro's column pitch) and 81.0 um tall, 454.1 um2 with the n-well overhang;
 the bit cell is 5.2 by 2.4 um. `make area` (tools/area.py) estimates the macro from 16 drawn columns, the
-periphery's devices at the drawn column's device density (0.21 of the area is gate and diffusion), and the
+periphery's devices at the drawn column's device density (0.20 of the area is gate and diffusion), and the
 sequencer's cells as placed by its flow at 70% utilisation. The flop store it is compared with is 256
 sky130_fd_sc_hd__dfxtp_1 with a clock gate and word select for each word, a 16-to-1 read multiplexer of mux4_1
-cells and a Q register, from the kit's LEF sizes. The figures below are from `make area` on commit 2a81f2d.
+cells and a Q register, from the kit's LEF sizes. The figures below are from `make area` on the circuits of
+commit 2db551b.
 
 | Block | Area (um2) |
 |---|---|
 | 16 columns, drawn | 7266 |
-| decoder, estimated | 829 |
-| timer, estimated | 563 |
-| write clock, estimated | 52 |
-| 22 input buffers, estimated | 195 |
-| header, estimated | 1503 |
-| isolation, estimated | 289 |
-| 16 wordline clamps, estimated | 225 |
-| sequencer, placed cells at 70% | 493 |
-| IGURAM | 11416 |
+| decoder, estimated | 673 |
+| timer, estimated | 564 |
+| write clock, estimated | 54 |
+| 22 input buffers, estimated | 201 |
+| header, estimated | 1552 |
+| isolation, estimated | 299 |
+| 16 wordline clamps, estimated | 232 |
+| sequencer, placed cells at 70% | 492 |
+| IGURAM | 11332 |
 | flop store, cells before routing | 8004 |
 | flop store at 70% utilisation | 11434 |
 
-At 256 bits IGURAM is 18 um2 smaller than the flop store placed at the same utilisation, a margin within the
+At 256 bits IGURAM is 102 um2 smaller than the flop store placed at the same utilisation, a margin within the
 estimate's own error. The column misses the 400 um2 aimed at (failure notes, 16.9), and the header's area is an
 estimate at the column's density, high for one regular device.
 
@@ -448,12 +450,12 @@ neighbouring columns is in no run. `make tile` (layout/tile.tcl) places three co
 as the macro places them, in the same orientation at the 5.2 um pitch, extracts the tile with capacitance only,
 and prints the coupling from the middle column's nets to each net of its neighbours (benches/post/coupling.py).
 Nets that join every column (rails, wordlines, SAE, GRST, PDIS) are left out. The next table gives the figures of
-`make tile` on the shielded column of commit 2a81f2d beside those of the unshielded one (commit a3236e3).
+`make tile` on the shielded column of commit 2db551b beside those of the unshielded one (commit a3236e3).
 
 | Middle column's net | Largest neighbour net | Shielded (fF) | Unshielded (fF) | All neighbour nets, shielded (fF) |
 |---|---|---|---|---|
-| BL | left column's BLB | 1.839 | 3.575 | 1.934 |
-| BLB | right column's BL | 1.839 | 3.575 | 1.922 |
+| BL | left column's BLB | 1.839 | 3.575 | 1.933 |
+| BLB | right column's BL | 1.839 | 3.575 | 1.921 |
 | oa | left column's ob | 0.489 | 0.489 | 0.643 |
 | ob | right column's oa | 0.489 | 0.489 | 0.644 |
 

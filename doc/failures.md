@@ -841,3 +841,10 @@ because the .ic lines name the extracted column's nodes (xdut.xcol0.xcell0_q), w
 calls xdut.xcol0.xcell0.q. The retention, shortpd and holdread benches preset their cells by the same names
 and were not tried with `--schematic`. Not fixed: the benches are signed off on the extracted column. Run: `signoff sim signoff/iguram.toml power --corner tt
 --schematic` on commit cd65b75.
+
+**17.8 The wake line is 4 ns slower with the kit cells' junctions.** With the delay cells extracted, RDY rises
+14.97 ns after PD falls at ss_cold against 10.84 ns with the kit's plain netlists, so the datasheet's t_pd_clk of
+20 ns keeps 5.0 ns of margin instead of 9. The model's T_RDY at ss_cold went from 10.79 to 14.97 ns. Not changed:
+the line still releases RDY inside t_pd_clk at every corner. Runs: `signoff sim benches/blocks/blocks.toml seq
+--corner tt,ss_cold,ff_hot` on the circuits of commit 2db551b, against the block figures of commit 59ef957, and
+`make model`.
