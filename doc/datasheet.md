@@ -239,29 +239,29 @@ Read access time against temperature at each corner (bench `access`, extracted c
 
 | Corner | 0 C (ns) | 27 C (ns) | 70 C (ns) |
 |---|---|---|---|
-| tt | 3.246 | 3.230 | 3.208 |
+| tt | 3.246 | 3.229 | 3.208 |
 | ss_cold | 5.179 | 5.047 | 4.876 |
 | ff_hot | 2.287 | 2.297 | 2.326 |
 | fs_cold | 2.605 | 2.640 | 2.691 |
 | sf_cold | 4.681 | 4.482 | 4.222 |
 
 Power-down supply current against temperature at each corner (bench `sleep`, the full macro with CLK at 20 MHz,
-the sweep of `make curves CURVES=sleep` run with one core on commit 191273b):
+the sweep of `make curves` run two at a time on the circuits of commit 2db551b):
 
 ![Power-down current against temperature](plots/sleep_current.png)
 
 | Corner | 0 C (nA) | 27 C (nA) | 70 C (nA) |
 |---|---|---|---|
-| tt | 1.34 | 1.46 | 2.43 |
-| ss_cold | 1.22 | 1.29 | 1.76 |
-| ff_hot | 1.75 | 2.09 | 4.74 |
-| fs_cold | 1.67 | 1.82 | 1.97 |
-| sf_cold | 1.40 | 1.69 | 4.27 |
+| tt | 1.32 | 1.45 | 2.43 |
+| ss_cold | 1.22 | 1.30 | 1.79 |
+| ff_hot | 1.63 | 1.95 | 4.53 |
+| fs_cold | 1.63 | 1.78 | 1.95 |
+| sf_cold | 1.34 | 1.66 | 4.22 |
 
 The sweep was run with the power-down bench as signed off, under Gear's method with time points every 20 ps over
 the clock edges of the averaging window (failure notes, 12.1). Every reading is positive and each corner rises
 with temperature, where the earlier sweep under the trapezoidal rule read from -4.8 to 3.8 nA (failure notes,
-11.4). The worst reading, 4.74 nA at ff_hot and 70 C, is about 300 times below the limit of 1.5 uA.
+11.4). The worst reading, 4.53 nA at ff_hot and 70 C, is about 330 times below the limit of 1.5 uA.
 
 Hold margin of the bit cell over 20 mismatch samples at fs_cold and ss_cold (bench `hold`), and the least
 bitline split at SAE over the 300 samples of section 8:
