@@ -61,6 +61,29 @@ def test_a_preset_word_is_read_back_and_sets_both_nodes():
                     ".ic v(xcol15.xcell4_q)={vdd*(1-held)} v(xcol15.xcell4_qb)={vdd*held}"]
 
 
+def test_presets_in_every_column_set_each_column_to_its_bit():
+    s = stimulus.Stimulus(20.0)
+    s.preset_bits = (0, 1, 15)
+    s.reset_and_wake()
+    s.preset(2, 0x8001)
+    s.finish()
+    lines = s.initial_conditions("x").splitlines()[1:]
+    assert lines == [".ic v(xdut.xcol0.xcell2_q)={vdd} v(xdut.xcol0.xcell2_qb)={0}",
+                     ".ic v(xdut.xcol1.xcell2_q)={0} v(xdut.xcol1.xcell2_qb)={vdd}",
+                     ".ic v(xdut.xcol15.xcell2_q)={vdd} v(xdut.xcol15.xcell2_qb)={0}"]
+
+
+def test_power_moves_the_address_and_flips_every_bit():
+    s = stimulus.power()
+    addresses = [read[2] for read in s.reads]
+    assert len(set(addresses)) == len(addresses) == 4
+    for address, expected in zip(addresses, (read[3] for read in s.reads)):
+        assert s.presets[address] == expected ^ 0xFFFF
+    words = [read[3] for read in s.reads]
+    assert all(a ^ b == 0xFFFF for a, b in zip(words, words[1:]))
+    assert s.preset_bits == tuple(range(16))
+
+
 def test_times_rise_strictly():
     text = stimulus.march().vectors("x")
     times = [float(line.split()[0][:-2]) for line in text.splitlines() if not line.startswith("*")]
