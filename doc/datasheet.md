@@ -363,7 +363,7 @@ budget compares, at each corner, that split with |mean| + 6 sigma of the offset 
 
 Both bitlines rise in a read. They start at VSS and the cell's high node charges one of them, but the high node
 droops as it does, the latch's pFET on the low side conducts, and the low node lifts the other bitline. The
-common mode at SAE is therefore 367 to 435 mV at the five corners, not the 50 mV at which the offset was first
+common mode at SAE is therefore 343 to 423 mV at the five corners, not the 50 mV at which the offset was first
 measured. It was taken from holdread's saved bitline waveforms: at the rise of SAE (half the supply) in each of
 the 32 reads of a corner, the split and the mean of the two bitlines were read, and the common mode of the read
 with the least split is the one at which that corner's offset is measured. Over a corner's reads the common mode
@@ -378,26 +378,26 @@ by GRST) or a 1 (set by a first read) before the judged read, and each sample is
 the holder state that needs the larger split. SAE is held high for 5 ns, longer than the timer's 2.5 ns (tt) to
 3.8 ns (ss_cold), so that the decision time near the offset is not read as offset (failure notes, 15.4).
 
-The next table gives the budget at each corner on the input pair of W 1.0 and the shielded column (`make
-sense-budget` on commit 2a81f2d, the table step run with the target's holdread and saoff runs, its mismatch run
-stopped). The least split is holdread's, both halves, from `signoff sim signoff/iguram.toml holdread --samples 0`
-at the five corners; the offset is `saoff` with 20 samples at each corner at that corner's common mode.
+The next table gives the budget at each corner (`make sense-budget` on the circuits of commit 2db551b). The least
+split is the lesser of holdread's, both halves, from `signoff sim signoff/iguram.toml holdread --samples 0` at the
+five corners, and of the 20 mismatch samples at ss_cold and ff_hot; the offset is `saoff` with 20 samples at each
+corner at the common mode of holdread's read with the least split.
 
 | Corner | Common mode (mV) | Least split (mV) | Offset mean (mV) | Offset sigma (mV) | Holder before | Mean and 6 sigma (mV) | Margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 354.9 | 280.5 | -5.50 | 16.97 | 0 | 107.3 | 173.1 |
-| ss_cold | 337.4 | 269.2 | -2.86 | 13.73 | 0 | 85.3 | 183.9 |
-| ff_hot | 378.1 | 317.6 | -8.27 | 23.52 | 0 | 149.4 | 168.2 |
-| fs_cold | 402.3 | 219.3 | -6.05 | 17.79 | 0 | 112.8 | 106.5 |
-| sf_cold | 368.6 | 361.6 | -2.98 | 13.92 | 1 | 86.5 | 275.1 |
+| tt | 366.6 | 290.8 | -5.33 | 16.85 | 0 | 106.4 | 184.4 |
+| ss_cold | 346.5 | 276.1 | -2.60 | 13.65 | 0 | 84.5 | 191.6 |
+| ff_hot | 383.2 | 300.6 | -8.16 | 23.43 | 0 | 148.7 | 151.8 |
+| fs_cold | 416.8 | 219.5 | -5.81 | 17.63 | 0 | 111.6 | 107.9 |
+| sf_cold | 380.8 | 367.2 | -5.66 | 14.16 | 1 | 90.7 | 276.5 |
 
-The least margin is 106.5 mV, at fs_cold, where holdread leaves the least split. "Mean and 6 sigma" is |mean| +
+The least margin is 107.9 mV, at fs_cold, where holdread leaves the least split. "Mean and 6 sigma" is |mean| +
 6 sigma. The narrower input pair raised the sigma by about a quarter against the W 1.5 pair (18.69 mV at ff_hot
 on commit 6d40284) and cut a third of its gate from each bitline. The sigma at tt, ff_hot and fs_cold is above
 the 16.7 mV of the block row `sa_offset` (one sixth of the 100 mV split for which the timer was sized), which
 misses; the split that reads leave is two to three times the budget's need at every corner. The model's V_SA_NEED
-(section 5) is 150 mV, the largest need above rounded up. The least split under mismatch comes from the mismatch
-row of the CI run (section 8).
+(section 5) is 150 mV, the largest need above rounded up. The least split at ff_hot, 300.6 mV, is that of the
+mismatch samples; at the other corners holdread's is the lesser.
 
 ## 11. Output holder and Q after wake-up
 
@@ -464,6 +464,6 @@ metal2 runs along each edge of the column between them, which halves the couplin
 the array down to the drivers, where the pitch leaves no room for a shield. Both bitlines of a column rise in
 every read (section 10), so a neighbour's bitline moves while the column senses. With every column reading the
 same data the 1.84 fF on each side act as about 3.7 fF between a column's own bitlines, which by charge sharing
-takes about a fifth of the split: 219 mV at fs_cold would fall to about 175 mV against the 113 mV that the
+takes about a fifth of the split: 219 mV at fs_cold would fall to about 175 mV against the 112 mV that the
 offset needs there. That estimate is not a simulation: neither `access` nor `holdread` has been run on the tile.
 The sense outputs couple 0.49 fF to the neighbour's.
