@@ -312,20 +312,20 @@ pin_leak row: @@PIN_LEAK@@ summed over all 25 pins at ff_hot, with half of the a
 
 Mismatch of the drawn column is judged in CI on 20 fixed-seed samples at ss_cold and at ff_hot (the mismatch
 row, section 4). A longer run of 300 samples at each of the two corners is the make target `make mismatch300`
-(about 600 core-minutes, outside CI). It ran once on the lean column, on commit fe78be4, whose circuits are those
-of the CI run (`signoff sim signoff/iguram.toml mismatch --corner ss_cold,ff_hot --samples 300 -j 7 --out
-build/mc300`). The next table gives the wrong bits over all samples and the least bitline split at SAE of each
-sample, over the samples.
+(about 600 core-minutes, outside CI). It ran on commit 9621ed2, whose column, timer and decoder are those of the
+CI run (the mismatch rig places no sequencer), with `signoff sim signoff/iguram.toml mismatch --corner
+ss_cold,ff_hot --samples 300 -j 4 --out build/mc300`. The next table gives the wrong bits over all samples and
+the least bitline split at SAE of each sample, over the samples.
 
 | Corner | Samples | Wrong bits | Least split (mV) | Mean (mV) | Sigma (mV) | Greatest (mV) |
 |---|---|---|---|---|---|---|
-| ss_cold | 300 | 0 | 291.1 | 330.9 | 13.66 | 363.4 |
-| ff_hot | 300 | 0 | 286.4 | 329.8 | 13.61 | 355.9 |
+| ss_cold | 300 | 0 | 303.4 | 336.3 | 14.06 | 367.8 |
+| ff_hot | 300 | 0 | 296.0 | 331.9 | 16.81 | 371.8 |
 
-The least split at ss_cold is 291.1 mV and at ff_hot 286.4 mV, 3.4 and 1.9 times the 85
-and 149 mV that the sense amplifier's offset needs at those corners (section 10), so the read margin is set by the timer's
-fixed delay and not by the offset. On the circuits of commit 5ed73d8 the same run gave no wrong bit and a least
-split of 294.6 mV (ss_cold) and 290.5 mV (ff_hot).
+The least split at ss_cold is 303.4 mV and at ff_hot 296.0 mV, 3.6 and 2.0 times the 85 and 149 mV that the
+sense amplifier's offset needs at those corners (section 10), so the read margin is set by the timer's fixed
+delay and not by the offset. On the lean column with the larger pull-down stacks (commit fe78be4) the same run
+gave no wrong bit and a least split of 291.1 mV (ss_cold) and 286.4 mV (ff_hot).
 
 ## 9. Area
 
