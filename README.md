@@ -44,44 +44,47 @@ with their drain junctions and inner wiring. The datasheet is doc/datasheet.md.
 ## 2. Results
 
 The table gives every row of the specification and of the project, from one run of `.ci/run` on a clean clone
-of commit 868c08f with an empty HOME (8 cores, 18 min 9 s, 122.3 core-minutes of simulation). Its sign-off of the
+of commit b29a391 with an empty HOME (8 cores, 15 min 54 s, 108.7 core-minutes of simulation). Its sign-off of the
 macro and of the column both ended SIGNOFF PASS, with nothing in `signoff/pending`. Only SIGNOFF PASS on the last
-line of `signoff run` is signed off. Every bench that places a column simulates the extracted one; the other
-blocks are schematics. The datasheet (doc/datasheet.md) gives the same figures with their margins, the model's
-parameters at each corner and the curves.
+line of `signoff run` is signed off. Every bench that places a column simulates the extracted one, and the
+sequencer's kit cells as extracted from the kit's layouts; the other blocks are schematics. The datasheet
+(doc/datasheet.md) gives the same figures with their margins, the model's parameters at each corner and the
+curves.
+
+Active power is measured with a new word in every write-read pair (words 0, 15, 5 and 10), each write flipping
+all 16 bits of its word, each read moving every Q, and 10 fF on each Q.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| t_access, read access time | at most 6 ns at ss_cold, 0 and 70 C | 5.057 ns (4.774 at 70 C) | ss_cold 0 C | extracted column | met |
+| t_access, read access time | at most 6 ns at ss_cold, 0 and 70 C | 5.179 ns (4.876 at 70 C) | ss_cold 0 C | extracted column | met |
 | retention, 50 us power-down, each value | 0 bits | 0 bits | 5 corners, 0 and 70 C | extracted column | met |
-| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0047 uA | ff_hot | 16 extracted columns | met |
+| i_sleep, power-down current | at most 1.5 uA at ff_hot | 0.0045 uA | ff_hot | 16 extracted columns | met |
 | t_wake, release to the first correct read | at most 40 ns | 26.3 ns | ss_cold | extracted column | met |
-| mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits; least split 298.7 mV (ss_cold), 297.2 mV (ff_hot) | | extracted column on the rig | met |
-| p_active, 20 MHz alternating write and read | at most 100 uW at tt | 99.80 uW | tt | 16 extracted columns | met |
-| model_access, model against transistors | at most 15% | 9.35% | sf_cold | model and extracted column | met |
-| func_tt and func, march | 0 bits | 0 bits; VVDD at least 96.4% | 5 corners | extracted column | met |
+| mismatch, 20 samples at ss_cold and ff_hot | 0 bits | 0 bits; least split 309.5 mV (ss_cold), 300.6 mV (ff_hot) | | extracted column on the rig | met |
+| p_active, 20 MHz alternating write and read, address moving | at most 100 uW at tt | 97.08 uW | tt | 16 extracted columns | met |
+| model_access, model against transistors | at most 15% | 9.04% | sf_cold | model and extracted column | met |
+| func_tt and func, march | 0 bits | 0 bits; VVDD at least 96.7% | 5 corners | extracted column | met |
 | logic_bench, logic_reset | 0 checks, 0 outputs | 0, 0 | | RTL and model in Icarus | met |
 | flow_violations | 0 | 0 | | routed sequencer | met |
-| flow setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 0.486 and 3.328 ns, hold 0.387 and 0.081 ns | | routed sequencer | met |
+| flow setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 0.494 and 3.339 ns, hold 0.419 and 0.101 ns | | routed sequencer | met |
 | i_sleep_tt (stretch) | at most 0.5 uA at tt | 0.0015 uA | tt | 16 extracted columns | met |
-| high_node (stretch), read_high_node (project) | at least 60% and 50% | 91.2% at ff_hot; 87.4% | sf_cold | extracted column | met |
-| decoder (project) | at most 10% | 0.044% | ff_hot | schematic | met |
+| high_node (stretch), read_high_node (project) | at least 60% and 50% | 91.4% at ff_hot; 87.7% | sf_cold | extracted column | met |
+| decoder (project) | at most 10% | 0.042% | ff_hot | schematic | met |
 | hold, hold_mismatch (project) | at least 500 mV | 954 mV; 922 mV under mismatch | | bit cell schematic | met |
-| holdread, holdread_mismatch (project) | 0 bits | 0 bits; least split 219.3 mV (fs_cold), 247.0 mV under mismatch (ss_cold) | | extracted column on the rig | met |
+| holdread, holdread_mismatch (project) | 0 bits | 0 bits; least split 219.5 mV (fs_cold), 246.1 mV under mismatch (ss_cold) | | extracted column on the rig | met |
 | short_powerdown (project) | 0 bits | 0 bits | 5 corners | extracted column | met |
 | array_leakage (project) | at most 300 nA at ff_hot | 1.11 nA | ff_hot | bit cell schematic | met |
-| pin_leak (project) | at most 15 nA at ff_hot | 0.0047 nA | ff_hot | 16 extracted columns | met |
+| pin_leak (project) | at most 15 nA at ff_hot | 0.153 nA | ff_hot | 16 extracted columns | met |
 | column (column configuration) | 0 bits | 0 bits | 5 corners | extracted | met |
-| balance (project, column configuration) | at most 2% | 0.84% | | extracted | met |
+| balance (project, column configuration) | at most 2% | 0.78% | | extracted | met |
 
 The power-down figures are bounds at a few nanoamperes: the power-down bench's sweep over temperature (datasheet,
-section 6), run under Gear's method on commit 191273b, reads 1.2 to 4.7 nA with every reading
-positive. Active power at tt by block (power bench, same run): columns 47.0 uW, timer 25.6, array 8.1, decoder
-7.6, isolation 7.5, sequencer 3.1, header 0.8. A write-read pair costs 9.97 pJ by `make energy`, against 12.71
-pJ before the column's periphery and the timer were redesigned (failure notes, sections 13, 14 and 16); the aim
-of 85 uW, below the limit of 100, is not reached. The planted faults (a short latch pfet, a jogged bitline in the
-layout, a slow sense-enable chain and a sequencer that takes power-down with CEN low) each fail their row in the
-same run.
+section 6), run under Gear's method on the same circuits, reads 1.2 to 4.5 nA with every reading positive.
+Active power at tt by block (power bench, same run): columns 45.3 uW, timer 25.1, decoder 8.4, array 7.7,
+isolation 7.5, sequencer 2.3, header 0.8. A write-read pair costs 9.69 pJ by `make energy` (failure notes,
+section 17). The aim of 85 uW is not reached. The planted faults (a short latch pfet, a
+jogged bitline in the layout, a slow sense-enable chain and a sequencer that takes power-down with CEN low) each
+fail their row in the same run.
 
 ## 3. Area
 

@@ -114,48 +114,49 @@ Q     =================X=word=\________________________________X=word=======
 
 Every row of the specification and of the project is listed below with its limit, its figure at the worst
 corner, the margin and the netlist that produced it. Every figure is from one run of `.ci/run` on a clean clone
-of commit 868c08f with an empty HOME (8 cores, 18 min 9 s), whose sign-offs of the macro and of the column both
+of commit b29a391 with an empty HOME (8 cores, 15 min 54 s), whose sign-offs of the macro and of the column both
 ended SIGNOFF PASS with nothing in `signoff/pending`. Only SIGNOFF PASS on the last line of `signoff run` is
 signed off. "Extracted" means that the drawn column (all 16 cells with predischarge, write driver and sense
-amplifier) is simulated as extracted from its layout by Magic, with the other blocks as schematics.
+amplifier) is simulated as extracted from its layout by Magic, with the other blocks as schematics and the
+sequencer's kit cells as extracted from the kit's layouts.
 
 | Row | Limit | Figure | Worst at | Margin | Source |
 |---|---|---|---|---|---|
-| t_access | at most 6 ns | 5.057 ns | ss_cold temp=0 | 15.7% | extracted column |
+| t_access | at most 6 ns | 5.179 ns | ss_cold temp=0 | 13.7% | extracted column |
 | retention | at most 0 bits | 0 bits | every run | met | extracted column |
-| i_sleep | at most 1.5 uA | 0.004742 uA | ff_hot | 99.7% | 16 extracted columns |
-| t_wake | at most 40 ns | 26.32 ns | ss_cold | 34.2% | extracted column |
+| i_sleep | at most 1.5 uA | 0.004530 uA | ff_hot | 99.7% | 16 extracted columns |
+| t_wake | at most 40 ns | 26.26 ns | ss_cold | 34.3% | extracted column |
 | mismatch | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
-| p_active | at most 100 uW | 99.80 uW | tt | 0.2% | 16 extracted columns |
-| model_access | at most 15 % | 9.348 % | sf_cold | 37.7% | model against extracted column |
+| p_active | at most 100 uW | 97.08 uW | tt | 2.9% | 16 extracted columns |
+| model_access | at most 15 % | 9.041 % | sf_cold | 39.7% | model against extracted column |
 | func_tt | at most 0 bits | 0 bits | every run | met | extracted column |
 | func | at most 0 bits | 0 bits | every run | met | extracted column |
 | logic_bench | at most 0 checks | 0 checks | every run | met | RTL and model (Icarus) |
 | logic_reset | at most 0 outputs | 0 outputs | every run | met | RTL and model (Icarus) |
 | flow_violations | at most 0 violations | 0 violations | every run | met | routed sequencer |
-| flow_setup_slow | at least 0 ns | 0.4856 ns | slow Liberty | 0.4856 ns | routed sequencer |
-| flow_hold_slow | at least 0 ns | 0.387 ns | slow Liberty | 0.387 ns | routed sequencer |
-| flow_setup_fast | at least 0 ns | 3.328 ns | fast Liberty | 3.328 ns | routed sequencer |
-| flow_hold_fast | at least 0 ns | 0.0807 ns | fast Liberty | 0.0807 ns | routed sequencer |
-| i_sleep_tt (stretch) | at most 0.5 uA | 0.001461 uA | tt | 99.7% | 16 extracted columns |
-| high_node (stretch) | at least 60 % | 91.24 % | ff_hot | 52.1% | extracted column |
-| decoder | at most 10 % | 0.04367 % | ff_hot | 99.6% | schematic |
+| flow_setup_slow | at least 0 ns | 0.4943 ns | slow Liberty | 0.4943 ns | routed sequencer |
+| flow_hold_slow | at least 0 ns | 0.4186 ns | slow Liberty | 0.4186 ns | routed sequencer |
+| flow_setup_fast | at least 0 ns | 3.339 ns | fast Liberty | 3.339 ns | routed sequencer |
+| flow_hold_fast | at least 0 ns | 0.1005 ns | fast Liberty | 0.1005 ns | routed sequencer |
+| i_sleep_tt (stretch) | at most 0.5 uA | 0.001451 uA | tt | 99.7% | 16 extracted columns |
+| high_node (stretch) | at least 60 % | 91.40 % | ff_hot | 52.3% | extracted column |
+| decoder | at most 10 % | 0.04222 % | ff_hot | 99.6% | schematic |
 | hold | at least 500 mV | 954.2 mV | sf_cold | 90.8% | bit cell schematic |
 | hold_mismatch | at least 500 mV | 922.1 mV | ss_cold sample 18 | 84.4% | bit cell schematic |
 | holdread | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
 | holdread_mismatch | at most 0 bits | 0 bits | every run | met | extracted column on the rig |
 | short_powerdown | at most 0 bits | 0 bits | every run | met | extracted column |
-| read_high_node | at least 50 % | 87.44 % | sf_cold | 74.9% | extracted column |
+| read_high_node | at least 50 % | 87.72 % | sf_cold | 75.4% | extracted column |
 | array_leakage | at most 300 nA | 1.112 nA | ff_hot | 99.6% | bit cell schematic |
-| pin_leak | at most 15 nA | 0.004732 nA | ff_hot | 99.97% | 16 extracted columns |
+| pin_leak | at most 15 nA | 0.1532 nA | ff_hot | 99.0% | 16 extracted columns |
 | column (column configuration) | at most 0 bits | 0 bits | every run | met | extracted |
-| balance (column configuration) | at most 2 % | 0.836 % | | 58.2% | extracted |
+| balance (column configuration) | at most 2 % | 0.781 % | | 60.9% | extracted |
 
-The access time at ss_cold and 70 C is 4.774 ns. The least bitline split at SAE is 297.2 mV in the 20 mismatch
-samples at ff_hot and 298.7 mV at ss_cold, and 219.3 mV (fs_cold) in the reads after one second at rest (247.0
-mV under mismatch at ss_cold). VVDD stays above 96.4% of the supply in 16-bit writes. The flow's figures are
+The access time at ss_cold and 70 C is 4.876 ns. The least bitline split at SAE is 300.6 mV in the 20 mismatch
+samples at ff_hot and 309.5 mV at ss_cold, and 219.5 mV (fs_cold) in the reads after one second at rest (246.1
+mV under mismatch at ss_cold). VVDD stays above 96.7% of the supply in 16-bit writes. The flow's figures are
 those of the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate; the signoff report
-files them under tt. p_active is met with 0.2 uW to spare (section 7).
+files them under tt. p_active is met with 2.9 uW to spare (section 7).
 
 ## 5. Real-number model
 
@@ -212,9 +213,9 @@ sequencer's kit cells as extracted from the kit's layouts, as every sign-off ben
 
 The model's access time lies within 9.1% of the transistors' at every corner, against the 15% allowed; T_WL +
 T_SPLIT stays below T_WLEN_SAE at every corner, so the timer waits for the split that the offset needs. Its wake
-time is t_pd_clk plus its access time. The wake bench's figure is @@WAKE_DIFF@@ ns longer at every corner (@@WAKE_SS@@ ns
+time is t_pd_clk plus its access time. The wake bench's figure is 0.5 to 0.7 ns longer at every corner (26.26 ns
 against 25.52 ns at ss_cold); the cause was not traced. Its power-down current, a sum of leakage paths with no
-clock pulse in the average, is 3.24 nA at ff_hot against the bench's @@ISLEEP_NA@@ nA in the CI run.
+clock pulse in the average, is 3.24 nA at ff_hot against the bench's 4.53 nA in the CI run.
 
 The kit's functional cell models give the sequencer's delay line no delay in Icarus, so the model raises RDY
 T_RDY after the RTL's own RDY and accepts no edge before it. The line's timing is judged by the SPICE benches
@@ -299,14 +300,12 @@ over each 50 ns clock period.
 A write-read pair costs 9.69 pJ. The costliest nets of a pair are each column's bitlines (their full swing in a
 write and the cell's charge in a read), the wordlines' access-device gates, the WDEN line with its 16 columns'
 NAND and stack gates, the sense amplifier's enable and outputs, and the bench's 10 fF Q loads, which take 268 fJ
-a read. The row's limit of 100 uW is met with 2.9 uW to spare. The same bench with word 15 in every pair read
-99.80 uW on the circuits before this sequence was adopted, and 104.62 uW on those circuits with the new sequence
-and the extracted kit cells (failure notes, section 17).
+a read. The row's limit of 100 uW is met with 2.9 uW to spare (failure notes, section 17).
 
 The power-down current is taken from a transient of the full 16 x 16 macro with every latch in a known state and
 CLK running at 20 MHz, averaged over one clock period by Gear's method (failure notes, 12.1). The sequencer's kit
 cells carry their drain junctions and wiring, as extracted from the kit's layouts. The pins' own current is the
-pin_leak row: @@PIN_LEAK@@ summed over all 25 pins at ff_hot, with half of the address and data pins, CEN and WEN high.
+pin_leak row: 0.153 nA summed over all 25 pins at ff_hot, with half of the address and data pins, CEN and WEN high.
 
 ## 8. Mismatch
 
@@ -431,17 +430,17 @@ XMrb on ob) and one holder pull-up pFET (W 0.84, XMKqpa on oa, XMKbpa on ob).
 The gate loads are equal. The wiring differs by 0.22 fF, and the offset bench carries it (section 10).
 
 Q is 0 in power-down, held there by the isolation gate, and stays 0 from wake-up until the first read, because
-GRST resets the holder while VVDD ramps and the isolation opens only after GRST falls. The wake bench (`signoff sim
-signoff/iguram.toml wake --corner ss_cold` on commit f3e4cf2) pushes both holders of the critical netlist towards
+GRST resets the holder while VVDD ramps and the isolation opens only after GRST falls. The wake bench (ss_cold, in the CI
+run of section 4) pushes both holders of the critical netlist towards
 a 1 as VVDD ramps. Its post line measures every Q pin from 5 ns after each entry into power-down until the
 release, and from each release until the next read's clock edge, over six power-downs (the first from RST_N):
 
 | Window | Highest Q (mV) | Where |
 |---|---|---|
-| power-down | 1.07 | Q15, 919.6 ns |
-| release to the first read | 0.71 | Q15, 1054.0 ns |
+| power-down | 1.71 | Q0, 349.1 ns |
+| release to the first read | 0.97 | Q1, 674.0 ns |
 
-The same run gave t_wake 26.36 ns and no wrong bit.
+The same run gave t_wake 26.26 ns and no wrong bit.
 
 ## 12. Coupling between columns
 

@@ -64,9 +64,9 @@ point-symmetrically. The extracted wiring capacitance of the bitlines is given b
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| BL | 15.12 |
-| BLB | 15.24 |
-| Imbalance, difference over mean | 0.84 % (row limit 2 %) |
+| BL | 14.98 |
+| BLB | 15.10 |
+| Imbalance, difference over mean | 0.78 % (row limit 2 %) |
 
 ## 5. Shields
 
@@ -104,24 +104,24 @@ listed below.
 
 ## 7. Figures
 
-The figures below come from `make layout` and `signoff run signoff/column.toml` on the circuits and layout of
-commit 2a81f2d. The run passed DRC, LVS, the column and balance rows at the five corners and the planted jogged
-bitline, which the balance row caught at 3.35 %.
+The figures below come from `make layout` and `signoff run signoff/column.toml` in the CI run of commit b29a391
+(a clean clone with an empty HOME). The run passed DRC, LVS, the column and balance rows at the five corners and
+the planted jogged bitline, which the balance row caught at 3.44 %.
 
 | Figure | Value |
 |---|---|
 | Height reported by Magic | 81.005 µm |
 | Bounding box, with the n-well's 0.2 µm overhang on each side | 454.08 µm² |
-| Wiring capacitance of all nets | 138.6 fF |
+| Wiring capacitance of all nets | 138.5 fF |
 | Transistors drawn | 118, 114 once parallel fingers are merged |
 | Wrong reads of cells 0, 8 and 15, each value written and read back | 0 at every corner |
-| Column bench time | 4.9 to 6.7 s a corner, the five corners run at once |
+| Column bench time | 3 s a corner, the five corners run at once |
 
 The least bitline split at SAE in those reads is given below for each corner.
 
 | Corner | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|
-| Least split (mV) | 577.5 | 443.3 | 701.8 | 682.0 | 518.5 |
+| Least split (mV) | 583.1 | 449.0 | 707.3 | 687.9 | 521.0 |
 
 ## 8. Picture
 
