@@ -45,7 +45,7 @@ with their drain junctions and inner wiring. The datasheet is doc/datasheet.md.
 
 The table gives every row of the specification and of the project, from one run of `.ci/run` on a clean clone
 of commit b29a391 with an empty HOME (8 cores, 15 min 54 s, 108.7 core-minutes of simulation). Its sign-off of the
-macro and of the column both ended SIGNOFF PASS, with nothing in `signoff/pending`. Only SIGNOFF PASS on the last
+macro and of the column both ended SIGNOFF PASS, with no row of theirs in `signoff/pending`. Only SIGNOFF PASS on the last
 line of `signoff run` is signed off. Every bench that places a column simulates the extracted one, and the
 sequencer's kit cells as extracted from the kit's layouts; the other blocks are schematics. The datasheet
 (doc/datasheet.md) gives the same figures with their margins, the model's parameters at each corner and the
@@ -82,7 +82,8 @@ The power-down figures are bounds at a few nanoamperes: the power-down bench's s
 section 6), run under Gear's method on the same circuits, reads 1.2 to 4.5 nA with every reading positive.
 Active power at tt by block (power bench, same run): columns 45.3 uW, timer 25.1, decoder 8.4, array 7.7,
 isolation 7.5, sequencer 2.3, header 0.8. A write-read pair costs 9.69 pJ by `make energy` (failure notes,
-section 17). The aim of 85 uW is not reached. The planted faults (a short latch pfet, a
+section 17). The aim of 85 uW is not reached. The block row `sa_offset`, run outside CI, misses at ff_hot
+(offset sigma 23.43 mV against 16.7, `make sense-budget`) and is listed in `signoff/pending`. The planted faults (a short latch pfet, a
 jogged bitline in the layout, a slow sense-enable chain and a sequencer that takes power-down with CEN low) each
 fail their row in the same run.
 

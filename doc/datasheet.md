@@ -115,7 +115,7 @@ Q     =================X=word=\________________________________X=word=======
 Every row of the specification and of the project is listed below with its limit, its figure at the worst
 corner, the margin and the netlist that produced it. Every figure is from one run of `.ci/run` on a clean clone
 of commit b29a391 with an empty HOME (8 cores, 15 min 54 s), whose sign-offs of the macro and of the column both
-ended SIGNOFF PASS with nothing in `signoff/pending`. Only SIGNOFF PASS on the last line of `signoff run` is
+ended SIGNOFF PASS with no row of theirs in `signoff/pending`. Only SIGNOFF PASS on the last line of `signoff run` is
 signed off. "Extracted" means that the drawn column (all 16 cells with predischarge, write driver and sense
 amplifier) is simulated as extracted from its layout by Magic, with the other blocks as schematics and the
 sequencer's kit cells as extracted from the kit's layouts.
